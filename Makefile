@@ -1,0 +1,79 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/mautik.toml
+
+TB ?= wake
+CORNER ?= tt
+VIEW ?= sch
+
+BENCHES := wake transfer offset power trim lockrange sampler mode vtc_sat
+CORNERS := tt ss ff
+VIEWS := sch rcx model
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist rtl sim trim test tcltest signoff clean help
+
+all: netlist rtl
+
+help:
+	@echo "make netlist | rtl | sim TB=<bench> CORNER=<corner> VIEW=<view> | trim | test"
+	@echo "benches: $(BENCHES)"
+	@echo "corners: $(CORNERS)    views: $(VIEWS)"
+
+# NETLISTS
+# xschem needs a .xschem folder in HOME, and one undo buffer in memory when runs overlap.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+# LOGIC
+# The kit's functional cell models have no delays, so the sampler samples ideally in d_cosim.
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -Irtl
+KIT_MODELS := $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+
+rtl: build/rtl/mautik_cosim.vvp build/rtl/mautik_tb.vvp
+
+build/rtl/mautik_cosim.vvp: $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ -s mautik_cosim $(RTL) $(KIT_MODELS)
+
+build/rtl/mautik_tb.vvp: $(RTL) tests/rtl/mautik_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ -s mautik_tb $(RTL) tests/rtl/mautik_tb.sv $(KIT_MODELS)
+
+.PHONY: rtl-test
+rtl-test: build/rtl/mautik_tb.vvp
+	vvp -n $<
+
+# BENCHES
+sim: netlist rtl
+	@case " $(BENCHES) " in *" $(TB) "*) ;; *) echo "unknown TB '$(TB)'; valid: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)'; valid: $(CORNERS)" >&2; exit 2;; esac
+	@case " $(VIEWS) " in *" $(VIEW) "*) ;; *) echo "unknown VIEW '$(VIEW)'; valid: $(VIEWS)" >&2; exit 2;; esac
+	@case "$(VIEW)" in \
+	  sch) ;; \
+	  rcx) echo "VIEW=rcx: no block is drawn yet, so there is no extracted view to simulate" >&2; exit 2;; \
+	  model) echo "VIEW=model: the real-number model is not built yet" >&2; exit 2;; \
+	esac
+	signoff sim $(CONFIG) $(TB) --corner $(CORNER)
+
+trim: netlist
+	tclsh scripts/trim_table.tcl
+
+# TESTS
+tcltest:
+	tclsh tests/all.tcl
+
+test: netlist rtl tcltest
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

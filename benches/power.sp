@@ -1,0 +1,49 @@
+mautik supply power converting, in power-down and on a second wake
+.param inj_period=1.5n
+.param inj_delay=0
+.param vin=40m
+.param active_start=110n
+.param active_stop=206n
+.param down_start=250n
+.param down_stop=290n
+.param rewake=314.1n
+.include "$ROOT/benches/mautik_fixture.spice"
+
+* INPUT
+vfb_source vfb_s 0 {0.6+vin}
+rfb vfb_s vfb 100
+
+* ENABLE
+* On at 26.1 ns, off at 218.1 ns, on again at 314.1 ns, each just after a clk edge; both clocks keep running.
+ven en_s 0 pwl(0 0 26.1n 0 26.13n {vdd} 218.1n {vdd} 218.13n 0 314.1n 0 314.13n {vdd})
+ren en_s en 100
+
+.tran 5p 390n 0 5p
+
+.control
+save en clk_inj_p valid code4 code3 code2 code1 code0 vdda#branch vddd#branch
++ xdut.pb0 xdut.pb1 xdut.pb2 xdut.pb3 xdut.pb4 xdut.pb5 xdut.pb6 xdut.pb7
++ xdut.pb8 xdut.pb9 xdut.pb10 xdut.pb11 xdut.pb12 xdut.pb13 xdut.pb14
+run
+let pb0 = v(xdut.pb0)
+let pb1 = v(xdut.pb1)
+let pb2 = v(xdut.pb2)
+let pb3 = v(xdut.pb3)
+let pb4 = v(xdut.pb4)
+let pb5 = v(xdut.pb5)
+let pb6 = v(xdut.pb6)
+let pb7 = v(xdut.pb7)
+let pb8 = v(xdut.pb8)
+let pb9 = v(xdut.pb9)
+let pb10 = v(xdut.pb10)
+let pb11 = v(xdut.pb11)
+let pb12 = v(xdut.pb12)
+let pb13 = v(xdut.pb13)
+let pb14 = v(xdut.pb14)
+let ianalog = -vdda#branch
+let idigital = -vddd#branch
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt en clk_inj_p valid code4 code3 code2 code1 code0 ianalog idigital pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14
+.endc
+.end

@@ -1,0 +1,101 @@
+// Wake sequence, conversion frame and bubble-tolerant decode of the two phase banks.
+`timescale 1ns / 1fs
+
+module mautik_ctrl #(
+  parameter int HOLD_RELEASE = 2,  // clk edges after en
+  parameter int RAMP_RELEASE = 5,  // clk edges after en, frame edge 0
+  parameter int FRAME = 8          // clk cycles per conversion
+) (
+  input  wire         clk,
+  input  wire         en,
+  input  wire  [14:0] qa,
+  input  wire  [14:0] qb,
+  input  wire         order,
+  output logic [4:0]  code,
+  output logic        valid,
+  output logic        hold,
+  output logic        ramp_reset
+);
+
+  // SLOT DECODE
+  // Node k = 5 i + j rises in slot (18 j + 20 i) mod 30 of the k=1 mode and falls 15 slots later.
+  function automatic int slot_of(input logic [14:0] q);
+    logic [14:0] edges, first, second;
+    int ones, miss_first, miss_second, rise;
+
+    for (int k = 0; k < 15; k++) begin
+      rise = (18 * (k % 5) + 20 * (k / 5)) % 30;
+      if (rise < 15) edges[rise] = q[k];
+      else edges[rise - 15] = ~q[k];
+    end
+
+    ones = $countones(edges);
+    first = (15'd1 << ones) - 15'd1;
+    second = ~((15'd1 << (15 - ones)) - 15'd1);
+    miss_first = $countones(edges ^ first);
+    miss_second = $countones(edges ^ second);
+
+    // A tie leaves the two candidates symmetric about slot 14.5 or 29.5, so the nearer boundary is taken.
+    if (miss_first < miss_second) return ones - 1;
+    if (miss_second < miss_first) return 29 - ones;
+    return (ones <= 7) ? 29 : 14;
+  endfunction
+
+  // SIGNED CODE
+  function automatic logic [4:0] code_of(input logic [14:0] a, input logic [14:0] b, input logic lead);
+    int diff;
+
+    diff = slot_of(a) - slot_of(b);
+    if (diff < 0) diff += 30;
+    if (diff > 15) diff -= 30;
+
+    if (diff >= -3 && diff <= 3) return 5'(diff);
+    if (lead) return (diff > 0) ? 5'(diff) : 5'sd15;
+    return (diff < 0) ? 5'(diff) : -5'sd15;
+  endfunction
+
+  // CLOCK ROOT
+  // Held high while en is low, and glitch-free because en only moves while clk is high.
+  wire logic_clk;
+  sky130_fd_sc_hd__or2b_1 clock_root (.A(clk), .B_N(en), .X(logic_clk));
+
+  // SEQUENCE
+  localparam int EDGE_BITS = $clog2(RAMP_RELEASE + 1);
+  localparam int PHASE_BITS = $clog2(FRAME);
+
+  logic [EDGE_BITS-1:0] wake_edges;
+  logic [PHASE_BITS-1:0] phase;
+  logic running;
+
+  always_ff @(posedge logic_clk or negedge en) begin
+    if (!en) begin
+      wake_edges <= '0;
+      phase <= '0;
+      running <= 1'b0;
+      hold <= 1'b1;
+      ramp_reset <= 1'b1;
+      code <= '0;
+      valid <= 1'b0;
+    end else begin
+      valid <= 1'b0;
+      if (!running) begin
+        wake_edges <= wake_edges + 1'b1;
+        if (wake_edges + 1 == HOLD_RELEASE) hold <= 1'b0;
+        if (wake_edges + 1 == RAMP_RELEASE) begin
+          ramp_reset <= 1'b0;
+          running <= 1'b1;
+          phase <= '0;
+        end
+      end else begin
+        phase <= (phase == PHASE_BITS'(FRAME - 1)) ? '0 : phase + 1'b1;
+        if (phase == '0) begin
+          code <= code_of(qa, qb, order);
+          valid <= 1'b1;
+          ramp_reset <= 1'b1;
+        end
+        if (phase == PHASE_BITS'(FRAME - 1)) ramp_reset <= 1'b0;
+      end
+    end
+  end
+
+endmodule

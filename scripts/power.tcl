@@ -1,0 +1,49 @@
+# Figures of the power bench from the table that its deck wrote.
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set deck [file join $folder run.sp]
+set data [measure::read_table [file join $folder power.txt]]
+set times [measure::column $data time]
+set vdd [measure::deck_param $deck vdd]
+set half [expr {$vdd / 2}]
+set vin [measure::deck_param $deck vin]
+set period [measure::deck_param $deck inj_period]
+
+# SUPPLY CURRENT
+set supply [lmap analog [measure::column $data ianalog] digital [measure::column $data idigital] {
+    expr {$analog + $digital}
+}]
+set active [measure::mean $times $supply [measure::deck_param $deck active_start] [measure::deck_param $deck active_stop]]
+set down [measure::mean $times $supply [measure::deck_param $deck down_start] [measure::deck_param $deck down_stop]]
+measure::figure transistor_active_mw [expr {$active * $vdd * 1e3}]
+measure::figure transistor_powerdown_ua [expr {$down * 1e6}]
+
+# LOGIC SHARE
+set logic [source [file join [file dirname [info script]] logic_share.tcl]]
+measure::figure logic_active_mw [dict get $logic active_mw]
+measure::figure logic_powerdown_ua [dict get $logic powerdown_ua]
+measure::figure active_mw [expr {$active * $vdd * 1e3 + [dict get $logic active_mw]}]
+measure::figure powerdown_ua [expr {$down * 1e6 + [dict get $logic powerdown_ua]}]
+
+# SECOND WAKE
+set rises [measure::crossings $times [measure::column $data en] $half rise]
+if {[llength $rises] != 2} {
+    error "en rises [llength $rises] times, the bench wakes twice"
+}
+set second [lindex $rises 1]
+set expected [expr {$vin / 8e-3}]
+set first {}
+foreach entry [measure::codes $data $half 2e-9] {
+    lassign $entry time code
+    if {$time > $second && $first eq {} && abs($code - $expected) <= 1} {
+        set first $time
+    }
+}
+if {$first eq {}} {
+    error "no valid code within 1 LSB after the second wake"
+}
+measure::figure second_wake_ns [expr {($first - $second) * 1e9}]
+set stop [expr {[lindex $times end] - 0.05e-9}]
+set edges [lrange [measure::phase_edges $data pb $half [expr {$stop - 2 * $period}] $stop] end-30 end]
+measure::figure second_k1_order [measure::k1_order $edges]
