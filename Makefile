@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch
 # LOGIC
 # The kit's functional cell models have no delays, so the sampler samples ideally in d_cosim.
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-IVERILOG := iverilog -g2012 -DFUNCTIONAL -Irtl
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -Irtl
 KIT_MODELS := $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 rtl: build/rtl/mautik_cosim.vvp build/rtl/mautik_tb.vvp

@@ -20,8 +20,8 @@ module mautik_ctrl #(
   // SLOT DECODE
   // Node k = 5 i + j rises in slot (18 j + 20 i) mod 30 of the k=1 mode and falls 15 slots later.
   function automatic int slot_of(input logic [14:0] q);
-    logic [14:0] edges, first, second;
-    int ones, miss_first, miss_second, rise;
+    logic [14:0] edges;
+    int ones, first_votes, rise;
 
     for (int k = 0; k < 15; k++) begin
       rise = (18 * (k % 5) + 20 * (k / 5)) % 30;
@@ -29,15 +29,13 @@ module mautik_ctrl #(
       else edges[rise - 15] = ~q[k];
     end
 
+    // Thermometer from the bottom in slots 0 to 14, from the top in slots 15 to 29
     ones = $countones(edges);
-    first = (15'd1 << ones) - 15'd1;
-    second = ~((15'd1 << (15 - ones)) - 15'd1);
-    miss_first = $countones(edges ^ first);
-    miss_second = $countones(edges ^ second);
+    first_votes = edges[0] + edges[1] + !edges[13] + !edges[14];
 
-    // A tie leaves the two candidates symmetric about slot 14.5 or 29.5, so the nearer boundary is taken.
-    if (miss_first < miss_second) return ones - 1;
-    if (miss_second < miss_first) return 29 - ones;
+    // A tied vote leaves both candidates symmetric about slot 14.5 or 29.5, so the nearer boundary is taken.
+    if (first_votes > 2) return ones - 1;
+    if (first_votes < 2) return 29 - ones;
     return (ones <= 7) ? 29 : 14;
   endfunction
 

@@ -196,6 +196,22 @@ proc measure::settle_time {times values band} {
     return $settled
 }
 
+# Means over consecutive windows of a given width, as {times means}, so ring ripple averages out.
+proc measure::window_means {times values width} {
+    set centres {}
+    set means {}
+    set start [lindex $times 0]
+    while {$start + $width <= [lindex $times end]} {
+        lappend centres [expr {$start + $width / 2}]
+        lappend means [mean $times $values $start [expr {$start + $width}]]
+        set start [expr {$start + $width}]
+    }
+    if {[llength $means] < 2} {
+        error "the table is shorter than two windows"
+    }
+    return [list $centres $means]
+}
+
 # CODES
 # Two's complement of bits given most significant first.
 proc measure::signed {bits} {

@@ -15,7 +15,13 @@ set t_en [lindex [measure::crossings $times [measure::column $data en] $half ris
 if {$t_en eq {}} {
     error "en never rises"
 }
-set settled [measure::settle_time $times [measure::column $data vbn_ring] 0.005]
+# Each line is averaged over injection periods and held to 1% of its final value.
+set settled $t_en
+foreach line {vbn_ring vbp_ring} {
+    lassign [measure::window_means $times [measure::column $data $line] $period] centres means
+    set band [expr {0.01 * abs([lindex $means end])}]
+    set settled [expr {max($settled, [measure::settle_time $centres $means $band])}]
+}
 measure::figure bias_settle_ns [expr {($settled - $t_en) * 1e9}]
 
 # LOCK

@@ -151,6 +151,21 @@ test settle-1 {settling into a band around the final value} -body {
     measure::settle_time {0 1 2 3 4 5} {0 0.5 0.9 0.99 1.0 1.0} 0.02
 } -result 3
 
+test window-means-1 {ripple averages out over whole windows} -body {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 400} {incr n} {
+        lappend times [expr {$n * 0.01}]
+        lappend values [expr {1.0 + 0.1 * sin(2 * acos(-1) * $n * 0.01)}]
+    }
+    lassign [measure::window_means $times $values 1.0] centres means
+    list [llength $means] [lmap mean $means {format %.3f $mean}] [lindex $centres 0]
+} -result {4 {1.000 1.000 1.000 1.000} 0.5}
+
+test window-means-2 {a table shorter than two windows fails} -body {
+    measure::window_means {0 1 2} {0 0 0} 1.5
+} -returnCodes error -result {the table is shorter than two windows}
+
 # CODES
 test signed-1 {five-bit two's complement} -body {
     list [measure::signed {0 1 1 1 1}] [measure::signed {1 0 0 0 1}] [measure::signed {1 1 1 1 1}] [measure::signed {0 0 0 0 0}]

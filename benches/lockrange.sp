@@ -1,0 +1,139 @@
+* lockrange: injection lock of the Cyc-CRO with the clock detuned from 666.67 MHz at the tabulated trim code
+
+.include "$ROOT/spice/trim_table.spice"
+.include "$ROOT/spice/cro.spice"
+
+* SUPPLIES
+vring vdd_ring 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vlogic vddd 0 {vdd}
+vvtc vdd_vtc 0 {vdd}
+
+* REFERENCE CURRENT
+vref_sup ref_sup 0 {vdd}
+iref ref_sup iref 10u
+cref iref 0 1p
+vmid mid 0 {vdd/2}
+
+* CONTROLS
+* en high from the start, so the bias starts at its operating point, and hold released at 1 ns.
+ven en_src 0 {vdd}
+ren en_src en 1k
+vhold hold_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+rhold hold_src hold 1k
+vclkp clkp_src 0 pulse(0 {vdd} {0.75n/(1+detune)} 30p 30p {0.75n/(1+detune)-30p} {1.5n/(1+detune)})
+rclkp clkp_src clk_p 500
+vclkn clkn_src 0 pulse({vdd} 0 {0.75n/(1+detune)} 30p 30p {0.75n/(1+detune)-30p} {1.5n/(1+detune)})
+rclkn clkn_src clk_n 500
+
+* TRIM PINS
+vr5 r5 0 {vdd*trim_ring_b5}
+rr5 r5 trim_ring5 1k
+vr4 r4 0 {vdd*trim_ring_b4}
+rr4 r4 trim_ring4 1k
+vr3 r3 0 {vdd*trim_ring_b3}
+rr3 r3 trim_ring3 1k
+vr2 r2 0 {vdd*trim_ring_b2}
+rr2 r2 trim_ring2 1k
+vr1 r1 0 {vdd*trim_ring_b1}
+rr1 r1 trim_ring1 1k
+vr0 r0 0 {vdd*trim_ring_b0}
+rr0 r0 trim_ring0 1k
+vg4 g4 0 {vdd*trim_gain_b4}
+rg4 g4 trim_gain4 1k
+vg3 g3 0 {vdd*trim_gain_b3}
+rg3 g3 trim_gain3 1k
+vg2 g2 0 {vdd*trim_gain_b2}
+rg2 g2 trim_gain2 1k
+vg1 g1 0 {vdd*trim_gain_b1}
+rg1 g1 trim_gain1 1k
+vg0 g0 0 {vdd*trim_gain_b0}
+rg0 g0 trim_gain0 1k
+
+* BIAS AND CORE
+xbias iref en trim_ring5 trim_ring4 trim_ring3 trim_ring2 trim_ring1 trim_ring0 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 vbp vbn vbp_vtc vdd_bias 0 bias
+xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn clk_p clk_n en hold vdd_ring 0 cro
+xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PHASE BUFFERS AND SAMPLER LOAD
+xbuf0 ph0 en q0 vdd_buf 0 phase_buf
+xfa0 0 q0 0 0 vddd vddd na0 sky130_fd_sc_hd__dfxtp_1
+xfb0 0 q0 0 0 vddd vddd nb0 sky130_fd_sc_hd__dfxtp_1
+cwq0 q0 0 5f
+xbuf1 ph1 en q1 vdd_buf 0 phase_buf
+xfa1 0 q1 0 0 vddd vddd na1 sky130_fd_sc_hd__dfxtp_1
+xfb1 0 q1 0 0 vddd vddd nb1 sky130_fd_sc_hd__dfxtp_1
+cwq1 q1 0 5f
+xbuf2 ph2 en q2 vdd_buf 0 phase_buf
+xfa2 0 q2 0 0 vddd vddd na2 sky130_fd_sc_hd__dfxtp_1
+xfb2 0 q2 0 0 vddd vddd nb2 sky130_fd_sc_hd__dfxtp_1
+cwq2 q2 0 5f
+xbuf3 ph3 en q3 vdd_buf 0 phase_buf
+xfa3 0 q3 0 0 vddd vddd na3 sky130_fd_sc_hd__dfxtp_1
+xfb3 0 q3 0 0 vddd vddd nb3 sky130_fd_sc_hd__dfxtp_1
+cwq3 q3 0 5f
+xbuf4 ph4 en q4 vdd_buf 0 phase_buf
+xfa4 0 q4 0 0 vddd vddd na4 sky130_fd_sc_hd__dfxtp_1
+xfb4 0 q4 0 0 vddd vddd nb4 sky130_fd_sc_hd__dfxtp_1
+cwq4 q4 0 5f
+xbuf5 ph5 en q5 vdd_buf 0 phase_buf
+xfa5 0 q5 0 0 vddd vddd na5 sky130_fd_sc_hd__dfxtp_1
+xfb5 0 q5 0 0 vddd vddd nb5 sky130_fd_sc_hd__dfxtp_1
+cwq5 q5 0 5f
+xbuf6 ph6 en q6 vdd_buf 0 phase_buf
+xfa6 0 q6 0 0 vddd vddd na6 sky130_fd_sc_hd__dfxtp_1
+xfb6 0 q6 0 0 vddd vddd nb6 sky130_fd_sc_hd__dfxtp_1
+cwq6 q6 0 5f
+xbuf7 ph7 en q7 vdd_buf 0 phase_buf
+xfa7 0 q7 0 0 vddd vddd na7 sky130_fd_sc_hd__dfxtp_1
+xfb7 0 q7 0 0 vddd vddd nb7 sky130_fd_sc_hd__dfxtp_1
+cwq7 q7 0 5f
+xbuf8 ph8 en q8 vdd_buf 0 phase_buf
+xfa8 0 q8 0 0 vddd vddd na8 sky130_fd_sc_hd__dfxtp_1
+xfb8 0 q8 0 0 vddd vddd nb8 sky130_fd_sc_hd__dfxtp_1
+cwq8 q8 0 5f
+xbuf9 ph9 en q9 vdd_buf 0 phase_buf
+xfa9 0 q9 0 0 vddd vddd na9 sky130_fd_sc_hd__dfxtp_1
+xfb9 0 q9 0 0 vddd vddd nb9 sky130_fd_sc_hd__dfxtp_1
+cwq9 q9 0 5f
+xbuf10 ph10 en q10 vdd_buf 0 phase_buf
+xfa10 0 q10 0 0 vddd vddd na10 sky130_fd_sc_hd__dfxtp_1
+xfb10 0 q10 0 0 vddd vddd nb10 sky130_fd_sc_hd__dfxtp_1
+cwq10 q10 0 5f
+xbuf11 ph11 en q11 vdd_buf 0 phase_buf
+xfa11 0 q11 0 0 vddd vddd na11 sky130_fd_sc_hd__dfxtp_1
+xfb11 0 q11 0 0 vddd vddd nb11 sky130_fd_sc_hd__dfxtp_1
+cwq11 q11 0 5f
+xbuf12 ph12 en q12 vdd_buf 0 phase_buf
+xfa12 0 q12 0 0 vddd vddd na12 sky130_fd_sc_hd__dfxtp_1
+xfb12 0 q12 0 0 vddd vddd nb12 sky130_fd_sc_hd__dfxtp_1
+cwq12 q12 0 5f
+xbuf13 ph13 en q13 vdd_buf 0 phase_buf
+xfa13 0 q13 0 0 vddd vddd na13 sky130_fd_sc_hd__dfxtp_1
+xfb13 0 q13 0 0 vddd vddd nb13 sky130_fd_sc_hd__dfxtp_1
+cwq13 q13 0 5f
+xbuf14 ph14 en q14 vdd_buf 0 phase_buf
+xfa14 0 q14 0 0 vddd vddd na14 sky130_fd_sc_hd__dfxtp_1
+xfb14 0 q14 0 0 vddd vddd nb14 sky130_fd_sc_hd__dfxtp_1
+cwq14 q14 0 5f
+
+
+.control
+tran 5p 45n
+meas tran r_first when v(ph0)=v(mid) rise=1 from=32n
+meas tran r_last when v(ph0)=v(mid) rise=6 from=32n
+meas tran c_first when v(clk_p)=v(mid) rise=1 from=r_first
+meas tran c_last when v(clk_p)=v(mid) rise=6 from=r_first
+let ring_period = (r_last - r_first) / 5
+let clock_period = (c_last - c_first) / 5
+let period_error = abs(ring_period / clock_period - 1)
+let drift = abs((c_last - r_last) - (c_first - r_first))
+let locked = (period_error lt 1e-3) and (drift lt 5e-12)
+let period_ppm = period_error * 1e6
+let drift_ps = drift * 1e12
+echo "period_error_ppm = $&period_ppm"
+echo "phase_drift_ps = $&drift_ps"
+echo "locked = $&locked"
+.endc
+.end

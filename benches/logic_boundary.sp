@@ -1,0 +1,95 @@
+mautik logic boundary: wake sequence and one code through d_cosim
+
+* The ring is replaced by fixed levels that move from slot 10 to slot 17 between the detector edges.
+.include "$ROOT/spice/logic.spice"
+
+* SUPPLIES
+vddd vddd 0 {vdd}
+vss vss 0 0
+
+* CLOCK AND ENABLE
+* en is launched 0.3 ns after the rising clk edge at 12 ns, edge 0 of the wake.
+vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 5.97n 12n)
+rclk clk_src clk 500
+ven en_src 0 pwl(0 0 12.3n 0 12.33n {vdd})
+ren en_src en 500
+
+* DETECTORS
+* det_b leads det_a by 0.35 ns in every frame, both fall after frame edge 1.
+vdet_a det_a_src 0 pulse(0 {vdd} 73.35n 30p 30p 11.5n 96n)
+rdet_a det_a_src det_a 500
+vdet_b det_b_src 0 pulse(0 {vdd} 73.0n 30p 30p 11.85n 96n)
+rdet_b det_b_src det_b 500
+
+* PHASES
+vph0 ph0_src 0 pulse({vdd} 0 73.17n 30p 30p 8n 96n)
+rph0 ph0_src ph0 500
+vph1 ph1_src 0 0
+rph1 ph1_src ph1 500
+vph2 ph2_src 0 {vdd}
+rph2 ph2_src ph2 500
+vph3 ph3_src 0 0
+rph3 ph3_src ph3 500
+vph4 ph4_src 0 pulse(0 {vdd} 73.17n 30p 30p 8n 96n)
+rph4 ph4_src ph4 500
+vph5 ph5_src 0 0
+rph5 ph5_src ph5 500
+vph6 ph6_src 0 {vdd}
+rph6 ph6_src ph6 500
+vph7 ph7_src 0 pulse({vdd} 0 73.17n 30p 30p 8n 96n)
+rph7 ph7_src ph7 500
+vph8 ph8_src 0 pulse(0 {vdd} 73.17n 30p 30p 8n 96n)
+rph8 ph8_src ph8 500
+vph9 ph9_src 0 pulse({vdd} 0 73.17n 30p 30p 8n 96n)
+rph9 ph9_src ph9 500
+vph10 ph10_src 0 {vdd}
+rph10 ph10_src ph10 500
+vph11 ph11_src 0 pulse({vdd} 0 73.17n 30p 30p 8n 96n)
+rph11 ph11_src ph11 500
+vph12 ph12_src 0 pulse(0 {vdd} 73.17n 30p 30p 8n 96n)
+rph12 ph12_src ph12 500
+vph13 ph13_src 0 {vdd}
+rph13 ph13_src ph13 500
+vph14 ph14_src 0 0
+rph14 ph14_src ph14 500
+
+* LOGIC
+xlogic clk en det_a det_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss mautik_logic
+
+* Analog blocks behind hold and ramp_reset: one kit input each and a wire estimate
+chold_load hold 0 10f
+cramp_load ramp_reset 0 10f
+
+.control
+set num_threads=1
+tran 5p 190n
+let half = v(vddd)[0] / 2
+meas tran hold_fall when v(hold)=$&half fall=1
+meas tran ramp_fall when v(ramp_reset)=$&half fall=1
+meas tran valid_rise when v(valid)=$&half rise=1
+meas tran valid_fall when v(valid)=$&half fall=1
+meas tran valid_rise2 when v(valid)=$&half rise=2
+let hold_release_ns = (hold_fall - 12n) * 1e9
+let ramp_release_ns = (ramp_fall - 12n) * 1e9
+let first_code_ns = (valid_rise - 12n) * 1e9
+let valid_width_ns = (valid_fall - valid_rise) * 1e9
+let frame_ns = (valid_rise2 - valid_rise) * 1e9
+let at_code = valid_rise + 1n
+meas tran c4 find v(code4) at=at_code
+meas tran c3 find v(code3) at=at_code
+meas tran c2 find v(code2) at=at_code
+meas tran c1 find v(code1) at=at_code
+meas tran c0 find v(code0) at=at_code
+meas tran hold_early find v(hold) at=23.5n
+meas tran ramp_early find v(ramp_reset) at=59.5n
+let code = -16 * (c4 gt $&half) + 8 * (c3 gt $&half) + 4 * (c2 gt $&half) + 2 * (c1 gt $&half) + (c0 gt $&half)
+let failures = (abs(code - 7) gt 0) + (hold_early lt $&half) + (ramp_early lt $&half) + (abs(first_code_ns - 72) gt 1) + (abs(valid_width_ns - 12) gt 0.2) + (abs(frame_ns - 96) gt 0.2)
+echo "hold_release_ns = $&hold_release_ns"
+echo "ramp_release_ns = $&ramp_release_ns"
+echo "first_code_ns = $&first_code_ns"
+echo "valid_width_ns = $&valid_width_ns"
+echo "frame_ns = $&frame_ns"
+echo "code = $&code"
+echo "failures = $&failures"
+.endc
+.end

@@ -1,0 +1,132 @@
+# VTC gain against trim_gain, at the tabulated code and from a search at this corner.
+
+namespace eval trim_gain {
+    variable target 6.25        ;# ps/mV, 50 ps per 8 mV
+    variable step 0.008         ;# V, input each side of zero
+}
+
+# TABLE LOOKUP
+# The table keys every code on process_index with nested ternaries: slow, fast, typical.
+proc trim_gain::table_code {text process_index} {
+    if {![regexp {\.param\s+trim_gain_code\s*=\s*\{process_index\s*<\s*-0\.5\s*\?\s*(\d+)\s*:\s*process_index\s*>\s*0\.5\s*\?\s*(\d+)\s*:\s*(\d+)\s*\}} $text -> slow fast typical]} {
+        error "no trim_gain_code line in the trim table"
+    }
+    if {![string is double -strict $process_index]} {
+        error "process_index '$process_index' is not a number"
+    }
+    if {$process_index < -0.5} { return $slow }
+    if {$process_index > 0.5} { return $fast }
+    return $typical
+}
+
+# FIGURE PARSING
+proc trim_gain::figure {text name} {
+    set value ""
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> found]} { set value $found }
+    }
+    if {$value eq "" || ![string is double -strict $value]} {
+        error "no number for $name in the simulator output"
+    }
+    return $value
+}
+
+# Gain from the detector delay difference (t_a - t_b, in s) at -step and +step.
+proc trim_gain::gain {late_minus late_plus} {
+    variable step
+    return [expr {($late_plus - $late_minus) * 1e12 / (2 * $step * 1000)}]
+}
+
+# CODE SEARCH
+# Gain falls as the code raises the current, so a bisection finds the first code at or below
+# the target, and the better of it and the code below wins. Runs are limited by count.
+proc trim_gain::search {measure {low 0} {high 31}} {
+    variable target
+    set cache [dict create]
+    set runs 0
+    set lower $low
+    set upper $high
+    while {$lower < $upper && $runs < 8} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {![dict exists $cache $middle]} {
+            dict set cache $middle [{*}$measure $middle]
+            incr runs
+        }
+        if {[dict get $cache $middle] <= $target} { set upper $middle } else { set lower [expr {$middle + 1}] }
+    }
+    set best $lower
+    foreach code [list $lower [expr {$lower - 1}]] {
+        if {$code < $low || $code > $high} continue
+        if {![dict exists $cache $code]} { dict set cache $code [{*}$measure $code] }
+        if {abs([dict get $cache $code] - $target) < abs([dict get $cache $best] - $target)} { set best $code }
+    }
+    return [list $best [dict get $cache $best]]
+}
+
+# DECK
+proc trim_gain::deck {header netlist vdd code vin} {
+    set bits {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} { lappend bits [expr {($code >> $bit) & 1}] }
+    set lines [list "vtc gain at trim_gain $code, vin $vin" \
+        ".include \"$header\"" ".include \"$netlist\"" \
+        "vdda vdda 0 $vdd" "vdda_vtc vdda_vtc 0 $vdd" "vss vss 0 0" \
+        "iref 0 iref 10u" "ven en_s 0 $vdd" "ren en_s en 1k"]
+    set gain_nodes {}
+    foreach bit {4 3 2 1 0} level $bits {
+        lappend lines "vgain$bit g${bit}_s 0 [expr {$level * $vdd}]" "rgain$bit g${bit}_s g$bit 1k"
+        lappend gain_nodes g$bit
+    }
+    # The ring trim only sets the ring lines, which the vtc does not use.
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend lines "vring$bit r${bit}_s 0 [expr {$bit == 5 ? $vdd : 0}]" "rring$bit r${bit}_s r$bit 1k"
+    }
+    lappend lines "xbias iref en r5 r4 r3 r2 r1 r0 [join $gain_nodes] vbp_ring vbn_ring vbp_vtc vdda vss bias" \
+        "vfb_source vfb_s 0 [expr {0.6 + $vin}]" "rfb vfb_s vfb 500" \
+        "vref_source vref_s 0 0.6" "rref vref_s vref 500" \
+        "vreset reset_s 0 pwl(0 $vdd 1n $vdd 1.03n 0)" "rreset reset_s ramp_reset 200" \
+        "xdut vfb vref ramp_reset vbp_vtc det_a det_b vdda_vtc vss vtc" \
+        "cdet_a det_a 0 38.7f" "cdet_b det_b 0 40.4f" \
+        ".control" "set num_threads=1" "save v(det_a) v(det_b)" "tran 1p 4n 0 5p" \
+        "meas tran t_a when v(det_a)=0.9 rise=1" "meas tran t_b when v(det_b)=0.9 rise=1" \
+        "let late = t_a - t_b" "echo \"late_s = \$&late\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc trim_gain::simulate {code vin} {
+    global env
+    set name [file join $env(SIGNOFF_DIR) gain_${code}_[expr {$vin < 0 ? "minus" : "plus"}].sp]
+    set out [open $name w]
+    puts -nonewline $out [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) $code $vin]
+    close $out
+    if {[catch {exec ngspice -b $name 2>@1} text]} {
+        error "ngspice failed on $name: [lindex [split $text \n] end]"
+    }
+    if {[regexp -line {^\s*Error} $text]} {
+        error "ngspice reported an error on $name"
+    }
+    return [figure $text late_s]
+}
+
+proc trim_gain::measure {code} {
+    variable step
+    return [gain [simulate $code -$step] [simulate $code $step]]
+}
+
+proc trim_gain::main {} {
+    global env
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set table [open [file join $root spice trim_table.spice]]
+    set code [table_code [read $table] $env(SIGNOFF_PROCESS_INDEX)]
+    close $table
+    puts "gain_ps_per_mv = [format %.4g [measure $code]]"
+    lassign [search trim_gain::measure] best best_gain
+    puts "gain_code_best = $best"
+    puts "gain_best_ps_per_mv = [format %.4g $best_gain]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch trim_gain::main message]} {
+        puts stderr "trim_gain: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,59 @@
+.subckt mautik_logic clk en det_a det_b pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss
+
+* INPUT BRIDGES
+* Every input crosses at half the supply with the same delay, so the sampler keeps the analog edge order.
+ain [%vd(clk vss) %vd(en vss) %vd(det_a vss) %vd(det_b vss)
++ %vd(pb14 vss) %vd(pb13 vss) %vd(pb12 vss) %vd(pb11 vss) %vd(pb10 vss) %vd(pb9 vss) %vd(pb8 vss) %vd(pb7 vss) %vd(pb6 vss) %vd(pb5 vss) %vd(pb4 vss) %vd(pb3 vss) %vd(pb2 vss) %vd(pb1 vss) %vd(pb0 vss)]
++ [clk_d en_d det_a_d det_b_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* RTL
+* The first node of each vector is the most significant bit of the port.
+* The RTL has no delays of its own, so the output delay stands for a kit flop's clock to output.
+alogic [clk_d en_d det_a_d det_b_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d]
++ [hold_d ramp_reset_d code4_d code3_d code2_d code1_d code0_d valid_d] logic_rtl
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mautik_cosim.vvp"] delay=300p queue_size=512
+
+* OUTPUT BRIDGES
+aout [hold_d ramp_reset_d code4_d code3_d code2_d code1_d code0_d valid_d]
++ [%vd(hold_q vss) %vd(ramp_reset_q vss) %vd(code4 vss) %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss) %vd(valid vss)] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p input_load=1f
+
+* BUFFERS TO THE ANALOG BLOCKS
+xhold hold_q vss vss vddd vddd hold sky130_fd_sc_hd__buf_2
+xramp_reset ramp_reset_q vss vss vddd vddd ramp_reset sky130_fd_sc_hd__buf_2
+
+* PIN LOADS
+* Liberty pin capacitance at tt plus an estimated wire load on each pin.
+* Phase inputs: two dfxtp_1 D pins and 5f of wire
+cph0 pb0 vss 8.36f
+cph1 pb1 vss 8.36f
+cph2 pb2 vss 8.36f
+cph3 pb3 vss 8.36f
+cph4 pb4 vss 8.36f
+cph5 pb5 vss 8.36f
+cph6 pb6 vss 8.36f
+cph7 pb7 vss 8.36f
+cph8 pb8 vss 8.36f
+cph9 pb9 vss 8.36f
+cph10 pb10 vss 8.36f
+cph11 pb11 vss 8.36f
+cph12 pb12 vss 8.36f
+cph13 pb13 vss 8.36f
+cph14 pb14 vss 8.36f
+* det_a: 16 dfxtp_1 CLK pins and 10f of wire
+cdet_a det_a vss 38.7f
+* det_b: 15 dfxtp_1 CLK pins, one D pin and 10f of wire
+cdet_b det_b vss 38.59f
+* clk: the or2b_1 clock root and 5f of wire
+cclk clk vss 6.73f
+* en: the clock root and 15 reset or set pins of dfrtp_1 and dfstp_1, and 10f of wire
+cen en vss 65f
+* Outputs: one kit input pin and 5f of wire at the receiver
+ccode4 code4 vss 6.73f
+ccode3 code3 vss 6.73f
+ccode2 code2 vss 6.73f
+ccode1 code1 vss 6.73f
+ccode0 code0 vss 6.73f
+cvalid valid vss 6.73f
+.ends

@@ -1,0 +1,80 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim_gain.tcl]
+
+# TABLE LOOKUP
+set table {.param trim_gain_code = {process_index < -0.5 ? 21 : process_index > 0.5 ? 9 : 16}}
+
+test table-slow {slow corner reads the first code} -body {
+    trim_gain::table_code $table -1
+} -result 21
+
+test table-fast {fast corner reads the second code} -body {
+    trim_gain::table_code $table 1
+} -result 9
+
+test table-typical {typical corner reads the last code} -body {
+    trim_gain::table_code $table 0
+} -result 16
+
+test table-missing {a table without the gain line fails} -body {
+    trim_gain::table_code {.param trim_ring_code = 32} 0
+} -returnCodes error -match glob -result {no trim_gain_code*}
+
+# FIGURES
+test figure-known {reads the last printed value} -body {
+    trim_gain::figure "late_s = 1e-12\nnoise\nlate_s = -5.0e-11\n" late_s
+} -result -5.0e-11
+
+test figure-missing {no figure fails} -body {
+    trim_gain::figure "Error: measure t_a failed\n" late_s
+} -returnCodes error -match glob -result {no number*}
+
+test figure-garbled {a non-number fails} -body {
+    trim_gain::figure "late_s = nan-ish\n" late_s
+} -returnCodes error -match glob -result {no number*}
+
+# GAIN
+# 50 ps each way over +/-8 mV is 6.25 ps/mV; swapped inputs flip the sign.
+test gain-known {100 ps over 16 mV} -body {
+    format %.4f [trim_gain::gain -50e-12 50e-12]
+} -result 6.2500
+
+test gain-sign {a swapped pair gives a negative gain} -body {
+    format %.4f [trim_gain::gain 50e-12 -50e-12]
+} -result -6.2500
+
+# SEARCH
+# Synthetic gain falling with the code: 6.25 * 20 / (code + 4), exact at 16.
+proc falling {code} { expr {6.25 * 20.0 / ($code + 4)} }
+test search-exact {finds the code whose gain is the target} -body {
+    lindex [trim_gain::search falling] 0
+} -result 16
+
+# 6.25 * 20.4 / (code + 4): code 16 gives 6.375 and 17 gives 6.071, so 16 is nearer.
+proc above {code} { expr {6.25 * 20.4 / ($code + 4)} }
+test search-nearer-below {picks the nearer of two neighbours when the lower is better} -body {
+    lindex [trim_gain::search above] 0
+} -result 16
+
+# 6.25 * 20.7 / (code + 4): code 16 gives 6.47 and 17 gives 6.16, so 17 is nearer.
+proc nearer {code} { expr {6.25 * 20.7 / ($code + 4)} }
+test search-nearer-above {picks the nearer neighbour in the other order} -body {
+    lindex [trim_gain::search nearer] 0
+} -result 17
+
+proc counted {code} { incr ::calls; falling $code }
+test search-count {the search is limited by count} -body {
+    set ::calls 0
+    trim_gain::search counted
+    expr {$::calls <= 10}
+} -result 1
+
+proc broken {code} { error "ngspice failed" }
+test search-failure {a failed run stops the search} -body {
+    trim_gain::search broken
+} -returnCodes error -result {ngspice failed}
+
+cleanupTests
