@@ -7,7 +7,7 @@ TB ?= wake
 CORNER ?= tt
 VIEW ?= sch
 
-BENCHES := wake transfer offset power trim lockrange sampler mode vtc_sat
+BENCHES := wake transfer power offset vtc_sat trim trim_gain lockrange mode sampler logic_boundary
 CORNERS := tt ss ff
 VIEWS := sch rcx model
 
@@ -49,9 +49,25 @@ build/rtl/mautik_tb.vvp: $(RTL) tests/rtl/mautik_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ -s mautik_tb $(RTL) tests/rtl/mautik_tb.sv $(KIT_MODELS)
 
+# vvp exits with 0 whatever the testbench found, so its figures decide.
 .PHONY: rtl-test
 rtl-test: build/rtl/mautik_tb.vvp
-	vvp -n $<
+	vvp -n $< | tee build/rtl/mautik_tb.log
+	@grep -qx 'failures = 0' build/rtl/mautik_tb.log && grep -qx 'unknown_outputs = 0' build/rtl/mautik_tb.log \
+	  || { echo "rtl-test: the testbench reported failures or unknown outputs" >&2; exit 1; }
+
+# LOGIC POWER
+# A netlist of the logic on the kit's cells, for its share of power from Liberty.
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+rtl: build/rtl/mautik_synth.v
+
+build/rtl/mautik_synth.v: $(RTL)
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -p "read_liberty -lib $(LIBERTY_TT); \
+	  read_slang --keep-hierarchy --ignore-initial $(RTL) --top mautik_cosim; synth -top mautik_cosim; \
+	  dfflibmap -liberty $(LIBERTY_TT); abc -liberty $(LIBERTY_TT); opt_clean; \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; write_verilog -noattr $@"
 
 # BENCHES
 sim: netlist rtl

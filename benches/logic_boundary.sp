@@ -22,6 +22,7 @@ vdet_b det_b_src 0 pulse(0 {vdd} 73.0n 30p 30p 11.85n 96n)
 rdet_b det_b_src det_b 500
 
 * PHASES
+* Every complement input moves with its true input.
 vph0 ph0_src 0 pulse({vdd} 0 73.17n 30p 30p 8n 96n)
 rph0 ph0_src ph0 500
 vph1 ph1_src 0 0
@@ -52,9 +53,41 @@ vph13 ph13_src 0 {vdd}
 rph13 ph13_src ph13 500
 vph14 ph14_src 0 0
 rph14 ph14_src ph14 500
+vphb0 phb0_src 0 pulse(0 {vdd} 73.17n 30p 30p 8n 96n)
+rphb0 phb0_src phb0 500
+vphb1 phb1_src 0 {vdd}
+rphb1 phb1_src phb1 500
+vphb2 phb2_src 0 0
+rphb2 phb2_src phb2 500
+vphb3 phb3_src 0 {vdd}
+rphb3 phb3_src phb3 500
+vphb4 phb4_src 0 pulse({vdd} 0 73.17n 30p 30p 8n 96n)
+rphb4 phb4_src phb4 500
+vphb5 phb5_src 0 {vdd}
+rphb5 phb5_src phb5 500
+vphb6 phb6_src 0 0
+rphb6 phb6_src phb6 500
+vphb7 phb7_src 0 pulse(0 {vdd} 73.17n 30p 30p 8n 96n)
+rphb7 phb7_src phb7 500
+vphb8 phb8_src 0 pulse({vdd} 0 73.17n 30p 30p 8n 96n)
+rphb8 phb8_src phb8 500
+vphb9 phb9_src 0 pulse(0 {vdd} 73.17n 30p 30p 8n 96n)
+rphb9 phb9_src phb9 500
+vphb10 phb10_src 0 0
+rphb10 phb10_src phb10 500
+vphb11 phb11_src 0 pulse(0 {vdd} 73.17n 30p 30p 8n 96n)
+rphb11 phb11_src phb11 500
+vphb12 phb12_src 0 pulse({vdd} 0 73.17n 30p 30p 8n 96n)
+rphb12 phb12_src phb12 500
+vphb13 phb13_src 0 0
+rphb13 phb13_src phb13 500
+vphb14 phb14_src 0 {vdd}
+rphb14 phb14_src phb14 500
 
 * LOGIC
-xlogic clk en det_a det_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss mautik_logic
+xlogic clk en det_a det_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
++ phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 phb8 phb9 phb10 phb11 phb12 phb13 phb14
++ hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss mautik_logic
 
 * Analog blocks behind hold and ramp_reset: one kit input each and a wire estimate
 chold_load hold 0 10f

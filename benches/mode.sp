@@ -17,9 +17,11 @@ cref iref 0 1p
 vmid mid 0 {vdd/2}
 
 * CONTROLS
-* en high and hold low from the start. The injection clock is static.
+* The bias and buffers run while the injection cell's en is low, so its injectors are off and load both pair nodes alike in either mode.
 ven en_src 0 {vdd}
 ren en_src en 1k
+vinj inj_src 0 0
+rinj inj_src inj_en 1k
 vhold hold_src 0 0
 rhold hold_src hold 1k
 vclkp clkp_src 0 0
@@ -53,70 +55,56 @@ rg0 g0 trim_gain0 1k
 
 * BIAS AND CORE
 xbias iref en trim_ring5 trim_ring4 trim_ring3 trim_ring2 trim_ring1 trim_ring0 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 vbp vbn vbp_vtc vdd_bias 0 bias
-xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn clk_p clk_n en hold vdd_ring 0 cro
+xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn clk_p clk_n inj_en hold vdd_ring 0 cro
 xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PHASE BUFFERS AND SAMPLER LOAD
-xbuf0 ph0 en q0 vdd_buf 0 phase_buf
-xfa0 0 q0 0 0 vddd vddd na0 sky130_fd_sc_hd__dfxtp_1
-xfb0 0 q0 0 0 vddd vddd nb0 sky130_fd_sc_hd__dfxtp_1
+* PHASE BUFFERS
+* Each ring node drives one buffer input as in the top level. The flops behind the buffers do not reach the ring, so a wire estimate stands in for them.
+xbuf0 ph0 en q0 qb0 vdd_buf 0 phase_buf
 cwq0 q0 0 5f
-xbuf1 ph1 en q1 vdd_buf 0 phase_buf
-xfa1 0 q1 0 0 vddd vddd na1 sky130_fd_sc_hd__dfxtp_1
-xfb1 0 q1 0 0 vddd vddd nb1 sky130_fd_sc_hd__dfxtp_1
+cwqb0 qb0 0 5f
+xbuf1 ph1 en q1 qb1 vdd_buf 0 phase_buf
 cwq1 q1 0 5f
-xbuf2 ph2 en q2 vdd_buf 0 phase_buf
-xfa2 0 q2 0 0 vddd vddd na2 sky130_fd_sc_hd__dfxtp_1
-xfb2 0 q2 0 0 vddd vddd nb2 sky130_fd_sc_hd__dfxtp_1
+cwqb1 qb1 0 5f
+xbuf2 ph2 en q2 qb2 vdd_buf 0 phase_buf
 cwq2 q2 0 5f
-xbuf3 ph3 en q3 vdd_buf 0 phase_buf
-xfa3 0 q3 0 0 vddd vddd na3 sky130_fd_sc_hd__dfxtp_1
-xfb3 0 q3 0 0 vddd vddd nb3 sky130_fd_sc_hd__dfxtp_1
+cwqb2 qb2 0 5f
+xbuf3 ph3 en q3 qb3 vdd_buf 0 phase_buf
 cwq3 q3 0 5f
-xbuf4 ph4 en q4 vdd_buf 0 phase_buf
-xfa4 0 q4 0 0 vddd vddd na4 sky130_fd_sc_hd__dfxtp_1
-xfb4 0 q4 0 0 vddd vddd nb4 sky130_fd_sc_hd__dfxtp_1
+cwqb3 qb3 0 5f
+xbuf4 ph4 en q4 qb4 vdd_buf 0 phase_buf
 cwq4 q4 0 5f
-xbuf5 ph5 en q5 vdd_buf 0 phase_buf
-xfa5 0 q5 0 0 vddd vddd na5 sky130_fd_sc_hd__dfxtp_1
-xfb5 0 q5 0 0 vddd vddd nb5 sky130_fd_sc_hd__dfxtp_1
+cwqb4 qb4 0 5f
+xbuf5 ph5 en q5 qb5 vdd_buf 0 phase_buf
 cwq5 q5 0 5f
-xbuf6 ph6 en q6 vdd_buf 0 phase_buf
-xfa6 0 q6 0 0 vddd vddd na6 sky130_fd_sc_hd__dfxtp_1
-xfb6 0 q6 0 0 vddd vddd nb6 sky130_fd_sc_hd__dfxtp_1
+cwqb5 qb5 0 5f
+xbuf6 ph6 en q6 qb6 vdd_buf 0 phase_buf
 cwq6 q6 0 5f
-xbuf7 ph7 en q7 vdd_buf 0 phase_buf
-xfa7 0 q7 0 0 vddd vddd na7 sky130_fd_sc_hd__dfxtp_1
-xfb7 0 q7 0 0 vddd vddd nb7 sky130_fd_sc_hd__dfxtp_1
+cwqb6 qb6 0 5f
+xbuf7 ph7 en q7 qb7 vdd_buf 0 phase_buf
 cwq7 q7 0 5f
-xbuf8 ph8 en q8 vdd_buf 0 phase_buf
-xfa8 0 q8 0 0 vddd vddd na8 sky130_fd_sc_hd__dfxtp_1
-xfb8 0 q8 0 0 vddd vddd nb8 sky130_fd_sc_hd__dfxtp_1
+cwqb7 qb7 0 5f
+xbuf8 ph8 en q8 qb8 vdd_buf 0 phase_buf
 cwq8 q8 0 5f
-xbuf9 ph9 en q9 vdd_buf 0 phase_buf
-xfa9 0 q9 0 0 vddd vddd na9 sky130_fd_sc_hd__dfxtp_1
-xfb9 0 q9 0 0 vddd vddd nb9 sky130_fd_sc_hd__dfxtp_1
+cwqb8 qb8 0 5f
+xbuf9 ph9 en q9 qb9 vdd_buf 0 phase_buf
 cwq9 q9 0 5f
-xbuf10 ph10 en q10 vdd_buf 0 phase_buf
-xfa10 0 q10 0 0 vddd vddd na10 sky130_fd_sc_hd__dfxtp_1
-xfb10 0 q10 0 0 vddd vddd nb10 sky130_fd_sc_hd__dfxtp_1
+cwqb9 qb9 0 5f
+xbuf10 ph10 en q10 qb10 vdd_buf 0 phase_buf
 cwq10 q10 0 5f
-xbuf11 ph11 en q11 vdd_buf 0 phase_buf
-xfa11 0 q11 0 0 vddd vddd na11 sky130_fd_sc_hd__dfxtp_1
-xfb11 0 q11 0 0 vddd vddd nb11 sky130_fd_sc_hd__dfxtp_1
+cwqb10 qb10 0 5f
+xbuf11 ph11 en q11 qb11 vdd_buf 0 phase_buf
 cwq11 q11 0 5f
-xbuf12 ph12 en q12 vdd_buf 0 phase_buf
-xfa12 0 q12 0 0 vddd vddd na12 sky130_fd_sc_hd__dfxtp_1
-xfb12 0 q12 0 0 vddd vddd nb12 sky130_fd_sc_hd__dfxtp_1
+cwqb11 qb11 0 5f
+xbuf12 ph12 en q12 qb12 vdd_buf 0 phase_buf
 cwq12 q12 0 5f
-xbuf13 ph13 en q13 vdd_buf 0 phase_buf
-xfa13 0 q13 0 0 vddd vddd na13 sky130_fd_sc_hd__dfxtp_1
-xfb13 0 q13 0 0 vddd vddd nb13 sky130_fd_sc_hd__dfxtp_1
+cwqb12 qb12 0 5f
+xbuf13 ph13 en q13 qb13 vdd_buf 0 phase_buf
 cwq13 q13 0 5f
-xbuf14 ph14 en q14 vdd_buf 0 phase_buf
-xfa14 0 q14 0 0 vddd vddd na14 sky130_fd_sc_hd__dfxtp_1
-xfb14 0 q14 0 0 vddd vddd nb14 sky130_fd_sc_hd__dfxtp_1
+cwqb13 qb13 0 5f
+xbuf14 ph14 en q14 qb14 vdd_buf 0 phase_buf
 cwq14 q14 0 5f
+cwqb14 qb14 0 5f
 
 
 * START IN ONE MODE

@@ -48,9 +48,9 @@ rreset reset_s ramp_reset 200
 xdut vfb vref ramp_reset vbp_vtc det_a det_b vdda_vtc vss vtc
 
 * LOADS
-* Sampler pin capacitance from the kit Liberty (CLK 1.794 fF, D 1.678 fF) plus a 10 fF wire estimate.
-cdet_a det_a 0 38.7f
-cdet_b det_b 0 40.4f
+* Sampler pins from the kit Liberty as at the top level: det_a clocks 31 flops (1.794 fF each), det_b 30 and one D pin (1.678 fF), each with a 10 fF wire estimate.
+cdet_a det_a 0 65.61f
+cdet_b det_b 0 65.5f
 
 .control
 save v(det_a) v(det_b)

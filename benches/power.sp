@@ -24,6 +24,8 @@ ren en_s en 100
 save en clk_inj_p valid code4 code3 code2 code1 code0 vdda#branch vddd#branch
 + xdut.pb0 xdut.pb1 xdut.pb2 xdut.pb3 xdut.pb4 xdut.pb5 xdut.pb6 xdut.pb7
 + xdut.pb8 xdut.pb9 xdut.pb10 xdut.pb11 xdut.pb12 xdut.pb13 xdut.pb14
++ xdut.pbn0 xdut.pbn1 xdut.pbn2 xdut.pbn3 xdut.pbn4 xdut.pbn5 xdut.pbn6 xdut.pbn7
++ xdut.pbn8 xdut.pbn9 xdut.pbn10 xdut.pbn11 xdut.pbn12 xdut.pbn13 xdut.pbn14
 run
 let pb0 = v(xdut.pb0)
 let pb1 = v(xdut.pb1)
@@ -40,10 +42,25 @@ let pb11 = v(xdut.pb11)
 let pb12 = v(xdut.pb12)
 let pb13 = v(xdut.pb13)
 let pb14 = v(xdut.pb14)
+let pbn0 = v(xdut.pbn0)
+let pbn1 = v(xdut.pbn1)
+let pbn2 = v(xdut.pbn2)
+let pbn3 = v(xdut.pbn3)
+let pbn4 = v(xdut.pbn4)
+let pbn5 = v(xdut.pbn5)
+let pbn6 = v(xdut.pbn6)
+let pbn7 = v(xdut.pbn7)
+let pbn8 = v(xdut.pbn8)
+let pbn9 = v(xdut.pbn9)
+let pbn10 = v(xdut.pbn10)
+let pbn11 = v(xdut.pbn11)
+let pbn12 = v(xdut.pbn12)
+let pbn13 = v(xdut.pbn13)
+let pbn14 = v(xdut.pbn14)
 let ianalog = -vdda#branch
 let idigital = -vddd#branch
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt en clk_inj_p valid code4 code3 code2 code1 code0 ianalog idigital pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14
+wrdata power.txt en clk_inj_p valid code4 code3 code2 code1 code0 ianalog idigital pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 pbn6 pbn7 pbn8 pbn9 pbn10 pbn11 pbn12 pbn13 pbn14
 .endc
 .end

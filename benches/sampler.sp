@@ -61,70 +61,56 @@ xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn cl
 xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE BUFFERS AND SAMPLER BANKS
-xbuf0 ph0 en q0 vdd_buf 0 phase_buf
-xfa0 det_a q0 0 0 vddd vddd qa0 sky130_fd_sc_hd__dfxtp_1
-xfb0 det_b q0 0 0 vddd vddd qb0 sky130_fd_sc_hd__dfxtp_1
-cwq0 q0 0 5f
-xbuf1 ph1 en q1 vdd_buf 0 phase_buf
-xfa1 det_a q1 0 0 vddd vddd qa1 sky130_fd_sc_hd__dfxtp_1
-xfb1 det_b q1 0 0 vddd vddd qb1 sky130_fd_sc_hd__dfxtp_1
-cwq1 q1 0 5f
-xbuf2 ph2 en q2 vdd_buf 0 phase_buf
-xfa2 det_a q2 0 0 vddd vddd qa2 sky130_fd_sc_hd__dfxtp_1
-xfb2 det_b q2 0 0 vddd vddd qb2 sky130_fd_sc_hd__dfxtp_1
-cwq2 q2 0 5f
-xbuf3 ph3 en q3 vdd_buf 0 phase_buf
-xfa3 det_a q3 0 0 vddd vddd qa3 sky130_fd_sc_hd__dfxtp_1
-xfb3 det_b q3 0 0 vddd vddd qb3 sky130_fd_sc_hd__dfxtp_1
-cwq3 q3 0 5f
-xbuf4 ph4 en q4 vdd_buf 0 phase_buf
-xfa4 det_a q4 0 0 vddd vddd qa4 sky130_fd_sc_hd__dfxtp_1
-xfb4 det_b q4 0 0 vddd vddd qb4 sky130_fd_sc_hd__dfxtp_1
-cwq4 q4 0 5f
-xbuf5 ph5 en q5 vdd_buf 0 phase_buf
-xfa5 det_a q5 0 0 vddd vddd qa5 sky130_fd_sc_hd__dfxtp_1
-xfb5 det_b q5 0 0 vddd vddd qb5 sky130_fd_sc_hd__dfxtp_1
-cwq5 q5 0 5f
-xbuf6 ph6 en q6 vdd_buf 0 phase_buf
-xfa6 det_a q6 0 0 vddd vddd qa6 sky130_fd_sc_hd__dfxtp_1
-xfb6 det_b q6 0 0 vddd vddd qb6 sky130_fd_sc_hd__dfxtp_1
-cwq6 q6 0 5f
-xbuf7 ph7 en q7 vdd_buf 0 phase_buf
-xfa7 det_a q7 0 0 vddd vddd qa7 sky130_fd_sc_hd__dfxtp_1
-xfb7 det_b q7 0 0 vddd vddd qb7 sky130_fd_sc_hd__dfxtp_1
-cwq7 q7 0 5f
-xbuf8 ph8 en q8 vdd_buf 0 phase_buf
-xfa8 det_a q8 0 0 vddd vddd qa8 sky130_fd_sc_hd__dfxtp_1
-xfb8 det_b q8 0 0 vddd vddd qb8 sky130_fd_sc_hd__dfxtp_1
-cwq8 q8 0 5f
-xbuf9 ph9 en q9 vdd_buf 0 phase_buf
-xfa9 det_a q9 0 0 vddd vddd qa9 sky130_fd_sc_hd__dfxtp_1
-xfb9 det_b q9 0 0 vddd vddd qb9 sky130_fd_sc_hd__dfxtp_1
-cwq9 q9 0 5f
-xbuf10 ph10 en q10 vdd_buf 0 phase_buf
-xfa10 det_a q10 0 0 vddd vddd qa10 sky130_fd_sc_hd__dfxtp_1
-xfb10 det_b q10 0 0 vddd vddd qb10 sky130_fd_sc_hd__dfxtp_1
-cwq10 q10 0 5f
-xbuf11 ph11 en q11 vdd_buf 0 phase_buf
-xfa11 det_a q11 0 0 vddd vddd qa11 sky130_fd_sc_hd__dfxtp_1
-xfb11 det_b q11 0 0 vddd vddd qb11 sky130_fd_sc_hd__dfxtp_1
-cwq11 q11 0 5f
-xbuf12 ph12 en q12 vdd_buf 0 phase_buf
-xfa12 det_a q12 0 0 vddd vddd qa12 sky130_fd_sc_hd__dfxtp_1
-xfb12 det_b q12 0 0 vddd vddd qb12 sky130_fd_sc_hd__dfxtp_1
-cwq12 q12 0 5f
-xbuf13 ph13 en q13 vdd_buf 0 phase_buf
-xfa13 det_a q13 0 0 vddd vddd qa13 sky130_fd_sc_hd__dfxtp_1
-xfb13 det_b q13 0 0 vddd vddd qb13 sky130_fd_sc_hd__dfxtp_1
-cwq13 q13 0 5f
-xbuf14 ph14 en q14 vdd_buf 0 phase_buf
-xfa14 det_a q14 0 0 vddd vddd qa14 sky130_fd_sc_hd__dfxtp_1
-xfb14 det_b q14 0 0 vddd vddd qb14 sky130_fd_sc_hd__dfxtp_1
-cwq14 q14 0 5f
+* Each output carries two dfxtp_1 D pins at their Liberty capacitance and 5f of wire.
+* The 60 bank flops would cost three times the rest of this run, and their decisions come from the flop runs.
+xbuf0 ph0 en q0 qn0 vdd_buf 0 phase_buf
+cq0 q0 0 8.36f
+cqn0 qn0 0 8.36f
+xbuf1 ph1 en q1 qn1 vdd_buf 0 phase_buf
+cq1 q1 0 8.36f
+cqn1 qn1 0 8.36f
+xbuf2 ph2 en q2 qn2 vdd_buf 0 phase_buf
+cq2 q2 0 8.36f
+cqn2 qn2 0 8.36f
+xbuf3 ph3 en q3 qn3 vdd_buf 0 phase_buf
+cq3 q3 0 8.36f
+cqn3 qn3 0 8.36f
+xbuf4 ph4 en q4 qn4 vdd_buf 0 phase_buf
+cq4 q4 0 8.36f
+cqn4 qn4 0 8.36f
+xbuf5 ph5 en q5 qn5 vdd_buf 0 phase_buf
+cq5 q5 0 8.36f
+cqn5 qn5 0 8.36f
+xbuf6 ph6 en q6 qn6 vdd_buf 0 phase_buf
+cq6 q6 0 8.36f
+cqn6 qn6 0 8.36f
+xbuf7 ph7 en q7 qn7 vdd_buf 0 phase_buf
+cq7 q7 0 8.36f
+cqn7 qn7 0 8.36f
+xbuf8 ph8 en q8 qn8 vdd_buf 0 phase_buf
+cq8 q8 0 8.36f
+cqn8 qn8 0 8.36f
+xbuf9 ph9 en q9 qn9 vdd_buf 0 phase_buf
+cq9 q9 0 8.36f
+cqn9 qn9 0 8.36f
+xbuf10 ph10 en q10 qn10 vdd_buf 0 phase_buf
+cq10 q10 0 8.36f
+cqn10 qn10 0 8.36f
+xbuf11 ph11 en q11 qn11 vdd_buf 0 phase_buf
+cq11 q11 0 8.36f
+cqn11 qn11 0 8.36f
+xbuf12 ph12 en q12 qn12 vdd_buf 0 phase_buf
+cq12 q12 0 8.36f
+cqn12 qn12 0 8.36f
+xbuf13 ph13 en q13 qn13 vdd_buf 0 phase_buf
+cq13 q13 0 8.36f
+cqn13 qn13 0 8.36f
+xbuf14 ph14 en q14 qn14 vdd_buf 0 phase_buf
+cq14 q14 0 8.36f
+cqn14 qn14 0 8.36f
 
 * DETECTOR OUTPUTS
-* Both detectors stay low here, so the banks load the buffers without being clocked.
-* Each net carries its sampler pins and a 10f wire estimate behind a replica of the detector's output inverter.
+* Both detectors stay low here. Each net carries its order flop and a 10f wire estimate behind a replica of the detector's output inverter.
 vdet_src det_src 0 {vdd}
 rdet det_src det_in 500
 xdrva_n det_a det_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -137,79 +123,144 @@ cwdet_b det_b 0 10f
 
 .control
 set num_threads=1
-tran 5p 50n
+tran 5p 52n
 let half = v(vddd)[0] / 2
 let t_edges = 46.5n
-let t_check = t_edges + 1.5n
-meas tran rise0 when v(q0)=$&half rise=1 from=$&t_edges
-meas tran fall0 when v(q0)=$&half fall=1 from=$&t_edges
+* Each buffered edge is taken after its own ring crossing, so a period that wanders before lock cannot pair it with another cycle.
+meas tran node_rise0 when v(ph0)=$&half rise=1 from=$&t_edges
+meas tran node_fall0 when v(ph0)=$&half fall=1 from=$&t_edges
+meas tran rise0 when v(q0)=$&half rise=1 from=$&node_rise0
+meas tran riseb0 when v(qn0)=$&half rise=1 from=$&node_fall0
+echo "node_rise0 = $&node_rise0"
+echo "node_fall0 = $&node_fall0"
 echo "edge_rise0 = $&rise0"
-echo "edge_fall0 = $&fall0"
-meas tran rise1 when v(q1)=$&half rise=1 from=$&t_edges
-meas tran fall1 when v(q1)=$&half fall=1 from=$&t_edges
+echo "edge_riseb0 = $&riseb0"
+meas tran node_rise1 when v(ph1)=$&half rise=1 from=$&t_edges
+meas tran node_fall1 when v(ph1)=$&half fall=1 from=$&t_edges
+meas tran rise1 when v(q1)=$&half rise=1 from=$&node_rise1
+meas tran riseb1 when v(qn1)=$&half rise=1 from=$&node_fall1
+echo "node_rise1 = $&node_rise1"
+echo "node_fall1 = $&node_fall1"
 echo "edge_rise1 = $&rise1"
-echo "edge_fall1 = $&fall1"
-meas tran rise2 when v(q2)=$&half rise=1 from=$&t_edges
-meas tran fall2 when v(q2)=$&half fall=1 from=$&t_edges
+echo "edge_riseb1 = $&riseb1"
+meas tran node_rise2 when v(ph2)=$&half rise=1 from=$&t_edges
+meas tran node_fall2 when v(ph2)=$&half fall=1 from=$&t_edges
+meas tran rise2 when v(q2)=$&half rise=1 from=$&node_rise2
+meas tran riseb2 when v(qn2)=$&half rise=1 from=$&node_fall2
+echo "node_rise2 = $&node_rise2"
+echo "node_fall2 = $&node_fall2"
 echo "edge_rise2 = $&rise2"
-echo "edge_fall2 = $&fall2"
-meas tran rise3 when v(q3)=$&half rise=1 from=$&t_edges
-meas tran fall3 when v(q3)=$&half fall=1 from=$&t_edges
+echo "edge_riseb2 = $&riseb2"
+meas tran node_rise3 when v(ph3)=$&half rise=1 from=$&t_edges
+meas tran node_fall3 when v(ph3)=$&half fall=1 from=$&t_edges
+meas tran rise3 when v(q3)=$&half rise=1 from=$&node_rise3
+meas tran riseb3 when v(qn3)=$&half rise=1 from=$&node_fall3
+echo "node_rise3 = $&node_rise3"
+echo "node_fall3 = $&node_fall3"
 echo "edge_rise3 = $&rise3"
-echo "edge_fall3 = $&fall3"
-meas tran rise4 when v(q4)=$&half rise=1 from=$&t_edges
-meas tran fall4 when v(q4)=$&half fall=1 from=$&t_edges
+echo "edge_riseb3 = $&riseb3"
+meas tran node_rise4 when v(ph4)=$&half rise=1 from=$&t_edges
+meas tran node_fall4 when v(ph4)=$&half fall=1 from=$&t_edges
+meas tran rise4 when v(q4)=$&half rise=1 from=$&node_rise4
+meas tran riseb4 when v(qn4)=$&half rise=1 from=$&node_fall4
+echo "node_rise4 = $&node_rise4"
+echo "node_fall4 = $&node_fall4"
 echo "edge_rise4 = $&rise4"
-echo "edge_fall4 = $&fall4"
-meas tran rise5 when v(q5)=$&half rise=1 from=$&t_edges
-meas tran fall5 when v(q5)=$&half fall=1 from=$&t_edges
+echo "edge_riseb4 = $&riseb4"
+meas tran node_rise5 when v(ph5)=$&half rise=1 from=$&t_edges
+meas tran node_fall5 when v(ph5)=$&half fall=1 from=$&t_edges
+meas tran rise5 when v(q5)=$&half rise=1 from=$&node_rise5
+meas tran riseb5 when v(qn5)=$&half rise=1 from=$&node_fall5
+echo "node_rise5 = $&node_rise5"
+echo "node_fall5 = $&node_fall5"
 echo "edge_rise5 = $&rise5"
-echo "edge_fall5 = $&fall5"
-meas tran rise6 when v(q6)=$&half rise=1 from=$&t_edges
-meas tran fall6 when v(q6)=$&half fall=1 from=$&t_edges
+echo "edge_riseb5 = $&riseb5"
+meas tran node_rise6 when v(ph6)=$&half rise=1 from=$&t_edges
+meas tran node_fall6 when v(ph6)=$&half fall=1 from=$&t_edges
+meas tran rise6 when v(q6)=$&half rise=1 from=$&node_rise6
+meas tran riseb6 when v(qn6)=$&half rise=1 from=$&node_fall6
+echo "node_rise6 = $&node_rise6"
+echo "node_fall6 = $&node_fall6"
 echo "edge_rise6 = $&rise6"
-echo "edge_fall6 = $&fall6"
-meas tran rise7 when v(q7)=$&half rise=1 from=$&t_edges
-meas tran fall7 when v(q7)=$&half fall=1 from=$&t_edges
+echo "edge_riseb6 = $&riseb6"
+meas tran node_rise7 when v(ph7)=$&half rise=1 from=$&t_edges
+meas tran node_fall7 when v(ph7)=$&half fall=1 from=$&t_edges
+meas tran rise7 when v(q7)=$&half rise=1 from=$&node_rise7
+meas tran riseb7 when v(qn7)=$&half rise=1 from=$&node_fall7
+echo "node_rise7 = $&node_rise7"
+echo "node_fall7 = $&node_fall7"
 echo "edge_rise7 = $&rise7"
-echo "edge_fall7 = $&fall7"
-meas tran rise8 when v(q8)=$&half rise=1 from=$&t_edges
-meas tran fall8 when v(q8)=$&half fall=1 from=$&t_edges
+echo "edge_riseb7 = $&riseb7"
+meas tran node_rise8 when v(ph8)=$&half rise=1 from=$&t_edges
+meas tran node_fall8 when v(ph8)=$&half fall=1 from=$&t_edges
+meas tran rise8 when v(q8)=$&half rise=1 from=$&node_rise8
+meas tran riseb8 when v(qn8)=$&half rise=1 from=$&node_fall8
+echo "node_rise8 = $&node_rise8"
+echo "node_fall8 = $&node_fall8"
 echo "edge_rise8 = $&rise8"
-echo "edge_fall8 = $&fall8"
-meas tran rise9 when v(q9)=$&half rise=1 from=$&t_edges
-meas tran fall9 when v(q9)=$&half fall=1 from=$&t_edges
+echo "edge_riseb8 = $&riseb8"
+meas tran node_rise9 when v(ph9)=$&half rise=1 from=$&t_edges
+meas tran node_fall9 when v(ph9)=$&half fall=1 from=$&t_edges
+meas tran rise9 when v(q9)=$&half rise=1 from=$&node_rise9
+meas tran riseb9 when v(qn9)=$&half rise=1 from=$&node_fall9
+echo "node_rise9 = $&node_rise9"
+echo "node_fall9 = $&node_fall9"
 echo "edge_rise9 = $&rise9"
-echo "edge_fall9 = $&fall9"
-meas tran rise10 when v(q10)=$&half rise=1 from=$&t_edges
-meas tran fall10 when v(q10)=$&half fall=1 from=$&t_edges
+echo "edge_riseb9 = $&riseb9"
+meas tran node_rise10 when v(ph10)=$&half rise=1 from=$&t_edges
+meas tran node_fall10 when v(ph10)=$&half fall=1 from=$&t_edges
+meas tran rise10 when v(q10)=$&half rise=1 from=$&node_rise10
+meas tran riseb10 when v(qn10)=$&half rise=1 from=$&node_fall10
+echo "node_rise10 = $&node_rise10"
+echo "node_fall10 = $&node_fall10"
 echo "edge_rise10 = $&rise10"
-echo "edge_fall10 = $&fall10"
-meas tran rise11 when v(q11)=$&half rise=1 from=$&t_edges
-meas tran fall11 when v(q11)=$&half fall=1 from=$&t_edges
+echo "edge_riseb10 = $&riseb10"
+meas tran node_rise11 when v(ph11)=$&half rise=1 from=$&t_edges
+meas tran node_fall11 when v(ph11)=$&half fall=1 from=$&t_edges
+meas tran rise11 when v(q11)=$&half rise=1 from=$&node_rise11
+meas tran riseb11 when v(qn11)=$&half rise=1 from=$&node_fall11
+echo "node_rise11 = $&node_rise11"
+echo "node_fall11 = $&node_fall11"
 echo "edge_rise11 = $&rise11"
-echo "edge_fall11 = $&fall11"
-meas tran rise12 when v(q12)=$&half rise=1 from=$&t_edges
-meas tran fall12 when v(q12)=$&half fall=1 from=$&t_edges
+echo "edge_riseb11 = $&riseb11"
+meas tran node_rise12 when v(ph12)=$&half rise=1 from=$&t_edges
+meas tran node_fall12 when v(ph12)=$&half fall=1 from=$&t_edges
+meas tran rise12 when v(q12)=$&half rise=1 from=$&node_rise12
+meas tran riseb12 when v(qn12)=$&half rise=1 from=$&node_fall12
+echo "node_rise12 = $&node_rise12"
+echo "node_fall12 = $&node_fall12"
 echo "edge_rise12 = $&rise12"
-echo "edge_fall12 = $&fall12"
-meas tran rise13 when v(q13)=$&half rise=1 from=$&t_edges
-meas tran fall13 when v(q13)=$&half fall=1 from=$&t_edges
+echo "edge_riseb12 = $&riseb12"
+meas tran node_rise13 when v(ph13)=$&half rise=1 from=$&t_edges
+meas tran node_fall13 when v(ph13)=$&half fall=1 from=$&t_edges
+meas tran rise13 when v(q13)=$&half rise=1 from=$&node_rise13
+meas tran riseb13 when v(qn13)=$&half rise=1 from=$&node_fall13
+echo "node_rise13 = $&node_rise13"
+echo "node_fall13 = $&node_fall13"
 echo "edge_rise13 = $&rise13"
-echo "edge_fall13 = $&fall13"
-meas tran rise14 when v(q14)=$&half rise=1 from=$&t_edges
-meas tran fall14 when v(q14)=$&half fall=1 from=$&t_edges
+echo "edge_riseb13 = $&riseb13"
+meas tran node_rise14 when v(ph14)=$&half rise=1 from=$&t_edges
+meas tran node_fall14 when v(ph14)=$&half fall=1 from=$&t_edges
+meas tran rise14 when v(q14)=$&half rise=1 from=$&node_rise14
+meas tran riseb14 when v(qn14)=$&half rise=1 from=$&node_fall14
+echo "node_rise14 = $&node_rise14"
+echo "node_fall14 = $&node_fall14"
 echo "edge_rise14 = $&rise14"
-echo "edge_fall14 = $&fall14"
+echo "edge_riseb14 = $&riseb14"
 meas tran period_a when v(q0)=$&half rise=1 from=$&t_edges
-meas tran period_b when v(q0)=$&half rise=1 from=$&t_check
+meas tran period_b when v(q0)=$&half rise=2 from=$&t_edges
 let ring_period_ps = (period_b - period_a) * 1e12
 echo "ring_period_ps = $&ring_period_ps"
 let low_level = half * 0.4
 let high_level = half * 1.6
 meas tran node_lo when v(ph0)=$&low_level rise=1 from=$&t_edges
-meas tran node_hi when v(ph0)=$&high_level rise=1 from=$&t_edges
+meas tran node_hi when v(ph0)=$&high_level rise=1 from=$&node_lo
 let node_edge_ps = (node_hi - node_lo) * 1e12
 echo "node_edge_ps = $&node_edge_ps"
+* Supply power of one buffer over one ring period
+let t_power = period_a + ring_period_ps * 1e-12
+meas tran buffer_current avg i(vbuf) from=$&period_a to=$&t_power
+let buffer_power_uw = -buffer_current * v(vdd_buf)[0] / 15 * 1e6
+echo "buffer_power_uw = $&buffer_power_uw"
 .endc
 .end

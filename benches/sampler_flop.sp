@@ -1,11 +1,12 @@
 sampler flops: decision points of the bank flops and the order flop
 
-* Each phase path is a phase buffer loaded like one ring phase, with its edge placed at x from its bank's detector edge.
+* Each path is a phase buffer loaded like one ring phase, with its input edge placed at x from its bank's detector edge.
+* The t paths rise into the true flop and the c paths fall, so their complement flop sees a rising D.
 * det_b follows det_a by y. The first detector edge at t_init sets every flop to the path's starting level.
-.param x_ar = 0
-.param x_af = 0
-.param x_br = 0
-.param x_bf = 0
+.param x_at = 0
+.param x_ac = 0
+.param x_bt = 0
+.param x_bc = 0
 .param y = 0
 .param node_edge = 80p
 .param t_init = 0.15n
@@ -15,30 +16,42 @@ sampler flops: decision points of the bank flops and the order flop
 vddd vddd 0 {vdd}
 
 * PHASE PATHS
-vin_ar in_ar_src 0 pwl(0 0 {t_test+x_ar} 0 {t_test+x_ar+node_edge} {vdd})
-rin_ar in_ar_src in_ar 1k
-xbuf_ar in_ar vddd d_ar vddd 0 phase_buf
-xfa_ar det_a d_ar 0 0 vddd vddd qa_ar sky130_fd_sc_hd__dfxtp_1
-xfb_ar det_b d_ar 0 0 vddd vddd qb_ar sky130_fd_sc_hd__dfxtp_1
-cw_ar d_ar 0 5f
-vin_af in_af_src 0 pwl(0 {vdd} {t_test+x_af} {vdd} {t_test+x_af+node_edge} 0)
-rin_af in_af_src in_af 1k
-xbuf_af in_af vddd d_af vddd 0 phase_buf
-xfa_af det_a d_af 0 0 vddd vddd qa_af sky130_fd_sc_hd__dfxtp_1
-xfb_af det_b d_af 0 0 vddd vddd qb_af sky130_fd_sc_hd__dfxtp_1
-cw_af d_af 0 5f
-vin_br in_br_src 0 pwl(0 0 {t_test+y+x_br} 0 {t_test+y+x_br+node_edge} {vdd})
-rin_br in_br_src in_br 1k
-xbuf_br in_br vddd d_br vddd 0 phase_buf
-xfa_br det_a d_br 0 0 vddd vddd qa_br sky130_fd_sc_hd__dfxtp_1
-xfb_br det_b d_br 0 0 vddd vddd qb_br sky130_fd_sc_hd__dfxtp_1
-cw_br d_br 0 5f
-vin_bf in_bf_src 0 pwl(0 {vdd} {t_test+y+x_bf} {vdd} {t_test+y+x_bf+node_edge} 0)
-rin_bf in_bf_src in_bf 1k
-xbuf_bf in_bf vddd d_bf vddd 0 phase_buf
-xfa_bf det_a d_bf 0 0 vddd vddd qa_bf sky130_fd_sc_hd__dfxtp_1
-xfb_bf det_b d_bf 0 0 vddd vddd qb_bf sky130_fd_sc_hd__dfxtp_1
-cw_bf d_bf 0 5f
+vin_at in_at_src 0 pwl(0 0 {t_test+x_at} 0 {t_test+x_at+node_edge} {vdd})
+rin_at in_at_src in_at 1k
+xbuf_at in_at vddd d_at db_at vddd 0 phase_buf
+xfa_at det_a d_at 0 0 vddd vddd qa_at sky130_fd_sc_hd__dfxtp_1
+xfb_at det_b d_at 0 0 vddd vddd qb_at sky130_fd_sc_hd__dfxtp_1
+xfan_at det_a db_at 0 0 vddd vddd qan_at sky130_fd_sc_hd__dfxtp_1
+xfbn_at det_b db_at 0 0 vddd vddd qbn_at sky130_fd_sc_hd__dfxtp_1
+cw_at d_at 0 5f
+cwb_at db_at 0 5f
+vin_ac in_ac_src 0 pwl(0 {vdd} {t_test+x_ac} {vdd} {t_test+x_ac+node_edge} 0)
+rin_ac in_ac_src in_ac 1k
+xbuf_ac in_ac vddd d_ac db_ac vddd 0 phase_buf
+xfa_ac det_a d_ac 0 0 vddd vddd qa_ac sky130_fd_sc_hd__dfxtp_1
+xfb_ac det_b d_ac 0 0 vddd vddd qb_ac sky130_fd_sc_hd__dfxtp_1
+xfan_ac det_a db_ac 0 0 vddd vddd qan_ac sky130_fd_sc_hd__dfxtp_1
+xfbn_ac det_b db_ac 0 0 vddd vddd qbn_ac sky130_fd_sc_hd__dfxtp_1
+cw_ac d_ac 0 5f
+cwb_ac db_ac 0 5f
+vin_bt in_bt_src 0 pwl(0 0 {t_test+y+x_bt} 0 {t_test+y+x_bt+node_edge} {vdd})
+rin_bt in_bt_src in_bt 1k
+xbuf_bt in_bt vddd d_bt db_bt vddd 0 phase_buf
+xfa_bt det_a d_bt 0 0 vddd vddd qa_bt sky130_fd_sc_hd__dfxtp_1
+xfb_bt det_b d_bt 0 0 vddd vddd qb_bt sky130_fd_sc_hd__dfxtp_1
+xfan_bt det_a db_bt 0 0 vddd vddd qan_bt sky130_fd_sc_hd__dfxtp_1
+xfbn_bt det_b db_bt 0 0 vddd vddd qbn_bt sky130_fd_sc_hd__dfxtp_1
+cw_bt d_bt 0 5f
+cwb_bt db_bt 0 5f
+vin_bc in_bc_src 0 pwl(0 {vdd} {t_test+y+x_bc} {vdd} {t_test+y+x_bc+node_edge} 0)
+rin_bc in_bc_src in_bc 1k
+xbuf_bc in_bc vddd d_bc db_bc vddd 0 phase_buf
+xfa_bc det_a d_bc 0 0 vddd vddd qa_bc sky130_fd_sc_hd__dfxtp_1
+xfb_bc det_b d_bc 0 0 vddd vddd qb_bc sky130_fd_sc_hd__dfxtp_1
+xfan_bc det_a db_bc 0 0 vddd vddd qan_bc sky130_fd_sc_hd__dfxtp_1
+xfbn_bc det_b db_bc 0 0 vddd vddd qbn_bc sky130_fd_sc_hd__dfxtp_1
+cw_bc d_bc 0 5f
+cwb_bc db_bc 0 5f
 
 * DETECTOR OUTPUTS
 * Replicas of the detector's output inverter, each with its sampler pins and a 10f wire estimate.
@@ -77,10 +90,32 @@ xda9 det_a 0 0 0 vddd vddd dqa9 sky130_fd_sc_hd__dfxtp_1
 xdb9 det_b 0 0 0 vddd vddd dqb9 sky130_fd_sc_hd__dfxtp_1
 xda10 det_a 0 0 0 vddd vddd dqa10 sky130_fd_sc_hd__dfxtp_1
 xdb10 det_b 0 0 0 vddd vddd dqb10 sky130_fd_sc_hd__dfxtp_1
+xda11 det_a 0 0 0 vddd vddd dqa11 sky130_fd_sc_hd__dfxtp_1
+xdb11 det_b 0 0 0 vddd vddd dqb11 sky130_fd_sc_hd__dfxtp_1
+xda12 det_a 0 0 0 vddd vddd dqa12 sky130_fd_sc_hd__dfxtp_1
+xdb12 det_b 0 0 0 vddd vddd dqb12 sky130_fd_sc_hd__dfxtp_1
+xda13 det_a 0 0 0 vddd vddd dqa13 sky130_fd_sc_hd__dfxtp_1
+xdb13 det_b 0 0 0 vddd vddd dqb13 sky130_fd_sc_hd__dfxtp_1
+xda14 det_a 0 0 0 vddd vddd dqa14 sky130_fd_sc_hd__dfxtp_1
+xdb14 det_b 0 0 0 vddd vddd dqb14 sky130_fd_sc_hd__dfxtp_1
+xda15 det_a 0 0 0 vddd vddd dqa15 sky130_fd_sc_hd__dfxtp_1
+xdb15 det_b 0 0 0 vddd vddd dqb15 sky130_fd_sc_hd__dfxtp_1
+xda16 det_a 0 0 0 vddd vddd dqa16 sky130_fd_sc_hd__dfxtp_1
+xdb16 det_b 0 0 0 vddd vddd dqb16 sky130_fd_sc_hd__dfxtp_1
+xda17 det_a 0 0 0 vddd vddd dqa17 sky130_fd_sc_hd__dfxtp_1
+xdb17 det_b 0 0 0 vddd vddd dqb17 sky130_fd_sc_hd__dfxtp_1
+xda18 det_a 0 0 0 vddd vddd dqa18 sky130_fd_sc_hd__dfxtp_1
+xdb18 det_b 0 0 0 vddd vddd dqb18 sky130_fd_sc_hd__dfxtp_1
+xda19 det_a 0 0 0 vddd vddd dqa19 sky130_fd_sc_hd__dfxtp_1
+xdb19 det_b 0 0 0 vddd vddd dqb19 sky130_fd_sc_hd__dfxtp_1
+xda20 det_a 0 0 0 vddd vddd dqa20 sky130_fd_sc_hd__dfxtp_1
+xdb20 det_b 0 0 0 vddd vddd dqb20 sky130_fd_sc_hd__dfxtp_1
+xda21 det_a 0 0 0 vddd vddd dqa21 sky130_fd_sc_hd__dfxtp_1
+xdb21 det_b 0 0 0 vddd vddd dqb21 sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-tran 5p 2.6n
+tran 5p 2.3n
 let half = v(vddd)[0] / 2
 let last = length(time) - 1
 let t_edge = 0.7n
@@ -88,27 +123,27 @@ meas tran clk_a when v(det_a)=$&half rise=2
 meas tran clk_b when v(det_b)=$&half rise=2
 meas tran trip_a when v(det_a_in)=$&half fall=2
 meas tran trip_b when v(det_b_in)=$&half fall=2
-meas tran d_ar when v(d_ar)=$&half rise=1 from=$&t_edge
-meas tran d_af when v(d_af)=$&half fall=1 from=$&t_edge
-meas tran d_br when v(d_br)=$&half rise=1 from=$&t_edge
-meas tran d_bf when v(d_bf)=$&half fall=1 from=$&t_edge
-let q_ar = v(qa_ar)[last] gt half
-let q_af = v(qa_af)[last] gt half
-let q_br = v(qb_br)[last] gt half
-let q_bf = v(qb_bf)[last] gt half
+meas tran d_at when v(d_at)=$&half rise=1 from=$&t_edge
+meas tran d_ac when v(db_ac)=$&half rise=1 from=$&t_edge
+meas tran d_bt when v(d_bt)=$&half rise=1 from=$&t_edge
+meas tran d_bc when v(db_bc)=$&half rise=1 from=$&t_edge
+let q_at = v(qa_at)[last] gt half
+let q_ac = v(qan_ac)[last] gt half
+let q_bt = v(qb_bt)[last] gt half
+let q_bc = v(qbn_bc)[last] gt half
 let q_order = v(order)[last] gt half
 echo "clk_a = $&clk_a"
 echo "clk_b = $&clk_b"
 echo "trip_a = $&trip_a"
 echo "trip_b = $&trip_b"
-echo "d_ar = $&d_ar"
-echo "d_af = $&d_af"
-echo "d_br = $&d_br"
-echo "d_bf = $&d_bf"
-echo "q_ar = $&q_ar"
-echo "q_af = $&q_af"
-echo "q_br = $&q_br"
-echo "q_bf = $&q_bf"
+echo "d_at = $&d_at"
+echo "d_ac = $&d_ac"
+echo "d_bt = $&d_bt"
+echo "d_bc = $&d_bc"
+echo "q_at = $&q_at"
+echo "q_ac = $&q_ac"
+echo "q_bt = $&q_bt"
+echo "q_bc = $&q_bc"
 echo "q_order = $&q_order"
 .endc
 .end

@@ -2,7 +2,7 @@ vtc pair saturation, full steering, gain and ramp time
 .include "$ROOT/spice/trim_table.spice"
 .param vin=0
 .param enable=1
-.param release=3n
+.param release=1n
 
 * SUPPLIES
 * The vtc has a supply of its own so that its current is seen apart from the bias block.
@@ -49,9 +49,9 @@ rreset reset_s ramp_reset 200
 xdut vfb vref ramp_reset vbp_vtc det_a det_b vdda_vtc vss vtc
 
 * LOADS
-* Sampler pin capacitance from the kit Liberty (CLK 1.794 fF, D 1.678 fF) plus a 10 fF wire estimate.
-cdet_a det_a 0 38.7f
-cdet_b det_b 0 40.4f
+* Sampler pins from the kit Liberty as at the top level: det_a clocks 31 flops (1.794 fF each), det_b 30 and one D pin (1.678 fF), each with a 10 fF wire estimate.
+cdet_a det_a 0 65.61f
+cdet_b det_b 0 65.5f
 
 .control
 save v(det_a) v(det_b) v(ramp_reset) v(xdut.cs) v(xdut.ramp_a) v(xdut.ramp_b) i(vdda_vtc)
@@ -65,14 +65,14 @@ foreach v -0.4 -0.12 -0.008 0 0.008 0.12 0.4
   alterparam vin = $v
   reset
   if $v = 0
-    tran 1p 17n 0 5p
+    tran 1p 15n 0 5p
   else
-    tran 1p 7n 0 5p
+    tran 1p 5n 0 5p
   end
   meas tran t_a when v(det_a)=0.9 rise=1
   meas tran t_b when v(det_b)=0.9 rise=1
   meas tran t_release when v(ramp_reset)=0.9 fall=1
-  if (t_a < 3n) | (t_b < 3n) | (t_release < 3n)
+  if (t_a < 1n) | (t_b < 1n) | (t_release < 1n)
     echo "vtc_sat: a detector edge is missing at vin = $v"
     set failed = 1
   end
@@ -94,8 +94,8 @@ foreach v -0.4 -0.12 -0.008 0 0.008 0.12 0.4
   if $v = 0
     let t0 = ((t_a + t_b)/2 - t_release)*1e9
     set t0_ns = "$&t0"
-    meas tran i_ramp avg i(vdda_vtc) from=3n to=15n
-    meas tran i_reset avg i(vdda_vtc) from=1n to=3n
+    meas tran i_ramp avg i(vdda_vtc) from=1n to=13n
+    meas tran i_reset avg i(vdda_vtc) from=13.5n to=15n
     let ramp_ua = -i_ramp*1e6
     let reset_ua = -i_reset*1e6
     set ramp_ua = "$&ramp_ua"
@@ -105,8 +105,8 @@ foreach v -0.4 -0.12 -0.008 0 0.008 0.12 0.4
     let t_second = max(t_a, t_b)
     let ma = v(xdut.cs) - v(xdut.ramp_a) - abs(@m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let mb = v(xdut.cs) - v(xdut.ramp_b) - abs(@m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran min_a min ma from=3n to=$&t_second
-    meas tran min_b min mb from=3n to=$&t_second
+    meas tran min_a min ma from=1n to=$&t_second
+    meas tran min_b min mb from=1n to=$&t_second
     let side_min = min(min_a, min_b)
     let lowest = min(side_min, $margin)
     set margin = "$&lowest"

@@ -9,7 +9,9 @@ module mautik_ctrl #(
   input  wire         clk,
   input  wire         en,
   input  wire  [14:0] qa,
+  input  wire  [14:0] qan,
   input  wire  [14:0] qb,
+  input  wire  [14:0] qbn,
   input  wire         order,
   output logic [4:0]  code,
   output logic        valid,
@@ -19,31 +21,34 @@ module mautik_ctrl #(
 
   // SLOT DECODE
   // Node k = 5 i + j rises in slot (18 j + 20 i) mod 30 of the k=1 mode and falls 15 slots later.
-  function automatic int slot_of(input logic [14:0] q);
-    logic [14:0] edges;
-    int ones, first_votes, rise;
+  // Every slot is read from the flop whose D rises in it: the true flop for a rising node, the complement flop for a falling one.
+  function automatic int slot_of(input logic [14:0] q, input logic [14:0] qn);
+    logic [29:0] risen;
+    int lower, upper, first_votes, rise;
 
     for (int k = 0; k < 15; k++) begin
       rise = (18 * (k % 5) + 20 * (k / 5)) % 30;
-      if (rise < 15) edges[rise] = q[k];
-      else edges[rise - 15] = ~q[k];
+      risen[rise] = q[k];
+      risen[(rise + 15) % 30] = qn[k];
     end
 
-    // Thermometer from the bottom in slots 0 to 14, from the top in slots 15 to 29
-    ones = $countones(edges);
-    first_votes = edges[0] + edges[1] + !edges[13] + !edges[14];
+    // Slots 0 to 14 only rise in the first half period and slots 15 to 29 only in the second
+    lower = $countones(risen[14:0]);
+    upper = $countones(risen[29:15]);
+    first_votes = risen[0] + risen[1] + !risen[13] + !risen[14] + !risen[15] + !risen[16] + risen[28] + risen[29];
 
-    // A tied vote leaves both candidates symmetric about slot 14.5 or 29.5, so the nearer boundary is taken.
-    if (first_votes > 2) return ones - 1;
-    if (first_votes < 2) return 29 - ones;
-    return (ones <= 7) ? 29 : 14;
+    // A tied vote comes only at the end of a half period, and the fuller half names it.
+    if (first_votes > 4) return lower - 1;
+    if (first_votes < 4) return upper + 14;
+    return (upper >= lower) ? 29 : 14;
   endfunction
 
   // SIGNED CODE
-  function automatic logic [4:0] code_of(input logic [14:0] a, input logic [14:0] b, input logic lead);
+  function automatic logic [4:0] code_of(input logic [14:0] a, input logic [14:0] an,
+                                         input logic [14:0] b, input logic [14:0] bn, input logic lead);
     int diff;
 
-    diff = slot_of(a) - slot_of(b);
+    diff = slot_of(a, an) - slot_of(b, bn);
     if (diff < 0) diff += 30;
     if (diff > 15) diff -= 30;
 
@@ -87,7 +92,7 @@ module mautik_ctrl #(
       end else begin
         phase <= (phase == PHASE_BITS'(FRAME - 1)) ? '0 : phase + 1'b1;
         if (phase == '0) begin
-          code <= code_of(qa, qb, order);
+          code <= code_of(qa, qan, qb, qbn, order);
           valid <= 1'b1;
           ramp_reset <= 1'b1;
         end

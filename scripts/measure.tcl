@@ -109,6 +109,23 @@ proc measure::phase_edges {data prefix level start stop} {
     return [lsort -real -index 0 $edges]
 }
 
+# The edges that the sampler decides on: rising edges of the true outputs stand for the nodes'
+# rising edges, and rising edges of the complement outputs for their falling edges.
+proc measure::sampled_edges {data true complement level start stop} {
+    set times [column $data time]
+    set edges {}
+    for {set k 0} {$k < 15} {incr k} {
+        foreach name [list $true$k $complement$k] direction {r f} {
+            foreach time [crossings $times [column $data $name] $level rise] {
+                if {$time >= $start && $time <= $stop} {
+                    lappend edges [list $time $k $direction]
+                }
+            }
+        }
+    }
+    return [lsort -real -index 0 $edges]
+}
+
 # 1 when the first 30 edges follow the slot table from wherever they start.
 proc measure::k1_order {edges} {
     variable slots

@@ -1,5 +1,6 @@
 # Figures of the power bench from the table that its deck wrote.
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] logic_share.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set deck [file join $folder run.sp]
@@ -20,7 +21,8 @@ measure::figure transistor_active_mw [expr {$active * $vdd * 1e3}]
 measure::figure transistor_powerdown_ua [expr {$down * 1e6}]
 
 # LOGIC SHARE
-set logic [source [file join [file dirname [info script]] logic_share.tcl]]
+# The logic runs as RTL in d_cosim and draws nothing in ngspice, so its share is added from Liberty.
+set logic [logic_share::figures $folder $deck build/rtl/mautik_synth.v]
 measure::figure logic_active_mw [dict get $logic active_mw]
 measure::figure logic_powerdown_ua [dict get $logic powerdown_ua]
 measure::figure active_mw [expr {$active * $vdd * 1e3 + [dict get $logic active_mw]}]
@@ -45,5 +47,5 @@ if {$first eq {}} {
 }
 measure::figure second_wake_ns [expr {($first - $second) * 1e9}]
 set stop [expr {[lindex $times end] - 0.05e-9}]
-set edges [lrange [measure::phase_edges $data pb $half [expr {$stop - 2 * $period}] $stop] end-30 end]
+set edges [lrange [measure::sampled_edges $data pb pbn $half [expr {$stop - 2 * $period}] $stop] end-30 end]
 measure::figure second_k1_order [measure::k1_order $edges]

@@ -67,12 +67,10 @@ xbias iref en trim_ring5 trim_ring4 trim_ring3 trim_ring2 trim_ring1 trim_ring0 
 xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn clk_p clk_n en hold vdd_ring 0 cro
 xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PHASE BUFFERS AND SAMPLER LOAD\n"
+* PHASE BUFFERS\n"
     for {set n 0} {$n < 15} {incr n} {
-        append text "xbuf$n ph$n en q$n vdd_buf 0 phase_buf\n"
-        append text "xfa$n 0 q$n 0 0 vddd vddd na$n sky130_fd_sc_hd__dfxtp_1\n"
-        append text "xfb$n 0 q$n 0 0 vddd vddd nb$n sky130_fd_sc_hd__dfxtp_1\n"
-        append text "cwq$n q$n 0 5f\n"
+        append text "xbuf$n ph$n en q$n qb$n vdd_buf 0 phase_buf\n"
+        append text "cwq$n q$n 0 5f\ncwqb$n qb$n 0 5f\n"
     }
     append text "
 .control

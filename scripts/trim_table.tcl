@@ -4,11 +4,17 @@ cd $root
 set corners {ss -1 tt 0 ff 1}
 
 # SEARCHES
-# Each search is the bench's own, run through signoff at one corner without mismatch.
-proc best {bench corner name} {
-    set output [exec signoff sim signoff/mautik.toml $bench --corner $corner --samples 0 2>@1]
-    if {![regexp -line "^$name = (\[0-9\]+)\\s*\$" $output -> code]} {
-        error "bench $bench at $corner printed no $name:\n$output"
+# Both searches at every corner in one signoff run, side by side, without mismatch.
+set output [exec signoff sim signoff/mautik.toml trim trim_gain --corner ss,tt,ff --samples 0 \
+    -j 6 --out build/signoff/trim_table 2>@1]
+puts $output
+
+proc best {output bench corner name} {
+    if {![regexp -line "^$bench $corner: (.*)\$" $output -> figures]} {
+        error "bench $bench printed nothing at $corner"
+    }
+    if {![regexp "(?:^|, )$name=(\[0-9\]+)(?:,|\$)" $figures -> code]} {
+        error "bench $bench at $corner printed no $name"
     }
     return $code
 }
@@ -16,8 +22,8 @@ proc best {bench corner name} {
 set ring [dict create]
 set gain [dict create]
 foreach {corner index} $corners {
-    dict set ring $index [best trim $corner ring_code_best]
-    dict set gain $index [best trim_gain $corner gain_code_best]
+    dict set ring $index [best $output trim $corner ring_code_best]
+    dict set gain $index [best $output trim_gain $corner gain_code_best]
     puts "$corner: trim_ring [dict get $ring $index], trim_gain [dict get $gain $index]"
 }
 

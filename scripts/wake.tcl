@@ -38,7 +38,7 @@ if {$lock eq {}} {
 
 # ORDER AND INTERVALS OVER THE LAST PERIOD
 set stop [expr {[lindex $times end] - 0.05e-9}]
-set edges [measure::phase_edges $data pb $half [expr {$stop - 2 * $period}] $stop]
+set edges [measure::sampled_edges $data pb pbn $half [expr {$stop - 2 * $period}] $stop]
 set edges [lrange $edges end-30 end]
 measure::figure k1_order [measure::k1_order $edges]
 set intervals [measure::intervals $edges]

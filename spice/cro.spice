@@ -22,6 +22,10 @@ xcell24 ph13 ph9 ph14 vbp vbn vdda vss cro_cell
 * inj_a drives V(0,0) and inj_b drives V(1,3), the pair 168 degrees apart in k=1.
 xinj clk_p clk_n en hold ph0 ph8 vbp vbn vdda vss inj_cell
 
+* THIRD HOLD
+* Pulling V(2,2) low with hold freezes ring 2 at its own k=1 phase, so all three rings leave hold in k=1 whatever ring 2 was doing.
+xhold22 ph12 hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+
 * WIRE LOAD ESTIMATE
 * 4 fF a ring node for the main and coupling routes until the core is drawn.
 cw0 ph0 vss 4f

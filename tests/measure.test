@@ -88,6 +88,29 @@ test k1-order-1 {a k=1 ring is in order and its intervals are 50 ps} -body {
     list [measure::k1_order $edges] [format %.2f [measure::min $intervals]] [format %.2f [measure::max $intervals]]
 } -result {1 50.00 50.00}
 
+# Complement outputs as the inverse of the synthetic phases.
+proc with_complements {data} {
+    for {set k 0} {$k < 15} {incr k} {
+        dict set data pbn$k [lmap value [dict get $data pb$k] {expr {1.8 - $value}}]
+    }
+    return $data
+}
+
+test sampled-edges-1 {rising edges of both outputs give the same order and intervals} -body {
+    set data [with_complements [square_table [ring_edges] 3.2e-9]]
+    set edges [lrange [measure::sampled_edges $data pb pbn 0.9 0.5e-9 3.0e-9] 0 30]
+    set intervals [measure::intervals $edges]
+    list [measure::k1_order $edges] [format %.2f [measure::min $intervals]] [format %.2f [measure::max $intervals]]
+} -result {1 50.00 50.00}
+
+test sampled-edges-2 {a late complement output shows only on the falling slots} -body {
+    set data [with_complements [square_table [ring_edges] 3.2e-9]]
+    set late [lrepeat 20 1.8]
+    dict set data pbn3 [concat $late [lrange [dict get $data pbn3] 0 end-20]]
+    set intervals [measure::intervals [lrange [measure::sampled_edges $data pb pbn 0.9 0.5e-9 3.0e-9] 0 30]]
+    list [format %.1f [measure::min $intervals]] [format %.1f [measure::max $intervals]]
+} -result {30.0 70.0}
+
 test k1-order-2 {rings 1 and 2 traded, as in k=2, fail the order} -body {
     set data [square_table [ring_edges 1] 3.2e-9]
     measure::k1_order [lrange [measure::phase_edges $data pb 0.9 0.5e-9 3.0e-9] 0 30]

@@ -11,7 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=vbp}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPMH L=0.35 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPMH L=0.35 W=8.8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=p8 lab=vpm}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=vbp}
 C {lab_pin.sym} 20 -30 0 1 {name=p10 lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=p11 lab=vdda}
-T {main header, 5x coupling header} 100 20 0 0 0.2 0.2 {}
+T {main header, W=8.8 sets 50% duty against the footer} 100 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MPM L=0.15 W=5.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ C {lab_pin.sym} -20 480 0 0 {name=p21 lab=vbn}
 C {lab_pin.sym} 20 510 0 1 {name=p22 lab=vss}
 C {lab_pin.sym} 20 480 0 1 {name=p23 lab=vss}
 T {main footer, 5x coupling footer} 100 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MPCH L=0.35 W=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MPCH L=0.35 W=1.76 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 670 0 1 {name=p24 lab=vpc}
 C {lab_pin.sym} -20 640 0 0 {name=p25 lab=vbp}
 C {lab_pin.sym} 20 610 0 1 {name=p26 lab=vdda}
 C {lab_pin.sym} 20 640 0 1 {name=p27 lab=vdda}
-T {coupling header, same current as its footer} 100 660 0 0 0.2 0.2 {}
+T {coupling header, a fifth of the main header} 100 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPC L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,4 +82,4 @@ C {lab_pin.sym} 20 1090 0 1 {name=p36 lab=vnc}
 C {lab_pin.sym} -20 1120 0 0 {name=p37 lab=vbn}
 C {lab_pin.sym} 20 1150 0 1 {name=p38 lab=vss}
 C {lab_pin.sym} 20 1120 0 1 {name=p39 lab=vss}
-T {coupling footer, L=0.35 as a mirror of the bias} 100 1140 0 0 0.2 0.2 {}
+T {coupling footer, L=0.35 as the bias diode} 100 1140 0 0 0.2 0.2 {}

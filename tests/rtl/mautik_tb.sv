@@ -11,7 +11,7 @@ module mautik_tb;
   logic clk = 1'b1;
   logic en;                     // starts unknown, so the first reset is a real one
   logic det_a = 1'b0, det_b = 1'b0;
-  logic [14:0] ph;
+  logic [14:0] ph, phb;
   wire [7:0] pins_out;
 
   wire hold = pins_out[7];
@@ -23,13 +23,13 @@ module mautik_tb;
   int checks = 0;
   int unknown_outputs = 0;
 
-  mautik_cosim dut (.pins_in({clk, en, det_a, det_b, ph}), .pins_out(pins_out));
+  mautik_cosim dut (.pins_in({clk, en, det_a, det_b, ph}), .phb, .pins_out(pins_out));
 
   // Stretch wake counts on the same banks
   wire [4:0] stretch_code;
   wire stretch_valid, stretch_hold, stretch_ramp_reset;
   mautik_ctrl #(.HOLD_RELEASE(1), .RAMP_RELEASE(3)) stretch (
-    .clk, .en, .qa(dut.qa), .qb(dut.qb), .order(dut.order),
+    .clk, .en, .qa(dut.qa), .qan(dut.qan), .qb(dut.qb), .qbn(dut.qbn), .order(dut.order),
     .code(stretch_code), .valid(stretch_valid), .hold(stretch_hold), .ramp_reset(stretch_ramp_reset)
   );
 
@@ -41,6 +41,9 @@ module mautik_tb;
   logic slot_level[30];
   int bubble_node = -1;
   real bubble_delay = 0.0;
+  real rise_lag = 0.0;          // seen late by a flop whose D rises
+  real fall_lag = 0.0;          // seen late by a flop whose D falls
+  real late;
 
   function automatic int rise_slot(int k);
     return (18 * (k % 5) + 20 * (k / 5)) % 30;
@@ -53,11 +56,13 @@ module mautik_tb;
       slot_node[(rise_slot(k) + 15) % 30] = k;
       slot_level[(rise_slot(k) + 15) % 30] = 1'b0;
       ph[k] = ((29 - rise_slot(k) + 30) % 30) < 15;
+      phb[k] = !ph[k];
     end
     forever begin
       for (int s = 0; s < 30; s++) begin
-        if (slot_node[s] == bubble_node) ph[slot_node[s]] <= #(bubble_delay) slot_level[s];
-        else ph[slot_node[s]] <= slot_level[s];
+        late = (slot_node[s] == bubble_node) ? bubble_delay : 0.0;
+        ph[slot_node[s]] <= #(late + (slot_level[s] ? rise_lag : fall_lag)) slot_level[s];
+        phb[slot_node[s]] <= #(late + (slot_level[s] ? fall_lag : rise_lag)) !slot_level[s];
         #(SLOT);
       end
     end
@@ -175,12 +180,15 @@ module mautik_tb;
 
   // WATCHDOG
   initial begin
-    #250000;
+    #400000;
     check(1'b0, "sequence stalled");
     report();
   end
 
   // SEQUENCE
+  real lags[2][2] = '{'{0.0, 0.04}, '{0.04, 0.0}};
+  int partners[6] = '{0, 7, 14, 15, 22, 29};
+
   initial begin
     #0.1 en = 1'b0;
     #(3 * CLK_PERIOD);
@@ -197,6 +205,19 @@ module mautik_tb;
       for (int pb = 0; pb < 30; pb++)
         for (int lead = 0; lead < 2; lead++)
           convert(pa, pb, lead[0], expected(pa, pb, lead[0]), 0, "slot pair");
+
+    // A falling D decided most of a slot away from a rising one must not move the code
+    foreach (lags[n]) begin
+      rise_lag = lags[n][0];
+      fall_lag = lags[n][1];
+      for (int pa = 0; pa < 30; pa++)
+        foreach (partners[m])
+          for (int lead = 0; lead < 2; lead++)
+            convert(pa, partners[m], lead[0], expected(pa, partners[m], lead[0]), 0,
+                    $sformatf("rise lag %0.2f ns, fall lag %0.2f ns", rise_lag, fall_lag));
+    end
+    rise_lag = 0.0;
+    fall_lag = 0.0;
 
     // Saturation beyond the window
     convert(3, 13, 1, 15, 0, "overflow positive");

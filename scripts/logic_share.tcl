@@ -1,0 +1,126 @@
+# The logic's share of supply power, from the kit's Liberty and the activity of the run itself.
+
+namespace eval logic_share {
+    variable liberty sky130_fd_sc_hd__tt_025C_1v80.lib
+}
+
+# VCD WINDOW
+# Copies the header, the state at start as the initial dump, and the changes up to stop.
+# Times in the output count from start, and the last timestamp marks the window's end.
+proc logic_share::vcd_window {source target start stop} {
+    if {![file exists $source]} {
+        error "no VCD at $source"
+    }
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    set split [string first {$enddefinitions} $text]
+    if {$split < 0} {
+        error "VCD $source has no \$enddefinitions"
+    }
+    set split [expr {[string first {$end} $text [expr {$split + 15}]] + 4}]
+    set header [string range $text 0 [expr {$split - 1}]]
+    if {![regexp {\$timescale\s+([0-9]+)\s*([a-z]+)\s+\$end} $header -> count unit]} {
+        error "VCD $source has no timescale"
+    }
+    set scale [expr {$count * [dict get {s 1.0 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} $unit]}]
+    set first [expr {round($start / $scale)}]
+    set last [expr {round($stop / $scale)}]
+
+    set state [dict create]
+    set changes {}
+    set time 0
+    foreach line [split [string range $text $split end] "\n"] {
+        set line [string trim $line]
+        switch -regexp -matchvar match -- $line {
+            {^$} - {^\$dumpvars$} - {^\$end$} - {^\$dumpall$} - {^\$dumpon$} - {^\$dumpoff$} {}
+            {^#([0-9]+)$} {
+                set time [lindex $match 1]
+                if {$time > $last} break
+            }
+            {^([01xzXZ])(\S+)$} {
+                set id [lindex $match 2]
+                set value [lindex $match 1]
+                if {$time <= $first} {
+                    dict set state $id $value
+                } else {
+                    lappend changes [list $time "$value$id"]
+                }
+            }
+            {^([bBrR]\S+)\s+(\S+)$} {
+                set id [lindex $match 2]
+                set value "[lindex $match 1] "
+                if {$time <= $first} {
+                    dict set state $id $value
+                } else {
+                    lappend changes [list $time "$value$id"]
+                }
+            }
+            default {
+                error "VCD $source holds an unread line '$line'"
+            }
+        }
+    }
+    if {$time < $last} {
+        error "VCD $source ends at [expr {$time * $scale}] s, before the window's end"
+    }
+
+    set channel [open $target w]
+    puts $channel $header
+    puts $channel "#0"
+    puts $channel {$dumpvars}
+    dict for {id value} $state {
+        puts $channel "$value$id"
+    }
+    puts $channel {$end}
+    set previous -1
+    foreach change $changes {
+        lassign $change time text
+        if {$time != $previous} {
+            puts $channel "#[expr {$time - $first}]"
+            set previous $time
+        }
+        puts $channel $text
+    }
+    puts $channel "#[expr {$last - $first}]"
+    close $channel
+}
+
+# POWER OF ONE WINDOW
+# OpenSTA reads the synthesised logic and the window's VCD; the total of report_power is in W.
+proc logic_share::power {netlist vcd folder} {
+    variable liberty
+    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib $liberty]
+    set script [file join $folder [file rootname [file tail $vcd]].sta]
+    set channel [open $script w]
+    puts $channel "read_liberty $library"
+    puts $channel "read_verilog $netlist"
+    puts $channel "link_design mautik_cosim"
+    puts $channel "create_clock -name clk -period 12 \[get_ports {pins_in\[18\]}\]"
+    puts $channel "read_vcd -scope mautik_cosim $vcd"
+    puts $channel "report_power"
+    close $channel
+    set output [exec sta -no_init -exit $script 2>@1]
+    if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $output -> internal switching leakage total]} {
+        error "OpenSTA printed no power total:\n$output"
+    }
+    if {![regexp -line {^Annotated ([0-9]+) pin activities} $output -> annotated] || $annotated == 0} {
+        error "OpenSTA took no activity from $vcd"
+    }
+    return $total
+}
+
+# FIGURES
+# The active share is the window's total; in power-down the logic's clock is stopped, so the
+# window's total is leakage and whatever still toggles, given as current.
+proc logic_share::figures {folder deck netlist} {
+    set vcd [file join $folder logic.vcd]
+    set vdd [measure::deck_param $deck vdd]
+    set active [file join $folder logic_active.vcd]
+    set down [file join $folder logic_down.vcd]
+    vcd_window $vcd $active [measure::deck_param $deck active_start] [measure::deck_param $deck active_stop]
+    vcd_window $vcd $down [measure::deck_param $deck down_start] [measure::deck_param $deck down_stop]
+    set active_w [power $netlist $active $folder]
+    set down_w [power $netlist $down $folder]
+    return [dict create active_mw [expr {$active_w * 1e3}] powerdown_ua [expr {$down_w / $vdd * 1e6}]]
+}

@@ -1,0 +1,51 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts logic_share.tcl]
+set cases [file join $root tests cases]
+set work [makeDirectory logic_share_work]
+
+proc body {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [string trim [string range $text [string first {#0} $text] end]]
+}
+
+test window-1 {the state at the start, then the changes counted from it} -body {
+    set out [file join $work a.vcd]
+    logic_share::vcd_window [file join $cases window.vcd] $out 10e-9 30e-9
+    split [body $out] "\n"
+} -result {{#0} {$dumpvars} 1! {b0101 #} {$end} #5 0! #15 1! {b1111 #} #20}
+
+test window-2 {a window that starts before any change keeps the first dump} -body {
+    set out [file join $work b.vcd]
+    logic_share::vcd_window [file join $cases window.vcd] $out 0 6e-9
+    split [body $out] "\n"
+} -result {{#0} {$dumpvars} 0! {b0000 #} {$end} #5 1! #6}
+
+test window-3 {the header is kept} -body {
+    set out [file join $work c.vcd]
+    logic_share::vcd_window [file join $cases window.vcd] $out 10e-9 30e-9
+    set channel [open $out r]
+    set text [read $channel]
+    close $channel
+    regexp {\$var wire 4 # bus \[3:0\] \$end} $text
+} -result 1
+
+test window-4 {a window past the end of the file fails} -body {
+    logic_share::vcd_window [file join $cases window.vcd] [file join $work d.vcd] 10e-9 60e-9
+} -returnCodes error -match glob -result {*before the window's end}
+
+test window-5 {an unread line fails} -body {
+    logic_share::vcd_window [file join $cases window_garbled.vcd] [file join $work e.vcd] 0 20e-9
+} -returnCodes error -match glob -result {*unread line '?!'}
+
+test window-6 {a missing file fails} -body {
+    logic_share::vcd_window [file join $cases no_such.vcd] [file join $work f.vcd] 0 20e-9
+} -returnCodes error -match glob -result {no VCD at *}
+
+removeDirectory logic_share_work
+cleanupTests
