@@ -56,18 +56,23 @@ rtl-test: build/rtl/mautik_tb.vvp
 	@grep -qx 'failures = 0' build/rtl/mautik_tb.log && grep -qx 'unknown_outputs = 0' build/rtl/mautik_tb.log \
 	  || { echo "rtl-test: the testbench reported failures or unknown outputs" >&2; exit 1; }
 
-# LOGIC POWER
-# A netlist of the logic on the kit's cells, for its share of power from Liberty.
+# LOGIC NETLIST
+# The whole-circuit benches run the logic's netlist on kit cells, so its VCD annotates every
+# pin for the power share from Liberty.
 LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-rtl: build/rtl/mautik_synth.v
+rtl: build/rtl/mautik_synth.v build/rtl/mautik_gates.vvp
 
 build/rtl/mautik_synth.v: $(RTL)
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -p "read_liberty -lib $(LIBERTY_TT); \
 	  read_slang --keep-hierarchy --ignore-initial $(RTL) --top mautik_cosim; synth -top mautik_cosim; \
 	  dfflibmap -liberty $(LIBERTY_TT); abc -liberty $(LIBERTY_TT); opt_clean; \
-	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; write_verilog -noattr $@"
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  rename mautik_cosim mautik_gates; write_verilog -noattr $@"
+
+build/rtl/mautik_gates.vvp: build/rtl/mautik_synth.v sim/mautik_gates_cosim.sv
+	$(IVERILOG) -o $@ -s mautik_cosim sim/mautik_gates_cosim.sv build/rtl/mautik_synth.v $(KIT_MODELS)
 
 # BENCHES
 sim: netlist rtl
@@ -88,7 +93,7 @@ trim: netlist
 tcltest:
 	tclsh tests/all.tcl
 
-test: netlist rtl tcltest
+test: netlist rtl tcltest rtl-test
 	signoff run $(CONFIG)
 
 clean:

@@ -59,52 +59,52 @@ xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn cl
 xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE BUFFERS
-* Each ring node drives one buffer input as in the top level. The flops behind the buffers do not reach the ring, so a wire estimate stands in for them.
+* Each ring node drives one buffer input, and each buffer output carries two flop D pins and 5f of wire, as in the top level.
 xbuf0 ph0 en q0 qb0 vdd_buf 0 phase_buf
-cwq0 q0 0 5f
-cwqb0 qb0 0 5f
+cwq0 q0 0 8.36f
+cwqb0 qb0 0 8.36f
 xbuf1 ph1 en q1 qb1 vdd_buf 0 phase_buf
-cwq1 q1 0 5f
-cwqb1 qb1 0 5f
+cwq1 q1 0 8.36f
+cwqb1 qb1 0 8.36f
 xbuf2 ph2 en q2 qb2 vdd_buf 0 phase_buf
-cwq2 q2 0 5f
-cwqb2 qb2 0 5f
+cwq2 q2 0 8.36f
+cwqb2 qb2 0 8.36f
 xbuf3 ph3 en q3 qb3 vdd_buf 0 phase_buf
-cwq3 q3 0 5f
-cwqb3 qb3 0 5f
+cwq3 q3 0 8.36f
+cwqb3 qb3 0 8.36f
 xbuf4 ph4 en q4 qb4 vdd_buf 0 phase_buf
-cwq4 q4 0 5f
-cwqb4 qb4 0 5f
+cwq4 q4 0 8.36f
+cwqb4 qb4 0 8.36f
 xbuf5 ph5 en q5 qb5 vdd_buf 0 phase_buf
-cwq5 q5 0 5f
-cwqb5 qb5 0 5f
+cwq5 q5 0 8.36f
+cwqb5 qb5 0 8.36f
 xbuf6 ph6 en q6 qb6 vdd_buf 0 phase_buf
-cwq6 q6 0 5f
-cwqb6 qb6 0 5f
+cwq6 q6 0 8.36f
+cwqb6 qb6 0 8.36f
 xbuf7 ph7 en q7 qb7 vdd_buf 0 phase_buf
-cwq7 q7 0 5f
-cwqb7 qb7 0 5f
+cwq7 q7 0 8.36f
+cwqb7 qb7 0 8.36f
 xbuf8 ph8 en q8 qb8 vdd_buf 0 phase_buf
-cwq8 q8 0 5f
-cwqb8 qb8 0 5f
+cwq8 q8 0 8.36f
+cwqb8 qb8 0 8.36f
 xbuf9 ph9 en q9 qb9 vdd_buf 0 phase_buf
-cwq9 q9 0 5f
-cwqb9 qb9 0 5f
+cwq9 q9 0 8.36f
+cwqb9 qb9 0 8.36f
 xbuf10 ph10 en q10 qb10 vdd_buf 0 phase_buf
-cwq10 q10 0 5f
-cwqb10 qb10 0 5f
+cwq10 q10 0 8.36f
+cwqb10 qb10 0 8.36f
 xbuf11 ph11 en q11 qb11 vdd_buf 0 phase_buf
-cwq11 q11 0 5f
-cwqb11 qb11 0 5f
+cwq11 q11 0 8.36f
+cwqb11 qb11 0 8.36f
 xbuf12 ph12 en q12 qb12 vdd_buf 0 phase_buf
-cwq12 q12 0 5f
-cwqb12 qb12 0 5f
+cwq12 q12 0 8.36f
+cwqb12 qb12 0 8.36f
 xbuf13 ph13 en q13 qb13 vdd_buf 0 phase_buf
-cwq13 q13 0 5f
-cwqb13 qb13 0 5f
+cwq13 q13 0 8.36f
+cwqb13 qb13 0 8.36f
 xbuf14 ph14 en q14 qb14 vdd_buf 0 phase_buf
-cwq14 q14 0 5f
-cwqb14 qb14 0 5f
+cwq14 q14 0 8.36f
+cwqb14 qb14 0 8.36f
 
 
 * START IN ONE MODE

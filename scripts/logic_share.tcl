@@ -33,7 +33,7 @@ proc logic_share::vcd_window {source target start stop} {
     foreach line [split [string range $text $split end] "\n"] {
         set line [string trim $line]
         switch -regexp -matchvar match -- $line {
-            {^$} - {^\$dumpvars$} - {^\$end$} - {^\$dumpall$} - {^\$dumpon$} - {^\$dumpoff$} {}
+            {^$} - {^\$dumpvars$} - {^\$end$} - {^\$dumpall$} - {^\$dumpon$} - {^\$dumpoff$} - {^\$comment .*\$end$} {}
             {^#([0-9]+)$} {
                 set time [lindex $match 1]
                 if {$time > $last} break
@@ -95,17 +95,21 @@ proc logic_share::power {netlist vcd folder} {
     set channel [open $script w]
     puts $channel "read_liberty $library"
     puts $channel "read_verilog $netlist"
-    puts $channel "link_design mautik_cosim"
+    puts $channel "link_design mautik_gates"
     puts $channel "create_clock -name clk -period 12 \[get_ports {pins_in\[18\]}\]"
-    puts $channel "read_vcd -scope mautik_cosim $vcd"
+    puts $channel "read_vcd -scope mautik_cosim/gates $vcd"
+    puts $channel "report_activity_annotation"
     puts $channel "report_power"
     close $channel
     set output [exec sta -no_init -exit $script 2>@1]
     if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $output -> internal switching leakage total]} {
         error "OpenSTA printed no power total:\n$output"
     }
-    if {![regexp -line {^Annotated ([0-9]+) pin activities} $output -> annotated] || $annotated == 0} {
+    if {![regexp -line {^vcd\s+([0-9]+)$} $output -> annotated] || $annotated == 0} {
         error "OpenSTA took no activity from $vcd"
+    }
+    if {![regexp -line {^unannotated\s+([0-9]+)$} $output -> left] || $left > 0} {
+        error "OpenSTA left pins without activity from $vcd"
     }
     return $total
 }

@@ -44,9 +44,11 @@ cref iref 0 1p
 vmid mid 0 {vdd/2}
 
 * CONTROLS
-* Injection clock static, so the injectors only load V(0,0) and V(1,3).
+* The injection cell's en is held low, so its injectors are stopped and the ring runs free.
 ven en_src 0 {vdd}
 ren en_src en 1k
+vinj inj_src 0 0
+rinj inj_src inj_en 1k
 vhold hold_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 rhold hold_src hold 1k
 vclkp clkp_src 0 0
@@ -64,13 +66,14 @@ rclkn clkn_src clk_n 500
     append text "
 * BIAS AND CORE
 xbias iref en trim_ring5 trim_ring4 trim_ring3 trim_ring2 trim_ring1 trim_ring0 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 vbp vbn vbp_vtc vdd_bias 0 bias
-xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn clk_p clk_n en hold vdd_ring 0 cro
+xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn clk_p clk_n inj_en hold vdd_ring 0 cro
 xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PHASE BUFFERS\n"
+* PHASE BUFFERS
+* Each output carries two flop D pins and 5f of wire, as in the top level.\n"
     for {set n 0} {$n < 15} {incr n} {
         append text "xbuf$n ph$n en q$n qb$n vdd_buf 0 phase_buf\n"
-        append text "cwq$n q$n 0 5f\ncwqb$n qb$n 0 5f\n"
+        append text "cwq$n q$n 0 8.36f\ncwqb$n qb$n 0 8.36f\n"
     }
     append text "
 .control

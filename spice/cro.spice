@@ -22,9 +22,53 @@ xcell24 ph13 ph9 ph14 vbp vbn vdda vss cro_cell
 * inj_a drives V(0,0) and inj_b drives V(1,3), the pair 168 degrees apart in k=1.
 xinj clk_p clk_n en hold ph0 ph8 vbp vbn vdda vss inj_cell
 
-* THIRD HOLD
-* Pulling V(2,2) low with hold freezes ring 2 at its own k=1 phase, so all three rings leave hold in k=1 whatever ring 2 was doing.
+* HOLDS
+* One nfet of the same size holds one node of each ring low: V(0,1) and V(2,2) here, V(1,3) inside inj_cell.
+* Low levels at these three nodes are a k=1 state, and like devices keep the three rings equally loaded.
+xhold01 ph1 hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
 xhold22 ph12 hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+
+* MATCHING DUMMIES
+* Every ring node carries one hold drain and one injector drain pair, so no ring runs faster than the others.
+* The rings pull each other only through the small coupling inverters, so a few fF on one ring shifts it by tens of ps.
+xdhold00 ph0 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp01 ph1 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn01 ph1 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold02 ph2 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp02 ph2 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn02 ph2 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold03 ph3 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp03 ph3 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn03 ph3 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold04 ph4 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp04 ph4 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn04 ph4 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold10 ph5 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp10 ph5 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn10 ph5 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold11 ph6 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp11 ph6 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn11 ph6 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold12 ph7 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp12 ph7 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn12 ph7 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold14 ph9 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp14 ph9 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn14 ph9 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold20 ph10 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp20 ph10 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn20 ph10 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold21 ph11 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp21 ph11 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn21 ph11 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdinjp22 ph12 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn22 ph12 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold23 ph13 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp23 ph13 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn23 ph13 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xdhold24 ph14 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xdinjp24 ph14 vdda vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.252 nrs=0.252 sa=0 sb=0 sd=0
+xdinjn24 ph14 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * WIRE LOAD ESTIMATE
 * 4 fF a ring node for the main and coupling routes until the core is drawn.

@@ -16,7 +16,7 @@ ain [%vd(clk vss) %vd(en vss) %vd(det_a vss) %vd(det_b vss)
 alogic [clk_d en_d det_a_d det_b_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d
 + phb14_d phb13_d phb12_d phb11_d phb10_d phb9_d phb8_d phb7_d phb6_d phb5_d phb4_d phb3_d phb2_d phb1_d phb0_d]
 + [hold_d ramp_reset_d code4_d code3_d code2_d code1_d code0_d valid_d] logic_rtl
-.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mautik_cosim.vvp" "+vcd"] delay=300p queue_size=512
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mautik_gates.vvp" "+vcd"] delay=300p queue_size=512
 
 * OUTPUT BRIDGES
 aout [hold_d ramp_reset_d code4_d code3_d code2_d code1_d code0_d valid_d]

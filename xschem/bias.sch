@@ -418,7 +418,7 @@ C {lab_pin.sym} 2080 480 0 0 {name=p192 lab=trim_ring3}
 C {lab_pin.sym} 2120 510 0 1 {name=p193 lab=vss}
 C {lab_pin.sym} 2120 480 0 1 {name=p194 lab=vss}
 T {minimum} 2200 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MNLD L=0.35 W=1.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MNLD L=0.35 W=1.368 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -426,7 +426,7 @@ C {lab_pin.sym} 2120 610 0 1 {name=p195 lab=vbn_ring}
 C {lab_pin.sym} 2080 640 0 0 {name=p196 lab=vbn_ring}
 C {lab_pin.sym} 2120 670 0 1 {name=p197 lab=vss}
 C {lab_pin.sym} 2120 640 0 1 {name=p198 lab=vss}
-T {footer line diode, a main footer over 2.76} 2200 660 0 0 0.2 0.2 {}
+T {footer line diode, a main footer over 2.92 centres trim code 32 at tt} 2200 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNLOFF L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -445,7 +445,7 @@ C {lab_pin.sym} 2080 960 0 0 {name=p204 lab=vbn_ring}
 C {lab_pin.sym} 2120 990 0 1 {name=p205 lab=vss}
 C {lab_pin.sym} 2120 960 0 1 {name=p206 lab=vss}
 T {copies the line current to the header line} 2200 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1120 0 0 {name=MPLD L=0.35 W=2.9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1120 0 0 {name=MPLD L=0.35 W=2.736 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -453,7 +453,7 @@ C {lab_pin.sym} 2120 1150 0 1 {name=p207 lab=vbp_ring}
 C {lab_pin.sym} 2080 1120 0 0 {name=p208 lab=vbp_ring}
 C {lab_pin.sym} 2120 1090 0 1 {name=p209 lab=vdda}
 C {lab_pin.sym} 2120 1120 0 1 {name=p210 lab=vdda}
-T {header line diode, a main header over 3} 2200 1140 0 0 0.2 0.2 {}
+T {header line diode, a main header over 3.22, as the footer line} 2200 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 0 0 0 {name=MPLOFF L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -86,7 +86,7 @@ C {lab_pin.sym} -20 1120 0 0 {name=p40 lab=stop}
 C {lab_pin.sym} 20 1150 0 1 {name=p41 lab=vss}
 C {lab_pin.sym} 20 1120 0 1 {name=p42 lab=vss}
 T {minimum} 100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MPDA1 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MPDA1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -94,70 +94,52 @@ C {lab_pin.sym} 440 30 0 1 {name=p43 lab=cpb}
 C {lab_pin.sym} 400 0 0 0 {name=p44 lab=clk_p}
 C {lab_pin.sym} 440 -30 0 1 {name=p45 lab=vdda}
 C {lab_pin.sym} 440 0 0 1 {name=p46 lab=vdda}
-T {delays clk_p, so the pair injects near 168 degrees} 520 20 0 0 0.2 0.2 {}
+T {first gate of clk_p, a copy of the clk_n NAND for an equal clock load} 520 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 160 0 0 {name=MNDA1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 440 130 0 1 {name=p47 lab=cpb}
 C {lab_pin.sym} 400 160 0 0 {name=p48 lab=clk_p}
-C {lab_pin.sym} 440 190 0 1 {name=p49 lab=vss}
+C {lab_pin.sym} 440 190 0 1 {name=p49 lab=xa}
 C {lab_pin.sym} 440 160 0 1 {name=p50 lab=vss}
-T {2x, as its pfet} 520 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 320 0 0 {name=MPDA2 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {as the clk_n NAND} 520 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=MPGA1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 350 0 1 {name=p51 lab=cpd}
-C {lab_pin.sym} 400 320 0 0 {name=p52 lab=cpb}
-C {lab_pin.sym} 440 290 0 1 {name=p53 lab=vdda}
-C {lab_pin.sym} 440 320 0 1 {name=p54 lab=vdda}
-T {second skew inverter, 2x for the NOR load} 520 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 480 0 0 {name=MNDA2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 450 0 1 {name=p55 lab=cpd}
-C {lab_pin.sym} 400 480 0 0 {name=p56 lab=cpb}
-C {lab_pin.sym} 440 510 0 1 {name=p57 lab=vss}
-C {lab_pin.sym} 440 480 0 1 {name=p58 lab=vss}
-T {2x, as its pfet} 520 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=MPGA1 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 670 0 1 {name=p59 lab=ya}
-C {lab_pin.sym} 400 640 0 0 {name=p60 lab=cpd}
+C {lab_pin.sym} 440 670 0 1 {name=p59 lab=ga}
+C {lab_pin.sym} 400 640 0 0 {name=p60 lab=gb}
 C {lab_pin.sym} 440 610 0 1 {name=p61 lab=vdda}
 C {lab_pin.sym} 440 640 0 1 {name=p62 lab=vdda}
-T {NOR of the delayed clk_p, 2x for the series stack} 520 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPGA2 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {inverts gb one gate later, which sets the pair near 168 degrees} 520 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPGA2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 830 0 1 {name=p63 lab=ga}
-C {lab_pin.sym} 400 800 0 0 {name=p64 lab=stop}
-C {lab_pin.sym} 440 770 0 1 {name=p65 lab=ya}
+C {lab_pin.sym} 440 830 0 1 {name=p63 lab=cpb}
+C {lab_pin.sym} 400 800 0 0 {name=p64 lab=run}
+C {lab_pin.sym} 440 770 0 1 {name=p65 lab=vdda}
 C {lab_pin.sym} 440 800 0 1 {name=p66 lab=vdda}
-T {stop high parks ga low} 520 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 960 0 0 {name=MNGA1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {as the clk_n NAND} 520 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 960 0 0 {name=MNGA1 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 440 930 0 1 {name=p67 lab=ga}
-C {lab_pin.sym} 400 960 0 0 {name=p68 lab=cpd}
+C {lab_pin.sym} 400 960 0 0 {name=p68 lab=gb}
 C {lab_pin.sym} 440 990 0 1 {name=p69 lab=vss}
 C {lab_pin.sym} 440 960 0 1 {name=p70 lab=vss}
-T {minimum} 520 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1120 0 0 {name=MNGA2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {L=0.3 sets the pair 41 ps apart on both edges} 520 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1120 0 0 {name=MNGA2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 1090 0 1 {name=p71 lab=ga}
-C {lab_pin.sym} 400 1120 0 0 {name=p72 lab=stop}
+C {lab_pin.sym} 440 1090 0 1 {name=p71 lab=xa}
+C {lab_pin.sym} 400 1120 0 0 {name=p72 lab=run}
 C {lab_pin.sym} 440 1150 0 1 {name=p73 lab=vss}
 C {lab_pin.sym} 440 1120 0 1 {name=p74 lab=vss}
-T {minimum} 520 1140 0 0 0.2 0.2 {}
+T {as the clk_n NAND} 520 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MPGB1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -320,15 +302,6 @@ C {lab_pin.sym} 1660 160 0 0 {name=p144 lab=vbni}
 C {lab_pin.sym} 1700 190 0 1 {name=p145 lab=vss}
 C {lab_pin.sym} 1700 160 0 1 {name=p146 lab=vss}
 T {injector footer, as a coupling footer} 1780 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 320 0 0 {name=MPHA L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1700 350 0 1 {name=p147 lab=inj_a}
-C {lab_pin.sym} 1660 320 0 0 {name=p148 lab=holdb}
-C {lab_pin.sym} 1700 290 0 1 {name=p149 lab=vdda}
-C {lab_pin.sym} 1700 320 0 1 {name=p150 lab=vdda}
-T {holds V(0,0) near vdda against the starved cell} 1780 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=MNHB L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
