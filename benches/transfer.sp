@@ -5,12 +5,16 @@ mautik transfer at 17 inputs and two overloads
 .param vin_step=12m
 .param vin_count=17
 .param overload=400m
+.param warmup=2
 .param frame={64*inj_period}
-.param frame_change={54*inj_period}
+.param first_release={26n+40*inj_period}
+.param frame_change={first_release+(warmup+1)*frame-40n}
 .include "$ROOT/benches/mautik_fixture.spice"
 
 * INPUT
-* One input a frame, changed 40 ns before each ramp release, then +400 and -400 mV.
+* Two warm-up frames at the first input let the bias and the lock settle after the wake, which
+* the wake bench judges on its own. Then one input a frame, changed 40 ns before each ramp
+* release, then +400 and -400 mV.
 vfb_source vfb_s 0 pwl(0 {0.6+vin_start}
 + {frame_change} {0.6+vin_start} {frame_change+100p} {0.6+vin_start+vin_step}
 + {frame_change+frame} {0.6+vin_start+vin_step} {frame_change+frame+100p} {0.6+vin_start+2*vin_step}
@@ -36,7 +40,7 @@ rfb vfb_s vfb 100
 ven en_s 0 pwl(0 0 26.1n 0 26.13n {vdd})
 ren en_s en 100
 
-.tran 5p 1830n 0 5p
+.tran 5p 2022n 0 5p
 
 .control
 save en valid code4 code3 code2 code1 code0 vfb vref

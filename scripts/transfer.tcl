@@ -9,12 +9,13 @@ set half [expr {[measure::deck_param $deck vdd] / 2}]
 set start [measure::deck_param $deck vin_start]
 set step [measure::deck_param $deck vin_step]
 set count [expr {int([measure::deck_param $deck vin_count])}]
+set warmup [expr {int([measure::deck_param $deck warmup])}]
 
 # CODES AGAINST THE APPLIED INPUT
 # The input is read from the pins at each code, so a stimulus that missed its frame shows.
 set inputs {}
 set codes {}
-foreach entry [measure::codes $data $half 2e-9] {
+foreach entry [lrange [measure::codes $data $half 2e-9] $warmup end] {
     lassign $entry time code
     set vin [expr {[measure::value_at $times [measure::column $data vfb] [expr {$time - 14e-9}]]
                    - [measure::value_at $times [measure::column $data vref] [expr {$time - 14e-9}]]}]
