@@ -42,10 +42,12 @@ foreach entry [measure::codes $data $half 2e-9] {
         set first $time
     }
 }
+# With no right code the figure is left out, so its row reads as not measured and fails.
 if {$first eq {}} {
-    error "no valid code within 1 LSB after the second wake"
+    puts "note: no valid code within 1 LSB after the second wake by the end of the run"
+} else {
+    measure::figure second_wake_ns [expr {($first - $second) * 1e9}]
 }
-measure::figure second_wake_ns [expr {($first - $second) * 1e9}]
 set stop [expr {[lindex $times end] - 0.05e-9}]
 set edges [lrange [measure::sampled_edges $data pb pbn $half [expr {$stop - 2 * $period}] $stop] end-30 end]
 measure::figure second_k1_order [measure::k1_order $edges]

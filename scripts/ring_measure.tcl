@@ -1,5 +1,10 @@
 namespace eval ring {
     variable target_hz [expr {2e9 / 3.0}]
+
+    # The running injectors slow the locked ring by about 1.5% against its free-running frequency,
+    # and the ring locks only on that side, so the search aims 1.5% above the injection clock.
+    variable lock_offset 0.015
+    variable search_hz [expr {$target_hz * (1.0 + $lock_offset)}]
 }
 
 # FIGURES FROM A LOG
@@ -51,7 +56,7 @@ proc ring::error_pct {freq_hz} {
 # The frequency rises with the code, so a bisection finds the first code at or
 # above the target, and the code below it is compared before the choice.
 proc ring::search {measure {bits 6} {max_runs 10}} {
-    variable target_hz
+    variable search_hz
     set low 0
     set high [expr {1 << $bits}]
     set runs 0
@@ -63,7 +68,7 @@ proc ring::search {measure {bits 6} {max_runs 10}} {
         }
         set freq [{*}$measure $mid]
         dict set freqs $mid $freq
-        if {$freq >= $target_hz} {
+        if {$freq >= $search_hz} {
             set high $mid
         } else {
             set low [expr {$mid + 1}]
@@ -84,7 +89,7 @@ proc ring::search {measure {bits 6} {max_runs 10}} {
             }
             dict set freqs $code [{*}$measure $code]
         }
-        set distance [expr {abs([dict get $freqs $code] - $target_hz)}]
+        set distance [expr {abs([dict get $freqs $code] - $search_hz)}]
         if {$best eq "" || $distance < $best_distance} {
             set best $code
             set best_distance $distance

@@ -55,7 +55,9 @@ foreach entry [measure::codes $data $half 2e-9] {
         set first $time
     }
 }
+# With no right code the figure is left out, so its rows read as not measured and fail.
 if {$first eq {}} {
-    error "no valid code within 1 LSB of [format %.1f $expected]"
+    puts "note: no valid code within 1 LSB of [format %.1f $expected] by the end of the run"
+} else {
+    measure::figure first_code_ns [expr {($first - $t_en) * 1e9}]
 }
-measure::figure first_code_ns [expr {($first - $t_en) * 1e9}]

@@ -57,20 +57,20 @@ proc fake_ring {start code} {
     return [expr {$start * pow(1.007, $code)}]
 }
 
-test search-known {the code nearest the target on a 0.7% ramp} -body {
+test search-known {the code nearest the search frequency on a 0.7% ramp} -body {
     lassign [ring::search {fake_ring 540e6}] best freqs runs
-    set exact [expr {log(2e9 / 3.0 / 540e6) / log(1.007)}]
+    set exact [expr {log($ring::search_hz / 540e6) / log(1.007)}]
     list $best [expr {abs($best - $exact) <= 0.5}] [expr {$runs <= 8}]
-} -result {30 1 1}
+} -result {32 1 1}
 
 test search-below {the code below wins when it is nearer} -body {
-    # 30.4 codes to the target: code 30 is nearer than 31
-    lassign [ring::search [list fake_ring [expr {2e9 / 3.0 / pow(1.007, 30.4)}]]] best
+    # 30.4 codes to the search frequency: code 30 is nearer than 31
+    lassign [ring::search [list fake_ring [expr {$ring::search_hz / pow(1.007, 30.4)}]]] best
     set best
 } -result 30
 
 test search-above {the code above wins when it is nearer} -body {
-    lassign [ring::search [list fake_ring [expr {2e9 / 3.0 / pow(1.007, 30.6)}]]] best
+    lassign [ring::search [list fake_ring [expr {$ring::search_hz / pow(1.007, 30.6)}]]] best
     set best
 } -result 31
 
@@ -79,6 +79,10 @@ test search-ends {a ring out of range picks the end codes} -body {
     lassign [ring::search {fake_ring 300e6}] high
     list $low $high
 } -result {0 63}
+
+test search-offset {the search frequency sits 1.5% above the injection clock, the error does not} -body {
+    list [format %.4f [expr {$ring::search_hz / $ring::target_hz}]] [format %.3f [ring::error_pct $ring::search_hz]]
+} -result {1.0150 1.500}
 
 test search-limit {a search stops at its run count} -body {
     ring::search {fake_ring 540e6} 6 3

@@ -54,24 +54,15 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 450 0 1 {name=p31 lab=vgr}
-C {lab_pin.sym} -20 480 0 0 {name=p32 lab=en}
+C {lab_pin.sym} -20 480 0 0 {name=p32 lab=vdda}
 C {lab_pin.sym} 20 510 0 1 {name=p33 lab=iref}
 C {lab_pin.sym} 20 480 0 1 {name=p34 lab=vss}
-T {passes the reference gate to the legs} 100 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MNGD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 610 0 1 {name=p35 lab=vgr}
-C {lab_pin.sym} -20 640 0 0 {name=p36 lab=enb}
-C {lab_pin.sym} 20 670 0 1 {name=p37 lab=vss}
-C {lab_pin.sym} 20 640 0 1 {name=p38 lab=vss}
-T {grounds the leg gates in power-down} 100 660 0 0 0.2 0.2 {}
+T {always on, so the leg gates sit at their bias in power-down and start at once} 100 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNCB L=1 W=53.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 770 0 1 {name=p39 lab=vpc}
+C {lab_pin.sym} 20 770 0 1 {name=p39 lab=vpcs}
 C {lab_pin.sym} -20 800 0 0 {name=p40 lab=vgr}
 C {lab_pin.sym} 20 830 0 1 {name=p41 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=p42 lab=vss}
@@ -89,7 +80,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MNC1S4 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1090 0 1 {name=p47 lab=vpc}
+C {lab_pin.sym} 20 1090 0 1 {name=p47 lab=vpcs}
 C {lab_pin.sym} -20 1120 0 0 {name=p48 lab=trim_ring4}
 C {lab_pin.sym} 20 1150 0 1 {name=p49 lab=xc1}
 C {lab_pin.sym} 20 1120 0 1 {name=p50 lab=vss}
@@ -98,7 +89,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNC1S5 L=0.15 W=0.84 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 -30 0 1 {name=p51 lab=vpc}
+C {lab_pin.sym} 440 -30 0 1 {name=p51 lab=vpcs}
 C {lab_pin.sym} 400 0 0 0 {name=p52 lab=trim_ring5}
 C {lab_pin.sym} 440 30 0 1 {name=p53 lab=xc1}
 C {lab_pin.sym} 440 0 0 1 {name=p54 lab=vss}
@@ -116,7 +107,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 420 320 0 0 {name=MNC2S5 L=0.15 W=0.84 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 290 0 1 {name=p59 lab=vpc}
+C {lab_pin.sym} 440 290 0 1 {name=p59 lab=vpcs}
 C {lab_pin.sym} 400 320 0 0 {name=p60 lab=trim_ring5}
 C {lab_pin.sym} 440 350 0 1 {name=p61 lab=xc2}
 C {lab_pin.sym} 440 320 0 1 {name=p62 lab=vss}
@@ -143,7 +134,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 420 800 0 0 {name=MNC3S5 L=0.15 W=0.84 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 770 0 1 {name=p71 lab=vpc}
+C {lab_pin.sym} 440 770 0 1 {name=p71 lab=vpcs}
 C {lab_pin.sym} 400 800 0 0 {name=p72 lab=trim_ring5}
 C {lab_pin.sym} 440 830 0 1 {name=p73 lab=xc3x}
 C {lab_pin.sym} 440 800 0 1 {name=p74 lab=vss}
@@ -467,7 +458,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2520 160 0 0 {name=MNGB L=1 W=19.5 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2540 130 0 1 {name=p215 lab=vpg}
+C {lab_pin.sym} 2540 130 0 1 {name=p215 lab=vpgs}
 C {lab_pin.sym} 2500 160 0 0 {name=p216 lab=vgr}
 C {lab_pin.sym} 2540 190 0 1 {name=p217 lab=vss}
 C {lab_pin.sym} 2540 160 0 1 {name=p218 lab=vss}
@@ -485,7 +476,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2520 480 0 0 {name=MNG4S L=0.15 W=0.42 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2540 450 0 1 {name=p223 lab=vpg}
+C {lab_pin.sym} 2540 450 0 1 {name=p223 lab=vpgs}
 C {lab_pin.sym} 2500 480 0 0 {name=p224 lab=trim_gain4}
 C {lab_pin.sym} 2540 510 0 1 {name=p225 lab=xg4}
 C {lab_pin.sym} 2540 480 0 1 {name=p226 lab=vss}
@@ -733,3 +724,21 @@ C {lab_pin.sym} 3760 960 0 0 {name=p332 lab=en}
 C {lab_pin.sym} 3800 930 0 1 {name=p333 lab=vdda}
 C {lab_pin.sym} 3800 960 0 1 {name=p334 lab=vdda}
 T {parks vbp_vtc at vdda} 3880 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 160 0 0 {name=MNCEN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4420 130 0 1 {name=pcend lab=vpc}
+C {lab_pin.sym} 4380 160 0 0 {name=pceng lab=en}
+C {lab_pin.sym} 4420 190 0 1 {name=pcens lab=vpcs}
+C {lab_pin.sym} 4420 160 0 1 {name=pcenb lab=vss}
+T {en switch in the coarse legs; with the leg gates always biased, the ring lines start within a few ns} 4500 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 480 0 0 {name=MNGEN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4420 450 0 1 {name=pgend lab=vpg}
+C {lab_pin.sym} 4380 480 0 0 {name=pgeng lab=en}
+C {lab_pin.sym} 4420 510 0 1 {name=pgens lab=vpgs}
+C {lab_pin.sym} 4420 480 0 1 {name=pgenb lab=vss}
+T {en switch in the gain legs, for the same fast start} 4500 500 0 0 0.2 0.2 {}

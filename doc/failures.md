@@ -73,3 +73,15 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: the trim searches found no code at ss (code 63 is the slowest setting and still runs 9% slow) nor at ff (code 0 runs fast). At code 32 the corners span 499 to 823 MHz, a ratio of 1.65.
 - Cause: the plan's trim range of 1.5:1 plus 3% does not cover the ring's spread over process, supply and temperature, and 63 constant-ratio steps of 0.7% cannot reach more than 1.55:1.
 - Fix: open. Either the ring's spread must shrink (a bias that tracks the ring's delay over temperature and supply) or the trim needs a wider step or a seventh bit. It is listed in `signoff/pending`.
+
+## Ring bias settled 62 ns after en
+
+- Seen: `wake` at tt printed bias_settle_ns = 61.6, and no phase of the injection clock locked the ring or gave a right first code.
+- Cause: in power-down the gates of the bias legs were grounded, so at en the 10 uA reference had to charge about 1.1 pF of leg gates on its own.
+- Fix: the leg gates stay at their bias in power-down, and an en switch in each leg's drain stops its current instead. The same run then printed bias_settle_ns = 31.6, still over the 20 ns of the plan, and the ring was still not locked at the end of the wake run.
+
+## Locked ring slower than free-running
+
+- Seen: at tt the ring locked with even intervals at trim code 32, where it runs free 1.3 to 1.6% fast, and did not lock at code 29, where it runs free within 0.1% of 666.67 MHz.
+- Cause: the running injectors slow the ring by about 1.5%, and the weak injectors lock it only on that side.
+- Fix: the trim search aims 1.5% above the injection clock, so the table holds a code that locks. The trim_accuracy row, which judges the free-running frequency against 666.67 MHz, then misses by about 1.5% and stands in `signoff/pending` until the injection is centred.
