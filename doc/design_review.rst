@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases by hand against the specification and the plan, and reported only faults they
-could show. A second reading of the plan added two cases (S1 and S2). Each row names the run
+The plan, "mautik architecture", was reviewed before design work by reviewers who had no part
+in it. They worked concrete cases by hand against the specification and the plan, and reported
+only faults they could show. A second reading of the plan added two cases (S1 and S2). Each row names the run
 that covers it. Rows whose run is not built yet name the step that builds it, and stand in
 ``signoff/pending``.
 

@@ -24,13 +24,4 @@ module mautik_cosim (
 
   assign pins_out = {hold, ramp_reset, code, valid};
 
-  // ACTIVITY DUMP
-  // ngspice reads '=' inside sim_args as a parameter, so the flag is bare and the file name fixed.
-  initial begin
-    if ($test$plusargs("vcd")) begin
-      $dumpfile("logic.vcd");
-      $dumpvars(0, mautik_cosim);
-    end
-  end
-
 endmodule

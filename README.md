@@ -2,7 +2,7 @@
 
 mautik is a windowed time-domain error ADC for the digital buck controller of a power-management chip. It converts the difference between the fed-back output (vfb) and a 0.6 V reference (vref) into a signed 31-level code, once every 96 ns (10.42 MS/s), with an 8 mV step after trim across +/-120 mV. It wakes from power-down to a valid code in about 72 ns, so the controller can switch it off between pulses in light load. It is built on SKY130 1.8 V core devices for 1.62 to 1.98 V and -20 to 100 C.
 
-A PMOS voltage-to-time converter turns the input into the time between two detector edges. A 3 x 5 injection-locked cyclic-coupled ring oscillator (Cyc-CRO) divides the 1.5 ns period of the 666.67 MHz injection clock into 30 phases of 50 ps. Two banks of kit flops sample the buffered phases on each detector edge, and the conversion logic turns the difference of the two samples into the code. The ring follows "The Injection Locked Cyclic-Coupled Ring Oscillator for Phase Order Stability" (A. Wall, D. O'Hare): a static pull on V(0,0) and V(1,3) while the bias ramps forces the k=1 mode on every wake, and the injection clock locks it.
+A PMOS voltage-to-time converter turns the input into the time between two detector edges. A 3 x 5 injection-locked cyclic-coupled ring oscillator (Cyc-CRO) divides the 1.5 ns period of the 666.67 MHz injection clock into 30 phases of 50 ps. Two banks of kit flops sample the buffered phases on each detector edge, and the conversion logic turns the difference of the two samples into the code. The ring follows "The Injection Locked Cyclic-Coupled Ring Oscillator for Phase Order Stability" (A. Wall, D. O'Hare): a static hold on one node of each ring while the bias ramps forces the k=1 mode on every wake, and the injection clock, injected at V(0,0) and V(1,3), locks it.
 
 ```
           vfb vref                               clk_inj_p/n (666.67 MHz)
@@ -23,7 +23,31 @@ A PMOS voltage-to-time converter turns the input into the time between two detec
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/mautik.toml` on a clean clone at commit 73f770c, on the schematic (no block is drawn yet), with the trim codes of `spice/trim_table.spice`. A row holds at every corner unless it names fewer. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C). Mismatch rows use fixed seeds.
+
+| row | limit | tt | ss | ff | verdict |
+|---|---|---|---|---|---|
+| k1_order, four injection phases | 1 | 1 at three phases, 0 at one | 0 | 0 | missed |
+| lock_time | 60 ns max | 64.9 ns best, two phases unlocked | unlocked | 62.6 ns best | missed |
+| wake_time (first code within 1 LSB) | 100 ns max | 72.2 ns | 72.2 ns, none at one phase | 72.2 ns | missed at ss |
+| interval_min | 25 ps min | 0.58 ps | 0.29 ps | 2.30 ps | missed |
+| interval_max | 75 ps max | 148.9 ps | 123.0 ps | 132.7 ps | missed |
+| offset, 30 samples at tt | +/-12 mV | -6.30 to +6.59 mV | | | met |
+| trim_accuracy | +/-0.5 % | +1.69 % | -11.39 % | +1.31 % | missed |
+| active_power, tt only | 4.5 mW max | 3.16 mW (2.81 transistors, 0.34 logic from Liberty) | | | met |
+| powerdown_current, tt only | 2 uA max | 0.197 uA (0.184 transistors, 0.012 logic from Liberty) | | | met |
+| second_wake_order / second_wake_time, tt only | 1 / 100 ns max | 1 / 72.2 ns | | | met |
+| full_steering_min / max | 16 to 25 LSB | 19.73 / 19.78 | 18.53 / 18.94 | 16.98 / 17.38 | met |
+| vtc_saturation margin | 0 mV min | 206.9 mV | 182.2 mV | 127.9 mV | met |
+| sampler_asymmetry | 10 ps max | 2.04 ps | 5.05 ps | 0.84 ps | met |
+| sampler_skew | 5 ps max | 0.03 ps | 1.57 ps | 0.03 ps | met |
+| order_threshold | 75 ps max | 38.7 ps | 65.4 ps | 24.6 ps | met |
+| sampler_interval_min / max | 25 / 75 ps | 2.9 / 150.0 ps | 0.46 / 69.6 ps | 0.42 / 143.3 ps | missed |
+| bias_settling | 20 ns max | 33.1 ns | 70.6 ns | 28.6 ns | missed |
+| logic_boundary failures | 0 | 0 | 0 | 0 | met |
+| lock_range_stretch, +/-8 % | locked | not locked | not locked | not locked | stretch, missed |
+
+The logic runs in d_cosim as its netlist on kit cells, which draws nothing in ngspice, so the power rows add the logic's share from the kit's tt Liberty with the activity of the same run (OpenSTA, from the run's own VCD, every pin annotated). Figures of the mode and trim_gain benches are not held to a row and were not part of this run.
 
 ## Pins
 
@@ -46,6 +70,8 @@ A frame is 8 clk cycles. The ramps are released at frame edge 0, both detectors 
 
 The code is the difference of the two samples, folded into -14..+15. Differences of 3 LSB or less are taken as they are. Beyond that the order flop, which records which detector fired first, confirms the sign or saturates the code at +15 or -15.
 
+The whole-circuit benches run the logic's netlist on kit cells in Icarus through ngspice's d_cosim, with explicit bridge delays. Kit buffers at transistor level drive hold and ramp_reset, and the phase buffers and detectors carry the sampler's pin capacitance from Liberty plus a wire estimate. The sampler's flops sample ideally there, so their own timing is measured at transistor level by the sampler bench.
+
 The trim codes for each corner are in `spice/trim_table.spice`, written by `make trim` from the trim searches. The controller applies the code of its corner.
 
 ## Using it
@@ -59,10 +85,10 @@ The project needs these tools, all present on the team's machines:
 | command | what it does |
 |---|---|
 | `make netlist` | netlists the xschem leaves into `build/netlist` |
-| `make rtl` | builds the logic for d_cosim, its testbench and its netlist on kit cells |
+| `make rtl` | synthesises the logic onto kit cells and builds it for d_cosim, with its RTL testbench |
 | `make sim TB=wake CORNER=ss` | runs one bench at one corner and prints its figures |
 | `make trim` | searches the trim codes at every corner and rewrites `spice/trim_table.spice` |
-| `make test` | the Tcl tests, the logic testbench and `signoff run` on `signoff/mautik.toml` |
+| `make test` | the Tcl tests, the RTL testbench and `signoff run` on `signoff/mautik.toml` |
 
 `make sim` takes TB from wake, transfer, power, offset, vtc_sat, trim, trim_gain, lockrange, mode, sampler and logic_boundary, CORNER from tt, ss and ff, and VIEW from sch (the default), rcx and model. Nothing is drawn yet and the model is not built, so VIEW=rcx and VIEW=model stop with a message.
 

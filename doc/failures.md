@@ -36,7 +36,7 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 
 - Seen: scratch ring runs at tt with hold on V(0,0) and V(1,3) alone sometimes started, after hold fell, in a mode with a period near 2.5 ns that lasted over 30 ns.
 - Cause: two holds froze rings 0 and 1 only. Ring 2 kept oscillating during hold and arrived at the release in an arbitrary phase.
-- Fix: a third hold device pulls V(2,2) low during hold, so all three rings wait in a k=1 state.
+- Fix: three identical nfets pull V(0,1), V(1,3) and V(2,2) low during hold, a k=1 state in which all three rings wait. Every ring node carries the same hold and injector drains, with off dummies where a node has none, so that no ring is loaded more than another.
 
 ## Trim DAC steps from fingered devices
 
@@ -71,14 +71,14 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 ## Ring trim range short of the corners
 
 - Seen: the trim searches found no code at ss (code 63 is the slowest setting and still runs 9% slow) nor at ff (code 0 runs fast). At code 32 the corners span 499 to 823 MHz, a ratio of 1.65.
-- Cause: the plan's trim range of 1.5:1 plus 3% does not cover the ring's spread over process, supply and temperature, and 63 constant-ratio steps of 0.7% cannot reach more than 1.55:1.
+- Cause: the trim range of 1.5:1 plus 3% in the budgets of "mautik architecture" does not cover the ring's spread over process, supply and temperature, and 63 constant-ratio steps of 0.7% cannot reach more than 1.55:1.
 - Fix: open. Either the ring's spread must shrink (a bias that tracks the ring's delay over temperature and supply) or the trim needs a wider step or a seventh bit. It is listed in `signoff/pending`.
 
 ## Ring bias settled 62 ns after en
 
 - Seen: `wake` at tt printed bias_settle_ns = 61.6, and no phase of the injection clock locked the ring or gave a right first code.
 - Cause: in power-down the gates of the bias legs were grounded, so at en the 10 uA reference had to charge about 1.1 pF of leg gates on its own.
-- Fix: the leg gates stay at their bias in power-down, and an en switch in each leg's drain stops its current instead. The same run then printed bias_settle_ns = 31.6, still over the 20 ns of the plan, and the ring was still not locked at the end of the wake run.
+- Fix: the leg gates stay at their bias in power-down, and an en switch in each leg's drain stops its current instead. The same run then printed bias_settle_ns = 31.6, still over the 20 ns that the budgets of "mautik architecture" allow, and the ring was still not locked at the end of the wake run.
 
 ## Locked ring slower than free-running
 
