@@ -32,6 +32,10 @@ All figures below come from one `signoff run signoff/mautik.toml` on a clean clo
 | wake_time (first code within 1 LSB) | 100 ns max | 72.2 ns | 72.2 ns, none at one phase | 72.2 ns | missed at ss |
 | interval_min | 25 ps min | 0.58 ps | 0.29 ps | 2.30 ps | missed |
 | interval_max | 75 ps max | 148.9 ps | 123.0 ps | 132.7 ps | missed |
+| transfer_typical, tt only | 1 LSB max | 1.5 LSB | 2.0 LSB | 3.0 LSB | missed |
+| lsb_size | 7.6 to 8.4 mV | 8.24 mV | 8.98 mV | 10.42 mV | missed |
+| monotonic | 1 | 1 | 1 | 1 | met |
+| linearity | 1 LSB max | 1.28 LSB | 1.07 LSB | 1.39 LSB | missed |
 | offset, 30 samples at tt | +/-12 mV | -6.30 to +6.59 mV | | | met |
 | trim_accuracy | +/-0.5 % | +1.69 % | -11.39 % | +1.31 % | missed |
 | active_power, tt only | 4.5 mW max | 3.16 mW (2.81 transistors, 0.34 logic from Liberty) | | | met |
@@ -46,6 +50,8 @@ All figures below come from one `signoff run signoff/mautik.toml` on a clean clo
 | bias_settling | 20 ns max | 33.1 ns | 70.6 ns | 28.6 ns | missed |
 | logic_boundary failures | 0 | 0 | 0 | 0 | met |
 | lock_range_stretch, +/-8 % | locked | not locked | not locked | not locked | stretch, missed |
+
+The transfer figures were computed from the 17 codes of that run, read from its logic's VCD while its transfer runs were finishing, with the same formulas as `scripts/transfer.tcl` and the nominal inputs. The overload frames had not finished when this was written.
 
 The logic runs in d_cosim as its netlist on kit cells, which draws nothing in ngspice, so the power rows add the logic's share from the kit's tt Liberty with the activity of the same run (OpenSTA, from the run's own VCD, every pin annotated). Figures of the mode and trim_gain benches are not held to a row and were not part of this run.
 
@@ -107,4 +113,8 @@ The project needs these tools, all present on the team's machines:
 
 ## Status
 
-This is the first cut: every block as first-cut transistors at the typical corner. Corners, mismatch closure and the drawn core come next, then the real-number model, the logic's OpenROAD flow and the planted faults. What is not met or not built is listed in `signoff/pending`, which CI prints.
+This is the first cut: every block as first-cut transistors at the typical corner. The converter converts at tt, monotonically but with a worst error of 1.5 LSB, because the ring's phase intervals are still uneven: the ring does not settle and lock soon enough after a wake, and the weak injection locks it only when it runs free about 1.5% fast. The ring trim cannot reach the injection frequency at ss. Each cause is in `doc/failures.md`.
+
+CI on this 8-core machine: the clean-clone run of `.ci/run` started at 03:54 and had run 87 minutes when this was written, with the three transfer runs near their end. The longest run, transfer at tt, had used 74 CPU minutes for 1924 of its 2022 simulated ns (about 2.3 s of CPU per simulated ns, twice the plan's estimate), so CI takes about 95 minutes, against the plan's 60 and the 120-minute limit. The transfer bench sets 90 minutes.
+
+Corners, mismatch closure and the drawn core come next, then the real-number model, the logic's OpenROAD flow and the planted faults. What is not met or not built is listed in `signoff/pending`, which CI prints.

@@ -85,3 +85,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: at tt the ring locked with even intervals at trim code 32, where it runs free 1.3 to 1.6% fast, and did not lock at code 29, where it runs free within 0.1% of 666.67 MHz.
 - Cause: the running injectors slow the ring by about 1.5%, and the weak injectors lock it only on that side.
 - Fix: the trim search aims 1.5% above the injection clock, so the table holds a code that locks. The trim_accuracy row, which judges the free-running frequency against 666.67 MHz, then misses by about 1.5% and stands in `signoff/pending` until the injection is centred.
+
+## Transfer error of 1.5 LSB at tt
+
+- Seen: the clean-clone signoff run at commit 73f770c read -8 at -72 mV and -6 at both -60 and -48 mV at tt, an error of 1.5 LSB and an INL of 1.28 LSB, while the codes stayed monotonic.
+- Cause: the ring's phase intervals are uneven (worst 0.6 ps and 149 ps at the end of the wake run at tt), so adjacent slots are far from 50 ps wide.
+- Fix: open. The ring must lock and even out within the wake, which needs a faster bias start, an injection whose lock range is centred on the free-running frequency, and the same load on every ring node. It is listed in `signoff/pending`.
