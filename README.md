@@ -35,6 +35,7 @@ All figures below come from one `signoff run signoff/mautik.toml` on a clean clo
 | transfer_typical, tt only | 1 LSB max | 1.5 LSB | 2.0 LSB | 3.0 LSB | missed |
 | lsb_size | 7.6 to 8.4 mV | 8.24 mV | 8.98 mV | 10.42 mV | missed |
 | monotonic | 1 | 1 | 1 | 1 | met |
+| overload_positive / overload_negative | +15 / -15 | +15 / -15 | +15 / -15 | +15 / -15 | met |
 | linearity | 1 LSB max | 1.28 LSB | 1.07 LSB | 1.39 LSB | missed |
 | offset, 30 samples at tt | +/-12 mV | -6.30 to +6.59 mV | | | met |
 | trim_accuracy | +/-0.5 % | +1.69 % | -11.39 % | +1.31 % | missed |
@@ -51,7 +52,7 @@ All figures below come from one `signoff run signoff/mautik.toml` on a clean clo
 | logic_boundary failures | 0 | 0 | 0 | 0 | met |
 | lock_range_stretch, +/-8 % | locked | not locked | not locked | not locked | stretch, missed |
 
-The transfer figures were computed from the 17 codes of that run, read from its logic's VCD while its transfer runs were finishing, with the same formulas as `scripts/transfer.tcl` and the nominal inputs. The overload frames had not finished when this was written.
+The transfer figures were computed from the 17 codes of that run, read from its logic's VCD while its transfer runs were finishing, with the same formulas as `scripts/transfer.tcl` and the nominal inputs. The post scripts of the finished transfer runs printed the same figures.
 
 The logic runs in d_cosim as its netlist on kit cells, which draws nothing in ngspice, so the power rows add the logic's share from the kit's tt Liberty with the activity of the same run (OpenSTA, from the run's own VCD, every pin annotated). Figures of the mode and trim_gain benches are not held to a row and were not part of this run.
 
