@@ -21,7 +21,7 @@ measure::figure transistor_active_mw [expr {$active * $vdd * 1e3}]
 measure::figure transistor_powerdown_ua [expr {$down * 1e6}]
 
 # LOGIC SHARE
-# The logic runs as RTL in d_cosim and draws nothing in ngspice, so its share is added from Liberty.
+# The logic runs as its kit-cell netlist in d_cosim and draws nothing in ngspice, so its share is added from Liberty.
 set logic [logic_share::figures $folder $deck build/rtl/mautik_synth.v]
 measure::figure logic_active_mw [dict get $logic active_mw]
 measure::figure logic_powerdown_ua [dict get $logic powerdown_ua]
