@@ -39,11 +39,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -Irtl
 KIT_MODELS := $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
-rtl: build/rtl/mautik_cosim.vvp build/rtl/mautik_tb.vvp
-
-build/rtl/mautik_cosim.vvp: $(RTL)
-	@mkdir -p $(@D)
-	$(IVERILOG) -o $@ -s mautik_cosim $(RTL) $(KIT_MODELS)
+rtl: build/rtl/mautik_tb.vvp
 
 build/rtl/mautik_tb.vvp: $(RTL) tests/rtl/mautik_tb.sv
 	@mkdir -p $(@D)

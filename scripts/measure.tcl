@@ -94,21 +94,6 @@ proc measure::slot_table {} {
     return $table
 }
 
-# Every edge of the 15 phases in a window, as {time node direction}, in time order.
-proc measure::phase_edges {data prefix level start stop} {
-    set times [column $data time]
-    set edges {}
-    for {set k 0} {$k < 15} {incr k} {
-        foreach edge [crossings $times [column $data $prefix$k] $level both] {
-            lassign $edge time direction
-            if {$time >= $start && $time <= $stop} {
-                lappend edges [list $time $k $direction]
-            }
-        }
-    }
-    return [lsort -real -index 0 $edges]
-}
-
 # The edges that the sampler decides on: rising edges of the true outputs stand for the nodes'
 # rising edges, and rising edges of the complement outputs for their falling edges.
 proc measure::sampled_edges {data true complement level start stop} {

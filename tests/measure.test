@@ -81,13 +81,6 @@ test crossings-2 {both directions carry their sense} -body {
     measure::crossings {0 1 2 3 4} {0 2 0 2 0} 1.0 both
 } -result {{0.5 r} {1.5 f} {2.5 r} {3.5 f}}
 
-test k1-order-1 {a k=1 ring is in order and its intervals are 50 ps} -body {
-    set data [square_table [ring_edges] 3.2e-9]
-    set edges [lrange [measure::phase_edges $data pb 0.9 0.5e-9 3.0e-9] 0 30]
-    set intervals [measure::intervals $edges]
-    list [measure::k1_order $edges] [format %.2f [measure::min $intervals]] [format %.2f [measure::max $intervals]]
-} -result {1 50.00 50.00}
-
 # Complement outputs as the inverse of the synthetic phases.
 proc with_complements {data} {
     for {set k 0} {$k < 15} {incr k} {
@@ -95,6 +88,13 @@ proc with_complements {data} {
     }
     return $data
 }
+
+test k1-order-1 {a k=1 ring is in order and its intervals are 50 ps} -body {
+    set data [with_complements [square_table [ring_edges] 3.2e-9]]
+    set edges [lrange [measure::sampled_edges $data pb pbn 0.9 0.5e-9 3.0e-9] 0 30]
+    set intervals [measure::intervals $edges]
+    list [measure::k1_order $edges] [format %.2f [measure::min $intervals]] [format %.2f [measure::max $intervals]]
+} -result {1 50.00 50.00}
 
 test sampled-edges-1 {rising edges of both outputs give the same order and intervals} -body {
     set data [with_complements [square_table [ring_edges] 3.2e-9]]
@@ -112,8 +112,8 @@ test sampled-edges-2 {a late complement output shows only on the falling slots} 
 } -result {30.0 70.0}
 
 test k1-order-2 {rings 1 and 2 traded, as in k=2, fail the order} -body {
-    set data [square_table [ring_edges 1] 3.2e-9]
-    measure::k1_order [lrange [measure::phase_edges $data pb 0.9 0.5e-9 3.0e-9] 0 30]
+    set data [with_complements [square_table [ring_edges 1] 3.2e-9]]
+    measure::k1_order [lrange [measure::sampled_edges $data pb pbn 0.9 0.5e-9 3.0e-9] 0 30]
 } -result 0
 
 test k1-order-3 {too few edges cannot be judged} -body {
@@ -121,14 +121,14 @@ test k1-order-3 {too few edges cannot be judged} -body {
 } -returnCodes error -match glob -result {only 1 phase edges*}
 
 test intervals-1 {an edge 10 ps late makes 60 then 40 ps} -body {
-    set data [square_table [ring_edges 0 {4r 10e-12}] 3.2e-9]
-    set intervals [measure::intervals [lrange [measure::phase_edges $data pb 0.9 0.5e-9 3.0e-9] 0 30]]
+    set data [with_complements [square_table [ring_edges 0 {4r 10e-12}] 3.2e-9]]
+    set intervals [measure::intervals [lrange [measure::sampled_edges $data pb pbn 0.9 0.5e-9 3.0e-9] 0 30]]
     list [format %.1f [measure::min $intervals]] [format %.1f [measure::max $intervals]]
 } -result {40.0 60.0}
 
 test intervals-2 {an edge 15 ps early makes 35 then 65 ps} -body {
-    set data [square_table [ring_edges 0 {7f -15e-12}] 3.2e-9]
-    set intervals [measure::intervals [lrange [measure::phase_edges $data pb 0.9 0.5e-9 3.0e-9] 0 30]]
+    set data [with_complements [square_table [ring_edges 0 {7f -15e-12}] 3.2e-9]]
+    set intervals [measure::intervals [lrange [measure::sampled_edges $data pb pbn 0.9 0.5e-9 3.0e-9] 0 30]]
     list [format %.1f [measure::min $intervals]] [format %.1f [measure::max $intervals]]
 } -result {35.0 65.0}
 
