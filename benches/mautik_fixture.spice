@@ -28,7 +28,8 @@ rinj_p inj_p_s clk_inj_p 50
 rinj_n inj_n_s clk_inj_n 50
 
 * CONVERSION CLOCK
-vclk clk_s 0 pulse(0 {vdd} 2n 30p 30p {4*inj_period-30p} {8*inj_period})
+* A rising edge 0.1 ns before t_en, so en is launched on it.
+vclk clk_s 0 pulse(0 {vdd} {t_en-0.1n} 30p 30p {4*inj_period-30p} {8*inj_period})
 rclk clk_s clk 50
 
 * TRIM PINS

@@ -2,11 +2,11 @@ mautik supply power converting, in power-down and on a second wake
 .param inj_period=1.5n
 .param inj_delay=0
 .param vin=40m
-.param active_start=110n
-.param active_stop=206n
-.param down_start=250n
-.param down_stop=290n
-.param rewake=314.1n
+.param t_en=8.1n
+.param active_start=92n
+.param active_stop=188n
+.param down_start=232n
+.param down_stop=272n
 .include "$ROOT/benches/mautik_fixture.spice"
 
 * INPUT
@@ -14,11 +14,11 @@ vfb_source vfb_s 0 {0.6+vin}
 rfb vfb_s vfb 100
 
 * ENABLE
-* On at 26.1 ns, off at 218.1 ns, on again at 314.1 ns, each just after a clk edge; both clocks keep running.
-ven en_s 0 pwl(0 0 26.1n 0 26.13n {vdd} 218.1n {vdd} 218.13n 0 314.1n 0 314.13n {vdd})
+* On at t_en, off 16 clk cycles later and on again after 8 more, each just after a clk edge. Both clocks keep running.
+ven en_s 0 pwl(0 0 {t_en} 0 {t_en+30p} {vdd} {t_en+192n} {vdd} {t_en+192.03n} 0 {t_en+288n} 0 {t_en+288.03n} {vdd})
 ren en_s en 100
 
-.tran 5p 390n 0 5p
+.tran 5p 372n 0 5p
 
 .control
 save en clk_inj_p valid code4 code3 code2 code1 code0 vdda#branch vddd#branch

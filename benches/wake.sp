@@ -2,6 +2,7 @@ mautik wake from power-down
 .param inj_period=1.5n
 .param inj_delay=0
 .param vin=40m
+.param t_en=8.1n
 .include "$ROOT/benches/mautik_fixture.spice"
 
 * INPUT
@@ -9,11 +10,11 @@ vfb_source vfb_s 0 {0.6+vin}
 rfb vfb_s vfb 100
 
 * ENABLE
-* en is launched just after the clk edge at 26 ns, so the first code is due at 98 ns.
-ven en_s 0 pwl(0 0 26.1n 0 26.13n {vdd})
+* The first code is due 72 ns after en.
+ven en_s 0 pwl(0 0 {t_en} 0 {t_en+30p} {vdd})
 ren en_s en 100
 
-.tran 5p 102n 0 5p
+.tran 5p 84.1n 0 5p
 
 .control
 save en clk_inj_p valid code4 code3 code2 code1 code0
