@@ -1,5 +1,9 @@
 * mautik in its testbench: supplies, reference current, clocks and static trims
 
+* TIME STEP
+* The largest step that the step study in "mautik simulation notes" allows.
+.param max_step=5p
+
 .include "$ROOT/spice/trim_table.spice"
 .include "$ROOT/spice/cro.spice"
 .include "$ROOT/spice/logic.spice"

@@ -18,7 +18,7 @@ rfb vfb_s vfb 100
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+30p} {vdd} {t_en+192n} {vdd} {t_en+192.03n} 0 {t_en+288n} 0 {t_en+288.03n} {vdd})
 ren en_s en 100
 
-.tran 5p 372n 0 5p
+.tran {max_step} 372n 0 {max_step}
 
 .control
 save en clk_inj_p valid code4 code3 code2 code1 code0 vdda#branch vddd#branch

@@ -23,10 +23,11 @@ ven en_s 0 pwl(0 0 {t_en} 0 {t_en+30p} {vdd})
 ren en_s en 100
 
 .csparam t_stop={t_stop}
+.csparam max_step={max_step}
 
 .control
 save en valid code4 code3 code2 code1 code0 vfb vref
-tran 5p $&t_stop 0 5p
+tran $&max_step $&t_stop 0 $&max_step
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.txt en valid code4 code3 code2 code1 code0 vfb vref

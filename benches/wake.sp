@@ -14,7 +14,7 @@ rfb vfb_s vfb 100
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+30p} {vdd})
 ren en_s en 100
 
-.tran 5p 84.1n 0 5p
+.tran {max_step} 84.1n 0 {max_step}
 
 .control
 save en clk_inj_p valid code4 code3 code2 code1 code0
