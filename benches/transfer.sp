@@ -28,6 +28,7 @@ ren en_s en 100
 .control
 save en valid code4 code3 code2 code1 code0 vfb vref
 tran $&max_step $&t_stop 0 $&max_step
+rusage tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.txt en valid code4 code3 code2 code1 code0 vfb vref

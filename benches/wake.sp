@@ -23,6 +23,7 @@ save en clk_inj_p valid code4 code3 code2 code1 code0
 + xdut.pbn0 xdut.pbn1 xdut.pbn2 xdut.pbn3 xdut.pbn4 xdut.pbn5 xdut.pbn6 xdut.pbn7
 + xdut.pbn8 xdut.pbn9 xdut.pbn10 xdut.pbn11 xdut.pbn12 xdut.pbn13 xdut.pbn14 xdut.vbn_ring xdut.vbp_ring
 run
+rusage tranpoints trantime
 let pb0 = v(xdut.pb0)
 let pb1 = v(xdut.pb1)
 let pb2 = v(xdut.pb2)
