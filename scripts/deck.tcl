@@ -50,17 +50,17 @@ proc deck::subcircuits {path} {
 }
 
 # PARALLEL RUNS
-# Each folder holds run.sp and gets its own .spiceinit with one thread. All folders run at once and
-# every one must finish with exit code 0 and no error line in its log.
+# All folders run at once, each ngspice on one thread from the start-up file that signoff names in
+# SPICE_USERINIT_DIR. Every run must finish with exit code 0 and no error line in its log.
 proc deck::run_all {folders} {
     if {![llength $folders]} {
         error "no decks to run"
     }
+    if {![info exists ::env(SPICE_USERINIT_DIR)] || ![file readable [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        error "no ngspice start-up file in SPICE_USERINIT_DIR"
+    }
     set script {}
     foreach folder $folders {
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1"
-        close $channel
         file delete -force [file join $folder exit_code]
         append script "(cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$? > exit_code) &\n"
     }
