@@ -1,111 +1,21 @@
 * mode: phase of V(1,3) against V(0,0) with the Cyc-CRO started in k=1 and in k=2
 
+.param detune = 0
+.param inj_delay = 0
+
 .include "$ROOT/spice/trim_table.spice"
 .include "$ROOT/spice/cro.spice"
-
-* SUPPLIES
-vring vdd_ring 0 {vdd}
-vbuf vdd_buf 0 {vdd}
-vbias vdd_bias 0 {vdd}
-vlogic vddd 0 {vdd}
-vvtc vdd_vtc 0 {vdd}
-
-* REFERENCE CURRENT
-vref_sup ref_sup 0 {vdd}
-iref ref_sup iref 10u
-cref iref 0 1p
-vmid mid 0 {vdd/2}
+.include "$ROOT/benches/ring_fixture.spice"
 
 * CONTROLS
-* The bias and buffers run while the injection cell's en is low, so its injectors are off and load both pair nodes alike in either mode.
+* The bias and buffers run while the injection cell's en is low, so its injectors are off and load
+* every injected node alike in either mode.
 ven en_src 0 {vdd}
 ren en_src en 1k
 vinj inj_src 0 0
 rinj inj_src inj_en 1k
 vhold hold_src 0 0
 rhold hold_src hold 1k
-vclkp clkp_src 0 0
-rclkp clkp_src clk_p 500
-vclkn clkn_src 0 {vdd}
-rclkn clkn_src clk_n 500
-
-* TRIM PINS
-vr5 r5 0 {vdd*trim_ring_b5}
-rr5 r5 trim_ring5 1k
-vr4 r4 0 {vdd*trim_ring_b4}
-rr4 r4 trim_ring4 1k
-vr3 r3 0 {vdd*trim_ring_b3}
-rr3 r3 trim_ring3 1k
-vr2 r2 0 {vdd*trim_ring_b2}
-rr2 r2 trim_ring2 1k
-vr1 r1 0 {vdd*trim_ring_b1}
-rr1 r1 trim_ring1 1k
-vr0 r0 0 {vdd*trim_ring_b0}
-rr0 r0 trim_ring0 1k
-vg4 g4 0 {vdd*trim_gain_b4}
-rg4 g4 trim_gain4 1k
-vg3 g3 0 {vdd*trim_gain_b3}
-rg3 g3 trim_gain3 1k
-vg2 g2 0 {vdd*trim_gain_b2}
-rg2 g2 trim_gain2 1k
-vg1 g1 0 {vdd*trim_gain_b1}
-rg1 g1 trim_gain1 1k
-vg0 g0 0 {vdd*trim_gain_b0}
-rg0 g0 trim_gain0 1k
-
-* BIAS AND CORE
-xbias iref en trim_ring5 trim_ring4 trim_ring3 trim_ring2 trim_ring1 trim_ring0 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 vbp vbn vbp_vtc vdd_bias 0 bias
-xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn clk_p clk_n inj_en hold vdd_ring 0 cro
-xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* PHASE BUFFERS
-* Each ring node drives one buffer input, and each buffer output carries two flop D pins and 5f of wire, as in the top level.
-xbuf0 ph0 en q0 qb0 vdd_buf 0 phase_buf
-cwq0 q0 0 8.36f
-cwqb0 qb0 0 8.36f
-xbuf1 ph1 en q1 qb1 vdd_buf 0 phase_buf
-cwq1 q1 0 8.36f
-cwqb1 qb1 0 8.36f
-xbuf2 ph2 en q2 qb2 vdd_buf 0 phase_buf
-cwq2 q2 0 8.36f
-cwqb2 qb2 0 8.36f
-xbuf3 ph3 en q3 qb3 vdd_buf 0 phase_buf
-cwq3 q3 0 8.36f
-cwqb3 qb3 0 8.36f
-xbuf4 ph4 en q4 qb4 vdd_buf 0 phase_buf
-cwq4 q4 0 8.36f
-cwqb4 qb4 0 8.36f
-xbuf5 ph5 en q5 qb5 vdd_buf 0 phase_buf
-cwq5 q5 0 8.36f
-cwqb5 qb5 0 8.36f
-xbuf6 ph6 en q6 qb6 vdd_buf 0 phase_buf
-cwq6 q6 0 8.36f
-cwqb6 qb6 0 8.36f
-xbuf7 ph7 en q7 qb7 vdd_buf 0 phase_buf
-cwq7 q7 0 8.36f
-cwqb7 qb7 0 8.36f
-xbuf8 ph8 en q8 qb8 vdd_buf 0 phase_buf
-cwq8 q8 0 8.36f
-cwqb8 qb8 0 8.36f
-xbuf9 ph9 en q9 qb9 vdd_buf 0 phase_buf
-cwq9 q9 0 8.36f
-cwqb9 qb9 0 8.36f
-xbuf10 ph10 en q10 qb10 vdd_buf 0 phase_buf
-cwq10 q10 0 8.36f
-cwqb10 qb10 0 8.36f
-xbuf11 ph11 en q11 qb11 vdd_buf 0 phase_buf
-cwq11 q11 0 8.36f
-cwqb11 qb11 0 8.36f
-xbuf12 ph12 en q12 qb12 vdd_buf 0 phase_buf
-cwq12 q12 0 8.36f
-cwqb12 qb12 0 8.36f
-xbuf13 ph13 en q13 qb13 vdd_buf 0 phase_buf
-cwq13 q13 0 8.36f
-cwqb13 qb13 0 8.36f
-xbuf14 ph14 en q14 qb14 vdd_buf 0 phase_buf
-cwq14 q14 0 8.36f
-cwqb14 qb14 0 8.36f
-
 
 * START IN ONE MODE
 * The k=2 start swaps the levels of rings 1 and 2.
@@ -127,6 +37,7 @@ cwqb14 qb14 0 8.36f
 .ic v(ph14) = {mode == 1 ? vdd : 0}
 
 .control
+save v(ph0) v(ph8) v(mid)
 foreach start 1 2
   alterparam mode = $start
   reset
