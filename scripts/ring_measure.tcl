@@ -1,10 +1,6 @@
 namespace eval ring {
     variable target_hz [expr {2e9 / 3.0}]
-
-    # The running injectors slow the locked ring by about 1.5% against its free-running frequency,
-    # and the ring locks only on that side, so the search aims 1.5% above the injection clock.
-    variable lock_offset 0.015
-    variable search_hz [expr {$target_hz * (1.0 + $lock_offset)}]
+    variable slots 30
 }
 
 # FIGURES FROM A LOG
@@ -56,7 +52,7 @@ proc ring::error_pct {freq_hz} {
 # The frequency rises with the code, so a bisection finds the first code at or
 # above the target, and the code below it is compared before the choice.
 proc ring::search {measure {bits 6} {max_runs 10}} {
-    variable search_hz
+    variable target_hz
     set low 0
     set high [expr {1 << $bits}]
     set runs 0
@@ -68,7 +64,7 @@ proc ring::search {measure {bits 6} {max_runs 10}} {
         }
         set freq [{*}$measure $mid]
         dict set freqs $mid $freq
-        if {$freq >= $search_hz} {
+        if {$freq >= $target_hz} {
             set high $mid
         } else {
             set low [expr {$mid + 1}]
@@ -89,7 +85,7 @@ proc ring::search {measure {bits 6} {max_runs 10}} {
             }
             dict set freqs $code [{*}$measure $code]
         }
-        set distance [expr {abs([dict get $freqs $code] - $search_hz)}]
+        set distance [expr {abs([dict get $freqs $code] - $target_hz)}]
         if {$best eq "" || $distance < $best_distance} {
             set best $code
             set best_distance $distance
@@ -108,4 +104,143 @@ proc ring::bits {code {bits 6}} {
         lappend result [expr {($code >> $bit) & 1}]
     }
     return $result
+}
+
+# FREE-RUNNING FREQUENCY
+# The mean of the ring frequencies with the clock far above and far below, so first-order pulling cancels.
+proc ring::free_frequency {above below} {
+    foreach freq [list $above $below] {
+        if {![string is double -strict $freq] || $freq <= 0} {
+            error "bad frequency: $freq"
+        }
+    }
+    return [expr {($above + $below) / 2.0}]
+}
+
+# INTERVALS BY SLOT
+# edges are {time node direction} in time order, as measure::sampled_edges gives them. The 31 edges
+# from the first give 30 intervals, each filed under the k=1 slot of its earlier edge.
+proc ring::slot_intervals {edges} {
+    variable slots
+    if {[llength $edges] < $slots + 1} {
+        error "only [llength $edges] phase edges, 30 intervals need [expr {$slots + 1}]"
+    }
+    set table {}
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 5} {incr j} {
+            set rise [expr {(18 * $j + 20 * $i) % $slots}]
+            dict set table [list [expr {5 * $i + $j}] r] $rise
+            dict set table [list [expr {5 * $i + $j}] f] [expr {($rise + $slots / 2) % $slots}]
+        }
+    }
+    set first [lrange [lindex $edges 0] 1 2]
+    if {![dict exists $table $first]} {
+        error "edge $first is no phase edge"
+    }
+    set offset [dict get $table $first]
+    set result [lrepeat $slots {}]
+    for {set n 0} {$n < $slots} {incr n} {
+        set slot [expr {($offset + $n) % $slots}]
+        set edge [lindex $edges $n]
+        if {[dict get $table [lrange $edge 1 2]] != $slot} {
+            error "edge $n is [lrange $edge 1 2], not the k=1 edge of slot $slot"
+        }
+        set next [lindex $edges [expr {$n + 1}] 0]
+        lset result $slot [expr {($next - [lindex $edge 0]) * 1e12}]
+    }
+    return $result
+}
+
+# The largest change of any interval between two lists of the same slots.
+proc ring::largest_change {first second} {
+    if {[llength $first] != [llength $second] || ![llength $first]} {
+        error "[llength $first] intervals against [llength $second]"
+    }
+    set largest 0.0
+    foreach a $first b $second {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "interval '$a' or '$b' is not a number"
+        }
+        set largest [expr {max($largest, abs(double($a) - $b))}]
+    }
+    return $largest
+}
+
+# LOCK EDGE
+# locked is a command prefix that takes a detune and returns 1 or 0. The detune inside must lock
+# and the one outside must not; each step halves the bracket, and the last locked detune is returned.
+proc ring::lock_edge {locked inside outside steps} {
+    if {$steps < 1} {
+        error "a lock edge needs one step or more"
+    }
+    if {![{*}$locked $inside]} {
+        error "the ring does not lock at detune $inside"
+    }
+    if {[{*}$locked $outside]} {
+        error "the ring still locks at detune $outside"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($inside + $outside) / 2.0}]
+        if {[{*}$locked $middle]} {
+            set inside $middle
+        } else {
+            set outside $middle
+        }
+    }
+    return $inside
+}
+
+# DECKS OF THE COMMAND BENCHES
+# The ring fixture with the kit header, the cell netlist and the core, at a trim code, with hold
+# falling at 1 ns and the analysis in control.
+proc ring::deck {title header netlist root code params control} {
+    set text "* $title\n\n"
+    foreach bit {5 4 3 2 1 0} value [bits $code] {
+        append text ".param trim_ring_b$bit = $value\n"
+    }
+    foreach bit {4 3 2 1 0} value {1 0 0 0 0} {
+        append text ".param trim_gain_b$bit = $value\n"
+    }
+    dict for {name value} $params {
+        append text ".param $name = $value\n"
+    }
+    append text "\n"
+    foreach file [list $header $netlist [file join $root spice cro.spice] [file join $root benches ring_fixture.spice]] {
+        append text ".include \"$file\"\n"
+    }
+    append text "
+* CONTROLS
+ven en_src 0 {vdd}
+ren en_src en 1k
+vinj inj_src 0 {vdd}
+rinj inj_src inj_en 1k
+vhold hold_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+rhold hold_src hold 1k
+
+.control
+$control
+.endc
+.end
+"
+    return $text
+}
+
+# Runs one deck in folder under name and returns its log. ngspice runs in folder, so the tables
+# that the deck writes land beside it.
+proc ring::run {folder name text} {
+    set path [file join [file normalize $folder] $name]
+    set out [open $path.sp w]
+    puts $out $text
+    close $out
+    set here [pwd]
+    cd [file dirname $path]
+    set failed [catch {exec ngspice -b $path.sp > $path.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name: $message"
+    }
+    set in [open $path.log]
+    set log [read $in]
+    close $in
+    return $log
 }

@@ -1,11 +1,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
 source [file join $root scripts ring_measure.tcl]
 
 # SETTINGS
-# One run is the ring held while the bias settles from its operating point,
-# released at 1 ns and timed over three periods after 8 ns.
+# The ring runs from 1 ns and its frequency is averaged over the last 28 ns of each run, about
+# five beats of the ring against the clock at 30% detune.
 set max_runs 10
-set t_stop 18e-9
+set settle 7e-9
+set t_stop 35e-9
+set spread_codes {0 32 63}
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -26,90 +29,51 @@ foreach file [list $header $netlist] {
     }
 }
 
-# DECK
-proc deck_text {code} {
-    global header netlist root t_stop
-    set text "* free-running Cyc-CRO at trim_ring code $code\n"
-    append text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text ".include \"[file join $root spice cro.spice]\"\n\n"
-    append text "* SUPPLIES
-vring vdd_ring 0 {vdd}
-vbuf vdd_buf 0 {vdd}
-vbias vdd_bias 0 {vdd}
-vlogic vddd 0 {vdd}
-vvtc vdd_vtc 0 {vdd}
-vref_sup ref_sup 0 {vdd}
-iref ref_sup iref 10u
-cref iref 0 1p
-vmid mid 0 {vdd/2}
-
-* CONTROLS
-* The injection cell's en is held low, so its injectors are stopped and the ring runs free.
-ven en_src 0 {vdd}
-ren en_src en 1k
-vinj inj_src 0 0
-rinj inj_src inj_en 1k
-vhold hold_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-rhold hold_src hold 1k
-vclkp clkp_src 0 0
-rclkp clkp_src clk_p 500
-vclkn clkn_src 0 {vdd}
-rclkn clkn_src clk_n 500
-
-* TRIM PINS\n"
-    foreach bit {5 4 3 2 1 0} value [ring::bits $code] {
-        append text "vr$bit r$bit 0 [expr {$value ? "{vdd}" : "0"}]\nrr$bit r$bit trim_ring$bit 1k\n"
+# FREE-RUNNING FREQUENCY AT A CODE
+# One deck runs the clock 30% above and 30% below 666.67 MHz.
+proc ring_frequency {table} {
+    global settle
+    set data [measure::read_table $table]
+    set times [measure::column $data time]
+    set half [expr {[lindex [measure::column $data mid] 0]}]
+    set edges [measure::crossings $times [measure::column $data ph3] $half rise]
+    set edges [lmap edge $edges {expr {$edge >= $settle ? $edge : [continue]}}]
+    if {[llength $edges] < 10} {
+        error "only [llength $edges] ring edges in $table"
     }
-    foreach bit {4 3 2 1 0} value {1 0 0 0 0} {
-        append text "vg$bit g$bit 0 [expr {$value ? "{vdd}" : "0"}]\nrg$bit g$bit trim_gain$bit 1k\n"
-    }
-    append text "
-* BIAS AND CORE
-xbias iref en trim_ring5 trim_ring4 trim_ring3 trim_ring2 trim_ring1 trim_ring0 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 vbp vbn vbp_vtc vdd_bias 0 bias
-xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn clk_p clk_n inj_en hold vdd_ring 0 cro
-xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* PHASE BUFFERS
-* Each output carries two flop D pins and 5f of wire, as in the top level.\n"
-    for {set n 0} {$n < 15} {incr n} {
-        append text "xbuf$n ph$n en q$n qb$n vdd_buf 0 phase_buf\n"
-        append text "cwq$n q$n 0 8.36f\ncwqb$n qb$n 0 8.36f\n"
-    }
-    append text "
-.control
-tran 5p $t_stop
-meas tran t_first when v(ph3)=v(mid) rise=1 from=8n
-meas tran t_last when v(ph3)=v(mid) rise=4 from=8n
-let period = (t_last - t_first) / 3
-echo \"period_s = \$&period\"
-.endc
-.end
-"
-    return $text
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-# ONE RUN
-set run_count 0
-proc measure {code} {
-    global run_dir run_count
-    incr run_count
-    set name [file join $run_dir ring_code_$code]
-    set out [open $name.sp w]
-    puts $out [deck_text $code]
-    close $out
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        puts stderr "trim_ring: ngspice failed at code $code: $message"
+set frequencies [dict create]
+proc measure_code {code} {
+    global header netlist root run_dir t_stop settle frequencies
+    if {[dict exists $frequencies $code]} {
+        return [dict get $frequencies $code]
+    }
+    set name ring_code_$code
+    set control "save v(ph3) v(mid)
+set wr_singlescale
+set wr_vecnames
+tran 5p $t_stop $settle
+wrdata ${name}_above.txt v(ph3) v(mid)
+alterparam detune = -0.3
+reset
+tran 5p $t_stop $settle
+wrdata ${name}_below.txt v(ph3) v(mid)"
+    set text [ring::deck "free-running Cyc-CRO at trim_ring code $code" $header $netlist $root $code \
+        {detune 0.3 inj_delay 0} $control]
+    if {[catch {
+        ring::run $run_dir $name $text
+        set above [ring_frequency [file join $run_dir ${name}_above.txt]]
+        set below [ring_frequency [file join $run_dir ${name}_below.txt]]
+        set freq [ring::free_frequency $above $below]
+    } message]} {
+        puts stderr "trim_ring: code $code: $message"
         exit 1
     }
-    set in [open $name.log]
-    set log [read $in]
-    close $in
-    if {[catch {ring::figure $log period_s} period] || $period <= 0} {
-        puts stderr "trim_ring: no period at code $code ($period)"
-        exit 1
-    }
-    set freq [expr {1.0 / $period}]
-    puts "code $code: [format %.4f [expr {$freq / 1e6}]] MHz"
+    puts [format "code %d: %.2f MHz (%.2f at +30%%, %.2f at -30%%)" $code [expr {$freq / 1e6}] \
+        [expr {$above / 1e6}] [expr {$below / 1e6}]]
+    dict set frequencies $code $freq
     return $freq
 }
 
@@ -126,14 +90,18 @@ if {[catch {
 }
 
 # SEARCH AND FIGURES
-lassign [ring::search measure 6 [expr {$max_runs - 1}]] best freqs
-if {[dict exists $freqs $table_code]} {
-    set table_freq [dict get $freqs $table_code]
-} else {
-    set table_freq [measure $table_code]
+if {[catch {ring::search measure_code 6 $max_runs} result]} {
+    puts stderr "trim_ring: $result"
+    exit 1
 }
+set best [lindex $result 0]
 puts "ring_code_best = $best"
 puts "ring_code_table = $table_code"
-puts "freq_best_mhz = [format %.4f [expr {[dict get $freqs $best] / 1e6}]]"
-puts "freq_error_pct = [format %.4f [ring::error_pct $table_freq]]"
-puts "trim_runs = $run_count"
+puts "freq_best_mhz = [format %.4f [expr {[measure_code $best] / 1e6}]]"
+puts "freq_error_pct = [format %.4f [ring::error_pct [measure_code $table_code]]]"
+
+# SPREAD OVER THE TRIM RANGE
+foreach code $spread_codes {
+    puts "freq_code${code}_mhz = [format %.2f [expr {[measure_code $code] / 1e6}]]"
+}
+puts "trim_runs = [dict size $frequencies]"

@@ -57,20 +57,20 @@ proc fake_ring {start code} {
     return [expr {$start * pow(1.007, $code)}]
 }
 
-test search-known {the code nearest the search frequency on a 0.7% ramp} -body {
+test search-known {the code nearest 666.67 MHz on a 0.7% ramp} -body {
     lassign [ring::search {fake_ring 540e6}] best freqs runs
-    set exact [expr {log($ring::search_hz / 540e6) / log(1.007)}]
+    set exact [expr {log($ring::target_hz / 540e6) / log(1.007)}]
     list $best [expr {abs($best - $exact) <= 0.5}] [expr {$runs <= 8}]
-} -result {32 1 1}
+} -result {30 1 1}
 
 test search-below {the code below wins when it is nearer} -body {
-    # 30.4 codes to the search frequency: code 30 is nearer than 31
-    lassign [ring::search [list fake_ring [expr {$ring::search_hz / pow(1.007, 30.4)}]]] best
+    # 30.4 codes to the target: code 30 is nearer than 31
+    lassign [ring::search [list fake_ring [expr {$ring::target_hz / pow(1.007, 30.4)}]]] best
     set best
 } -result 30
 
 test search-above {the code above wins when it is nearer} -body {
-    lassign [ring::search [list fake_ring [expr {$ring::search_hz / pow(1.007, 30.6)}]]] best
+    lassign [ring::search [list fake_ring [expr {$ring::target_hz / pow(1.007, 30.6)}]]] best
     set best
 } -result 31
 
@@ -80,13 +80,97 @@ test search-ends {a ring out of range picks the end codes} -body {
     list $low $high
 } -result {0 63}
 
-test search-offset {the search frequency sits 1.5% above the injection clock, the error does not} -body {
-    list [format %.4f [expr {$ring::search_hz / $ring::target_hz}]] [format %.3f [ring::error_pct $ring::search_hz]]
-} -result {1.0150 1.500}
+test search-target {the search aims at the injection clock itself} -body {
+    lassign [ring::search [list fake_ring [expr {$ring::target_hz / pow(1.007, 17)}]]] best
+    list $best [format %.4f [ring::error_pct $ring::target_hz]]
+} -result {17 0.0000}
 
 test search-limit {a search stops at its run count} -body {
     ring::search {fake_ring 540e6} 6 3
 } -returnCodes error -match glob -result {*more than 3 runs*}
+
+# FREE-RUNNING FREQUENCY
+test free-mean {the mean of the two pulled frequencies} -body {
+    list [ring::free_frequency 700e6 660e6] [ring::free_frequency 660e6 700e6]
+} -result {680000000.0 680000000.0}
+
+test free-bad {a zero or garbled frequency fails} -body {
+    list [catch {ring::free_frequency 700e6 0}] [catch {ring::free_frequency abc 660e6}]
+} -result {1 1}
+
+# INTERVALS BY SLOT
+# k=1 edges 50 ps apart from slot 7 on, as {time node direction}; shifts moves single slots in ps.
+proc k1_edges {{shifts {}}} {
+    set table {}
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 5} {incr j} {
+            set rise [expr {(18 * $j + 20 * $i) % 30}]
+            dict set table $rise [list [expr {5 * $i + $j}] r]
+            dict set table [expr {($rise + 15) % 30}] [list [expr {5 * $i + $j}] f]
+        }
+    }
+    set edges {}
+    for {set n 0} {$n <= 30} {incr n} {
+        set slot [expr {(7 + $n) % 30}]
+        set time [expr {(7 + $n) * 50e-12}]
+        if {[dict exists $shifts $slot] && $n < 30} {
+            set time [expr {$time + [dict get $shifts $slot] * 1e-12}]
+        }
+        lappend edges [list $time {*}[dict get $table $slot]]
+    }
+    return $edges
+}
+
+test slot-known {an edge 10 ps late lengthens its earlier slot and shortens its own} -body {
+    set intervals [ring::slot_intervals [k1_edges {12 10}]]
+    list [format %.1f [lindex $intervals 11]] [format %.1f [lindex $intervals 12]] \
+        [format %.1f [lindex $intervals 0]] [llength $intervals]
+} -result {60.0 40.0 50.0 30}
+
+test slot-order {a slot is filed under its own index wherever the window starts} -body {
+    set intervals [ring::slot_intervals [k1_edges {29 -5}]]
+    list [format %.1f [lindex $intervals 28]] [format %.1f [lindex $intervals 29]]
+} -result {45.0 55.0}
+
+test slot-swapped {two edges out of the k=1 order fail} -body {
+    set edges [k1_edges]
+    set swapped [lreplace $edges 4 5 [list [lindex $edges 4 0] {*}[lrange [lindex $edges 5] 1 2]] \
+        [list [lindex $edges 5 0] {*}[lrange [lindex $edges 4] 1 2]]]
+    ring::slot_intervals $swapped
+} -returnCodes error -match glob -result {*not the k=1 edge*}
+
+test slot-short {fewer than 31 edges fail} -body {
+    ring::slot_intervals [lrange [k1_edges] 0 19]
+} -returnCodes error -match glob -result {*only 20 phase edges*}
+
+# LARGEST CHANGE
+test change-known {the largest change in either order} -body {
+    list [ring::largest_change {50 50 60} {50 52 55}] [ring::largest_change {50 52 55} {50 50 60}]
+} -result {5.0 5.0}
+
+test change-bad {lists of different lengths or garbled values fail} -body {
+    list [catch {ring::largest_change {50 50} {50}}] [catch {ring::largest_change {50 x} {50 50}}]
+} -result {1 1}
+
+# LOCK EDGE
+# A made-up ring that locks from 11% below to 9.3% above its free-running frequency.
+proc fake_lock {detune} {
+    expr {$detune > -0.11 && $detune < 0.093}
+}
+
+test edge-known {each side lands within one step below its edge} -body {
+    set high [ring::lock_edge fake_lock 0.0 0.25 6]
+    set low [ring::lock_edge fake_lock 0.0 -0.25 6]
+    list [expr {$high < 0.093 && $high > 0.093 - 0.25 / 64}] [expr {$low > -0.11 && $low < -0.11 + 0.25 / 64}]
+} -result {1 1}
+
+test edge-unlocked {a bracket whose inside does not lock fails} -body {
+    ring::lock_edge fake_lock 0.2 0.25 6
+} -returnCodes error -match glob -result {*does not lock*}
+
+test edge-open {a bracket whose outside still locks fails} -body {
+    ring::lock_edge fake_lock 0.0 0.05 6
+} -returnCodes error -match glob -result {*still locks*}
 
 # TRIM BITS
 test bits-known {code 37 is 100101} -body {
