@@ -18,8 +18,12 @@ vhold hold_src 0 pwl(0 {vdd} {hold_release} {vdd} {hold_release+50p} 0)
 rhold hold_src hold 1k
 
 .control
-save v(clk_p) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
+save i(vring) v(vdd_ring) v(clk_p) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
 tran 5p 40n 35n
+meas tran ring_current avg i(vring) from=35n to=40n
+meas tran ring_supply avg v(vdd_ring) from=35n to=40n
+let ring_power_mw = -ring_current * ring_supply * 1e3
+echo "ring_power_mw = $&ring_power_mw"
 set wr_singlescale
 set wr_vecnames
 wrdata core.txt v(clk_p) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14)
