@@ -84,8 +84,10 @@ proc locked {offset} {
         return [dict get $results $key]
     }
     set detune [expr {$free * (1 + $offset) / $ring::target_hz - 1}]
+    # The run lasts seven clock periods past 36 ns, so the measures fit at the slowest clock.
+    set stop [expr {max(45e-9, 36e-9 + 7 * 1.5e-9 / (1 + $detune))}]
     set control "save v(ph0) v(clk_p) v(mid)
-tran 5p 45n
+tran 5p $stop
 meas tran r_first when v(ph0)=v(mid) rise=1 from=32n
 meas tran r_last when v(ph0)=v(mid) rise=6 from=32n
 meas tran c_first when v(clk_p)=v(mid) rise=1 from=r_first
