@@ -125,7 +125,7 @@ cqb14 qb14 0 8.36f
 .tran 5p 70n 0 5p
 
 .control
-save en hold vbn_ring vbp_ring vbp_vtc vbias#branch
+save en vbn_ring vbp_ring vbp_vtc vbias#branch
 run
 
 * SUPPLY CURRENT

@@ -358,7 +358,7 @@ C {lab_pin.sym} 2100 770 0 1 {name=l167 lab=vbp_vtc}
 C {lab_pin.sym} 2060 800 0 0 {name=l168 lab=en}
 C {lab_pin.sym} 2100 830 0 1 {name=l169 lab=vleg}
 C {lab_pin.sym} 2100 800 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=MNVDUM L=3.7 W=0.66 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=MNVDUM L=3.7 W=0.66 nf=1 mult=13 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
