@@ -165,7 +165,7 @@ C {lab_pin.sym} 540 1090 0 1 {name=l79 lab=xsb}
 C {lab_pin.sym} 500 1120 0 0 {name=l80 lab=vbp_ring}
 C {lab_pin.sym} 540 1150 0 1 {name=l81 lab=vbp_ring}
 C {lab_pin.sym} 540 1120 0 1 {name=l82 lab=vdda}
-T {header line diode of 36 units at coarse 3, L sets mid code near 677 MHz at tt} 620 1140 0 0 0.2 0.2 {}
+T {header line diode of 36 units at coarse 3, its L sets where the codes fall} 620 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPSW1 L=0.15 W=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -281,7 +281,7 @@ C {lab_pin.sym} 1580 610 0 1 {name=l131 lab=vleg}
 C {lab_pin.sym} 1540 640 0 0 {name=l132 lab=vgv}
 C {lab_pin.sym} 1580 670 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 1580 640 0 1 {name=l134 lab=vss}
-T {49 units of base for an LSB of 1/49, long units keep their current when vbp_vtc falls to 0.25 V at ss} 1660 660 0 0 0.2 0.2 {}
+T {49 units of base for an LSB of 1/49, long units keep their current when vbp_vtc falls below 0.2 V at ss} 1660 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=MNV0 L=3.7 W=0.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
