@@ -7,7 +7,7 @@ TB ?= wake
 CORNER ?= tt
 VIEW ?= sch
 
-BENCHES := wake transfer power offset vtc_sat trim trim_gain lockrange mode sampler logic_boundary
+BENCHES := wake transfer power bias mode lockrange core slope relock trim lockcentre offset trim_gain vtc_sat logic_boundary sampler
 CORNERS := tt ss ff
 VIEWS := sch rcx model
 
