@@ -7,7 +7,8 @@ TB ?= wake
 CORNER ?= tt
 VIEW ?= sch
 
-BENCHES := wake transfer power bias mode lockrange core slope relock trim lockcentre offset trim_gain vtc_sat logic_boundary sampler
+# Every bench that the configuration names.
+BENCHES := $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name *=/ {gsub(/[" ]/, ""); sub(/name=/, ""); print; bench = 0}' $(CONFIG))
 CORNERS := tt ss ff
 VIEWS := sch rcx model
 
