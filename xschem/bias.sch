@@ -147,7 +147,7 @@ C {lab_pin.sym} 540 830 0 1 {name=l73 lab=enb}
 C {lab_pin.sym} 540 800 0 1 {name=l74 lab=vss}
 T {takes up the channel charge that the legs give back} 620 790 0 0 0.2 0.2 {}
 T {to iref when en rises, so the reference does not jump} 620 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 960 0 0 {name=MPSWB L=0.15 W=1 nf=1 mult=36 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 520 960 0 0 {name=MPSWB L=0.15 W=1 nf=1 mult=47 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 540 990 0 1 {name=l77 lab=xsb}
 C {lab_pin.sym} 540 960 0 1 {name=l78 lab=vdda}
 T {RING TRIM, COARSE} 620 950 0 0 0.2 0.2 {}
 T {one switch unit for every diode unit, so all units see the same drop} 620 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1120 0 0 {name=MPDB L=0.82 W=0.42 nf=1 mult=36 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1120 0 0 {name=MPDB L=0.82 W=0.42 nf=1 mult=47 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,8 +165,8 @@ C {lab_pin.sym} 540 1090 0 1 {name=l79 lab=xsb}
 C {lab_pin.sym} 500 1120 0 0 {name=l80 lab=vbp_ring}
 C {lab_pin.sym} 540 1150 0 1 {name=l81 lab=vbp_ring}
 C {lab_pin.sym} 540 1120 0 1 {name=l82 lab=vdda}
-T {header line diode of 36 units at coarse 3, its L sets where the codes fall} 620 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPSW1 L=0.15 W=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
+T {header line diode of 47 units at coarse 3, sized so the typical code falls near mid-range} 620 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPSW1 L=0.15 W=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l83 lab=vdda}
 C {lab_pin.sym} 1020 0 0 0 {name=l84 lab=trim_ring4}
 C {lab_pin.sym} 1060 30 0 1 {name=l85 lab=xs1}
 C {lab_pin.sym} 1060 0 0 1 {name=l86 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 160 0 0 {name=MPD1 L=0.82 W=0.42 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 160 0 0 {name=MPD1 L=0.82 W=0.42 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -182,8 +182,8 @@ C {lab_pin.sym} 1060 130 0 1 {name=l87 lab=xs1}
 C {lab_pin.sym} 1020 160 0 0 {name=l88 lab=vbp_ring}
 C {lab_pin.sym} 1060 190 0 1 {name=l89 lab=vbp_ring}
 C {lab_pin.sym} 1060 160 0 1 {name=l90 lab=vdda}
-T {+6 while bit 4 is low} 1140 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=MPSW2 L=0.15 W=1 nf=1 mult=13 model=pfet_01v8 spiceprefix=X
+T {+8 while bit 4 is low} 1140 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=MPSW2 L=0.15 W=1 nf=1 mult=17 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1060 290 0 1 {name=l91 lab=vdda}
 C {lab_pin.sym} 1020 320 0 0 {name=l92 lab=trim_ring5}
 C {lab_pin.sym} 1060 350 0 1 {name=l93 lab=xs2}
 C {lab_pin.sym} 1060 320 0 1 {name=l94 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 480 0 0 {name=MPD2 L=0.82 W=0.42 nf=1 mult=13 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 480 0 0 {name=MPD2 L=0.82 W=0.42 nf=1 mult=17 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -199,8 +199,8 @@ C {lab_pin.sym} 1060 450 0 1 {name=l95 lab=xs2}
 C {lab_pin.sym} 1020 480 0 0 {name=l96 lab=vbp_ring}
 C {lab_pin.sym} 1060 510 0 1 {name=l97 lab=vbp_ring}
 C {lab_pin.sym} 1060 480 0 1 {name=l98 lab=vdda}
-T {+13 while bit 5 is low} 1140 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 640 0 0 {name=MPSW3A L=0.15 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+T {+17 while bit 5 is low} 1140 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 640 0 0 {name=MPSW3A L=0.15 W=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 1060 610 0 1 {name=l99 lab=vdda}
 C {lab_pin.sym} 1020 640 0 0 {name=l100 lab=trim_ring4}
 C {lab_pin.sym} 1060 670 0 1 {name=l101 lab=xs3a}
 C {lab_pin.sym} 1060 640 0 1 {name=l102 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MPSW3B L=0.15 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MPSW3B L=0.15 W=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1020 800 0 0 {name=l104 lab=trim_ring5}
 C {lab_pin.sym} 1060 830 0 1 {name=l105 lab=xs3}
 C {lab_pin.sym} 1060 800 0 1 {name=l106 lab=vdda}
 T {two in series at twice the width} 1140 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 960 0 0 {name=MPD3 L=0.82 W=0.42 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 960 0 0 {name=MPD3 L=0.82 W=0.42 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1060 930 0 1 {name=l107 lab=xs3}
 C {lab_pin.sym} 1020 960 0 0 {name=l108 lab=vbp_ring}
 C {lab_pin.sym} 1060 990 0 1 {name=l109 lab=vbp_ring}
 C {lab_pin.sym} 1060 960 0 1 {name=l110 lab=vdda}
-T {+2 while both are low, giving 57, 49, 42 and 36 units, 1.167x a coarse step} 1140 980 0 0 0.2 0.2 {}
+T {+3 while both are low, giving 75, 64, 55 and 47 units, about 1.17x a coarse step} 1140 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1120 0 0 {name=MPPARK L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1020 1120 0 0 {name=l112 lab=en}
 C {lab_pin.sym} 1060 1150 0 1 {name=l113 lab=vbp_ring}
 C {lab_pin.sym} 1060 1120 0 1 {name=l114 lab=vdda}
 T {parks the headers off} 1140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPNL L=0.35 W=2.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPNL L=0.35 W=4.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -244,8 +244,8 @@ C {lab_pin.sym} 1540 0 0 0 {name=l116 lab=vbp_ring}
 C {lab_pin.sym} 1580 30 0 1 {name=l117 lab=vbn_ring}
 C {lab_pin.sym} 1580 0 0 1 {name=l118 lab=vdda}
 T {FOOTER LINE} 1660 -10 0 0 0.2 0.2 {}
-T {header geometry, so the footers track the headers} 1660 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND L=0.35 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {header geometry, so the footers track the headers, at a current that holds the line when the ring starts} 1660 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND L=0.35 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 1540 160 0 0 {name=l120 lab=vbn_ring}
 C {lab_pin.sym} 1580 190 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1580 160 0 1 {name=l122 lab=vss}
 T {footer geometry, W sets the footer to header balance} 1660 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MNNDS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MNNDS L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -91,3 +91,74 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: the clean-clone signoff run at commit 73f770c read -8 at -72 mV and -6 at both -60 and -48 mV at tt, an error of 1.5 LSB and an INL of 1.28 LSB, while the codes stayed monotonic.
 - Cause: the ring's phase intervals are uneven (worst 0.6 ps and 149 ps at the end of the wake run at tt), so adjacent slots are far from 50 ps wide.
 - Fix: open. The ring must lock and even out within the wake, which needs a faster bias start, an injection whose lock range is centred on the free-running frequency, and the same load on every ring node. It is listed in `signoff/pending`.
+
+## Scratch runs without the signoff start-up file
+
+- Seen: the same ring deck at code 32, tt and +30% detune ran at 729.3 MHz from plain ngspice and at 748.8 MHz under `signoff sim`. Plain bias runs read the ring 2.5% slow at code 14 against the trim search.
+- Cause: signoff's start-up file sets `ngbehavior=hsa` and one thread, and plain runs go without it.
+- Fix: scratch runs copy that start-up file, and the transfer bench's parallel parts run with the one that signoff names in `SPICE_USERINIT_DIR`. Every figure in the documents comes from a signoff run.
+
+## Injection tap chain at 240 ps a stage
+
+- Seen: a scratch lock run at tt put ring 1 about 112 ps early and ring 2 about 103 ps late against V(0,0).
+- Cause: full-size injector gates loaded the small starved delay stages.
+- Fix: coupling-size injector switches and delay headers at 2.2 times the main header, about 52 ps a stage.
+
+## Duty-cycle error at the injection taps
+
+- Seen: tap high times off by 18 ps either way, and ring 0's intervals alternating by about 10 ps.
+- Cause: the clock gate's rise (37 ps) and fall (25 ps) delays differed.
+- Fix: gate pfets at W=1.4 and delay footers at W=9.6, which leaves the tap duty within 2.5 ps.
+
+## Free-running mean above the even-lock point
+
+- Seen: `core` at tt with the code from the +/-30% search gave intervals of 26.9 to 64.7 ps, and even intervals needed the clock 2 to 3.5% lower.
+- Cause: a running inverter injector speeds its cell, at a random clock phase and when locked alike, whatever its strength.
+- Fix: the three injected cells are a separate leaf, cro_cell_inj, starved 10% harder. `core` at tt then gave 38.9 to 57.8 ps. The correction is sized at tt and overshoots at ff, where the injected nodes sit about 20 ps late.
+
+## Other injection schemes
+
+- Seen: in scratch runs at tt, injection through a window could only speed the ring and did not lock 0.4% off, and injection by switching header current did not lock at 8% detune.
+- Cause: both push the ring one way only, or too weakly.
+- Fix: one starved inverter injector a ring, fed from taps of a starved delay chain.
+
+## Reference jump at en
+
+- Seen: in a scratch bias run at tt, iref rose 24 mV when en rose and recovered in about 15 ns, so the lines crept 3% and settled in 15.75 ns.
+- Cause: the leg drains left triode at en and gave their channel charge to the gate node, which only the 1 pF pin and the 10 uA diode absorb.
+- Fix: a dummy of the same units driven by en-bar takes the charge back (MNDUM, and MNVDUM for the VTC legs). The jump is under 4 mV and the lines settle in 2.25 ns.
+
+## Cascode on the reference node
+
+- Seen: the leg drains sat at 58 mV in a scratch bias run.
+- Cause: the cascode's gate was the reference itself, so its source sat only about 60 mV above ground.
+- Fix: the cascode was dropped, since it would also have compressed the trim steps.
+
+## Ring nearly stopped with a header-geometry line diode
+
+- Seen: a scratch frequency run at code 40 gave its first ring edge only at 12.7 ns.
+- Cause: 52 to 76 diode units of W=0.42, L=0.35 ran at a fifth of the headers' current density.
+- Fix: longer diode units, L=0.82. A long diode against short headers is not a linear mirror, so the fine trim is sized from the measured frequency exponent.
+
+## Coarse ring trim step that went backwards at ff
+
+- Seen: the frequency sweep at ff fell 0.18% from code 15 to 16.
+- Cause: the drop across drain-side LVT switches left the segment units 7.7% weak, and an off LVT switch leaked at 100 C.
+- Fix: standard-VT source switches, one switch unit for every diode unit.
+
+## Ring lines settled in 8 ns
+
+- Seen: scratch bias runs settled in 8.25 ns at tt and 11.25 ns at ss with 1.5 times the header load, against 10 ns.
+- Cause: about 65 uA into about 0.65 pF.
+- Fix: the reference was cut from 14 to 9 units, so the legs carry 1.56 times more, and the footer feed was halved.
+
+## Ring trim step of 0.86% at ff
+
+- Seen: the frequency sweep at ff with 86 base units.
+- Fix: 96 base units, giving 0.70%.
+
+## Gain trim codes could not be centred
+
+- Seen: vbp_vtc sat at 0.18 V at ss, the legs' current was 12.5% low at ss and 6% high at ff, and the gain spread over the corners (2.0) exceeded the trim range (1.9), so ff had no code.
+- Cause: short VTC legs left saturation at that low line voltage.
+- Fix: long VTC legs (W=0.66, L=3.7), which bring the spread to 1.53, 49 base units for a step of 2.43%, and a 13-unit charge balance for the VTC line.
