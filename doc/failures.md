@@ -162,3 +162,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: vbp_vtc sat at 0.18 V at ss, the legs' current was 12.5% low at ss and 6% high at ff, and the gain spread over the corners (2.0) exceeded the trim range (1.9), so ff had no code.
 - Cause: short VTC legs left saturation at that low line voltage.
 - Fix: long VTC legs (W=0.66, L=3.7), which bring the spread to 1.53, 49 base units for a step of 2.43%, and a 13-unit charge balance for the VTC line.
+
+## Footer line kicked when the ring starts
+
+- Seen: with the ring trim centred, `bias` at tt printed bias_settle_ns = 27.75. vbn_ring held within 0.05% from 14 ns on, then dipped 1.1% for one injection period when hold fell and took 5 ns to come back.
+- Cause: the footers' drains start to swing when the ring starts, and their gate-drain capacitance kicks the footer line, whose diode was fed only half the header geometry's current.
+- Fix: the footer line's header-geometry feed and its diode are twice as wide (W=4.4 and W=2.6), which halves the line's impedance. `bias` then printed 8.25, 6.75 and 6.75 ns at tt, ss and ff.
