@@ -1,4 +1,4 @@
-// Wake sequence, conversion frame and bubble-tolerant decode of the two phase banks.
+// Wake sequence, conversion frame and bubble-tolerant decode of the four phase banks.
 `timescale 1ns / 1fs
 
 module mautik_ctrl #(
@@ -12,6 +12,10 @@ module mautik_ctrl #(
   input  wire  [14:0] qan,
   input  wire  [14:0] qb,
   input  wire  [14:0] qbn,
+  input  wire  [14:0] qa_late,
+  input  wire  [14:0] qan_late,
+  input  wire  [14:0] qb_late,
+  input  wire  [14:0] qbn_late,
   input  wire         order,
   output logic [4:0]  code,
   output logic        valid,
@@ -43,18 +47,30 @@ module mautik_ctrl #(
     return (upper >= lower) ? 29 : 14;
   endfunction
 
+  // HALF-SLOT INDEX
+  // The late bank reads p or p + 1 with a 25 ps delay, so the sum p + p_late counts 25 ps steps.
+  // The step is folded first, so an edge in slot 29 whose late copy wraps to slot 0 sums to 59, not 29.
+  function automatic int half_slot_of(input int p, input int p_late);
+    int step;
+
+    step = p_late - p;
+    if (step < -14) step += 30;
+    if (step > 15) step -= 30;
+    return (2 * p + step + 60) % 60;
+  endfunction
+
   // SIGNED CODE
-  function automatic logic [4:0] code_of(input logic [14:0] a, input logic [14:0] an,
-                                         input logic [14:0] b, input logic [14:0] bn, input logic lead);
-    int diff;
+  // diff counts half LSBs and the code is diff / 2 rounded half up.
+  function automatic logic [4:0] code_of(input int sum_a, input int sum_b, input logic lead);
+    int diff, code;
 
-    diff = slot_of(a, an) - slot_of(b, bn);
-    if (diff < 0) diff += 30;
-    if (diff > 15) diff -= 30;
+    diff = (sum_a - sum_b + 60) % 60;
+    if (diff > 30) diff -= 60;
+    code = (diff + 31) / 2 - 15;
 
-    if (diff >= -3 && diff <= 3) return 5'(diff);
-    if (lead) return (diff > 0) ? 5'(diff) : 5'sd15;
-    return (diff < 0) ? 5'(diff) : -5'sd15;
+    if (diff >= -6 && diff <= 6) return 5'(code);
+    if (lead) return (diff > 0) ? 5'(code) : 5'sd15;
+    return (diff < 0) ? 5'(code) : -5'sd15;
   endfunction
 
   // CLOCK ROOT
@@ -92,7 +108,8 @@ module mautik_ctrl #(
       end else begin
         phase <= (phase == PHASE_BITS'(FRAME - 1)) ? '0 : phase + 1'b1;
         if (phase == '0) begin
-          code <= code_of(qa, qan, qb, qbn, order);
+          code <= code_of(half_slot_of(slot_of(qa, qan), slot_of(qa_late, qan_late)),
+                          half_slot_of(slot_of(qb, qbn), slot_of(qb_late, qbn_late)), order);
           valid <= 1'b1;
           ramp_reset <= 1'b1;
         end

@@ -2,7 +2,7 @@
 `timescale 1ns / 1fs
 
 module mautik_cosim (
-  input  wire [18:0] pins_in,   // clk, en, det_a, det_b, ph[14:0]
+  input  wire [20:0] pins_in,   // clk, en, clk_a, clk_b, clk_a_late, clk_b_late, ph[14:0]
   input  wire [14:0] phb,       // complement phases
   output wire [7:0]  pins_out   // hold, ramp_reset, code[4:0], valid
 );

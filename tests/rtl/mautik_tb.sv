@@ -10,7 +10,7 @@ module mautik_tb;
   // STIMULUS
   logic clk = 1'b1;
   logic en;                     // starts unknown, so the first reset is a real one
-  logic det_a = 1'b0, det_b = 1'b0;
+  logic clk_a = 1'b0, clk_b = 1'b0, clk_a_late = 1'b0, clk_b_late = 1'b0;
   logic [14:0] ph, phb;
   wire [7:0] pins_out;
 
@@ -23,13 +23,14 @@ module mautik_tb;
   int checks = 0;
   int unknown_outputs = 0;
 
-  mautik_cosim dut (.pins_in({clk, en, det_a, det_b, ph}), .phb, .pins_out(pins_out));
+  mautik_cosim dut (.pins_in({clk, en, clk_a, clk_b, clk_a_late, clk_b_late, ph}), .phb, .pins_out(pins_out));
 
   // Stretch wake counts on the same banks
   wire [4:0] stretch_code;
   wire stretch_valid, stretch_hold, stretch_ramp_reset;
   mautik_ctrl #(.HOLD_RELEASE(1), .RAMP_RELEASE(3)) stretch (
-    .clk, .en, .qa(dut.qa), .qan(dut.qan), .qb(dut.qb), .qbn(dut.qbn), .order(dut.order),
+    .clk, .en, .qa(dut.qa), .qan(dut.qan), .qb(dut.qb), .qbn(dut.qbn),
+    .qa_late(dut.qa_late), .qan_late(dut.qan_late), .qb_late(dut.qb_late), .qbn_late(dut.qbn_late), .order(dut.order),
     .code(stretch_code), .valid(stretch_valid), .hold(stretch_hold), .ramp_reset(stretch_ramp_reset)
   );
 
@@ -69,39 +70,54 @@ module mautik_tb;
   end
 
   // DETECTORS
-  // Both fire once per ramp and fall when the ramps are reset.
+  // Both fire once per ramp and fall when the ramps are reset. Each late line follows its own by half_delay.
+  real half_delay = 0.025;
+
   always @(posedge ramp_reset) begin
     #0.2;
-    det_a = 1'b0;
-    det_b = 1'b0;
+    {clk_a, clk_b, clk_a_late, clk_b_late} = 4'b0000;
   end
 
-  // Slot centre p reached at or after time t
-  function automatic real slot_time(real t, int p);
-    real base = $floor(t / RING_PERIOD) * RING_PERIOD + (p + 0.5) * SLOT;
+  // First time at or after t where the ring stands at position, in slots from slot 0
+  function automatic real ring_time(real t, real position);
+    real base = $floor(t / RING_PERIOD) * RING_PERIOD + position * SLOT;
     return (base < t) ? base + RING_PERIOD : base;
   endfunction
 
-  task automatic fire(real frame_start, int pa, int pb, bit lead);
-    real ta, tb;
+  real fired_a, fired_b;
+
+  // The leading detector fires 0.6 ns into the frame, the other 0.1 ns to one ring period later
+  task automatic fire(real frame_start, real position_a, real position_b, bit lead);
     if (lead) begin
-      tb = slot_time(frame_start + 0.6, pb);
-      ta = slot_time(tb + 0.1, pa);
+      fired_b = ring_time(frame_start + 0.6, position_b);
+      fired_a = ring_time(fired_b + 0.1, position_a);
     end else begin
-      ta = slot_time(frame_start + 0.6, pa);
-      tb = slot_time(ta + 0.1, pb);
+      fired_a = ring_time(frame_start + 0.6, position_a);
+      fired_b = ring_time(fired_a + 0.1, position_b);
     end
     fork
-      begin #(ta - $realtime); det_a = 1'b1; end
-      begin #(tb - $realtime); det_b = 1'b1; end
+      begin #(fired_a - $realtime); clk_a = 1'b1; end
+      begin #(fired_b - $realtime); clk_b = 1'b1; end
+      begin #(fired_a + half_delay - $realtime); clk_a_late = 1'b1; end
+      begin #(fired_b + half_delay - $realtime); clk_b_late = 1'b1; end
     join_none
   endtask
 
   // REFERENCE
-  function automatic int expected(int pa, int pb, bit lead);
-    int s = ((pa - pb + 44) % 30) - 14;
-    if (s * s <= 9) return s;
-    if (lead == (s > 0)) return s;
+  // Each edge is quantized from its own time: the slot it falls in plus the slot half_delay later.
+  function automatic int half_slots(real t);
+    return int'($floor(t / SLOT)) + int'($floor((t + half_delay) / SLOT));
+  endfunction
+
+  function automatic int expected(real time_a, real time_b);
+    int diff = half_slots(time_a) - half_slots(time_b);
+    int rounded;
+    bit lead = time_b < time_a;
+    diff = ((diff % 60) + 60) % 60;
+    if (diff > 30) diff -= 60;
+    rounded = int'($floor((diff + 1) / 2.0));
+    if (diff >= -6 && diff <= 6) return rounded;
+    if (lead == (diff > 0)) return rounded;
     return lead ? 15 : -15;
   endfunction
 
@@ -119,16 +135,22 @@ module mautik_tb;
       unknown_outputs++;
 
   // One conversion: fire at frame edge 0 and read the code at frame edge 1
-  task automatic convert(int pa, int pb, bit lead, int want, int tolerance, string what);
+  task automatic convert(real position_a, real position_b, bit lead, int tolerance, string what);
     real start;
+    int want;
     @(negedge ramp_reset);
     start = $realtime;
-    fire(start, pa, pb, lead);
+    fire(start, position_a, position_b, lead);
+    want = expected(fired_a, fired_b);
     @(posedge valid);
     check($realtime - start > CLK_PERIOD - 0.01 && $realtime - start < CLK_PERIOD + 0.01,
           $sformatf("%s: valid %0.3f ns after frame edge 0", what, $realtime - start));
+
+    // The code is read 0.1 ns after valid, since the kit flop models of a gate netlist can update it later in the same time step
+    #0.1;
     check(($signed(code) - want) * ($signed(code) - want) <= tolerance * tolerance,
-          $sformatf("%s: pa %0d pb %0d lead %0d code %0d, expected %0d", what, pa, pb, lead, $signed(code), want));
+          $sformatf("%s: slots %0.3f and %0.3f, lead %0d, code %0d, expected %0d",
+                    what, position_a, position_b, lead, $signed(code), want));
   endtask
 
   task automatic check_reset(string what);
@@ -180,7 +202,7 @@ module mautik_tb;
 
   // WATCHDOG
   initial begin
-    #400000;
+    #1200000;
     check(1'b0, "sequence stalled");
     report();
   end
@@ -188,23 +210,42 @@ module mautik_tb;
   // SEQUENCE
   real lags[2][2] = '{'{0.0, 0.04}, '{0.04, 0.0}};
   int partners[6] = '{0, 7, 14, 15, 22, 29};
+  real delay_limits[2] = '{0.017, 0.033};
 
   initial begin
     #0.1 en = 1'b0;
     #(3 * CLK_PERIOD);
     check_reset("power-up");
 
+    // Known answers of the reference
+    check(expected(12.3 * SLOT, 10.3 * SLOT) == 2, "reference: A two slots after B");
+    check(expected(10.3 * SLOT, 12.3 * SLOT) == -2, "reference: A two slots before B");
+    check(expected(12.6 * SLOT, 12.3 * SLOT) == 1, "reference: A half a slot after B rounds up");
+    check(expected(12.3 * SLOT, 12.6 * SLOT) == 0, "reference: A half a slot before B rounds up");
+    check(expected(33.3 * SLOT, 13.3 * SLOT) == 15, "reference: overflow with B leading");
+    check(expected(13.3 * SLOT, 33.3 * SLOT) == -15, "reference: overflow with A leading");
+
     // Wake, with the detectors firing 2 slots apart in every frame
     fork
       wake("first wake");
-      repeat (2) convert(12, 10, 1, 2, 0, "first wake frame");
+      repeat (2) convert(12.25, 10.25, 1, 0, "first wake frame");
     join
 
-    // Every slot pair in both orders
-    for (int pa = 0; pa < 30; pa++)
-      for (int pb = 0; pb < 30; pb++)
+    // Every half-slot position of either edge, in both orders
+    for (int half_a = 0; half_a < 60; half_a++)
+      for (int half_b = 0; half_b < 60; half_b++)
         for (int lead = 0; lead < 2; lead++)
-          convert(pa, pb, lead[0], expected(pa, pb, lead[0]), 0, "slot pair");
+          convert((half_a + 0.5) / 2, (half_b + 0.5) / 2, lead[0], 0, "half-slot pair");
+
+    // Half delays at the ends of their range, at six positions a slot
+    foreach (delay_limits[n]) begin
+      half_delay = delay_limits[n];
+      for (int k = 0; k < 180; k++)
+        for (int lead = 0; lead < 2; lead++)
+          convert((k + 0.5) / 6, ((7 * k + 3) % 180 + 0.5) / 6, lead[0], 0,
+                  $sformatf("half delay %0.3f ns", half_delay));
+    end
+    half_delay = 0.025;
 
     // A falling D decided most of a slot away from a rising one must not move the code
     foreach (lags[n]) begin
@@ -213,24 +254,26 @@ module mautik_tb;
       for (int pa = 0; pa < 30; pa++)
         foreach (partners[m])
           for (int lead = 0; lead < 2; lead++)
-            convert(pa, partners[m], lead[0], expected(pa, partners[m], lead[0]), 0,
+            convert(pa + 0.25, partners[m] + 0.25, lead[0], 0,
                     $sformatf("rise lag %0.2f ns, fall lag %0.2f ns", rise_lag, fall_lag));
     end
     rise_lag = 0.0;
     fall_lag = 0.0;
 
     // Saturation beyond the window
-    convert(3, 13, 1, 15, 0, "overflow positive");
-    convert(13, 3, 0, -15, 0, "overflow negative");
-    convert(29, 14, 1, 15, 0, "full scale positive");
-    convert(14, 29, 0, -15, 0, "full scale negative");
+    convert(3.25, 13.25, 1, 0, "overflow positive");
+    convert(13.25, 3.25, 0, 0, "overflow negative");
+    convert(29.75, 14.25, 1, 0, "full scale positive");
+    convert(14.25, 29.75, 0, 0, "full scale negative");
 
-    // A late node swaps its edge with the next slot, in bank A or bank B
+    // A late node swaps its edge with the next slot, in bank A or bank B, with or without its late bank
     for (int s = 0; s < 30; s++) begin
       bubble_node = slot_node[s];
       bubble_delay = 0.09;
-      if (s % 2) convert((s + 1) % 30, (s + 29) % 30, 1, 2, 1, $sformatf("bubble at slot %0d in bank A", s));
-      else convert((s + 3) % 30, (s + 1) % 30, 1, 2, 1, $sformatf("bubble at slot %0d in bank B", s));
+      for (real offset = 0.25; offset < 1.0; offset += 0.5) begin
+        convert((s + 1) % 30 + offset, (s + 29) % 30 + offset, 1, 1, $sformatf("bubble at slot %0d in bank A", s));
+        convert((s + 3) % 30 + offset, (s + 1) % 30 + offset, 1, 1, $sformatf("bubble at slot %0d in bank B", s));
+      end
     end
     bubble_node = -1;
 
@@ -245,13 +288,10 @@ module mautik_tb;
     check_reset("power-down held");
     fork
       wake("second wake");
-      repeat (2) convert(20, 23, 0, -3, 0, "second wake frame");
+      repeat (2) convert(20.25, 23.25, 0, 0, "second wake frame");
     join
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $finish;
+    report();
   end
 
 endmodule
