@@ -1,6 +1,6 @@
 mautik logic boundary: wake sequence and one code through d_cosim
 
-* The ring is replaced by fixed levels that move from slot 10 to slot 17 between the detector edges.
+* The ring is replaced by fixed levels that move from slot 10 to slot 17 between the detector edges, so the code is 7.
 .include "$ROOT/spice/logic.spice"
 
 * SUPPLIES
@@ -15,11 +15,15 @@ ven en_src 0 pwl(0 0 12.3n 0 12.33n {vdd})
 ren en_src en 500
 
 * DETECTORS
-* det_b leads det_a by 0.35 ns in every frame, both fall after frame edge 1.
-vdet_a det_a_src 0 pulse(0 {vdd} 73.35n 30p 30p 11.5n 96n)
-rdet_a det_a_src det_a 500
-vdet_b det_b_src 0 pulse(0 {vdd} 73.0n 30p 30p 11.85n 96n)
-rdet_b det_b_src det_b 500
+* clk_b leads clk_a by 0.35 ns in every frame, each late line follows its own by 25 ps, and all fall after frame edge 1.
+vclk_a clk_a_src 0 pulse(0 {vdd} 73.35n 30p 30p 11.5n 96n)
+rclk_a clk_a_src clk_a 500
+vclk_b clk_b_src 0 pulse(0 {vdd} 73.0n 30p 30p 11.85n 96n)
+rclk_b clk_b_src clk_b 500
+vclk_a_late clk_a_late_src 0 pulse(0 {vdd} 73.375n 30p 30p 11.475n 96n)
+rclk_a_late clk_a_late_src clk_a_late 500
+vclk_b_late clk_b_late_src 0 pulse(0 {vdd} 73.025n 30p 30p 11.825n 96n)
+rclk_b_late clk_b_late_src clk_b_late 500
 
 * PHASES
 * Every complement input moves with its true input.
@@ -85,7 +89,7 @@ vphb14 phb14_src 0 {vdd}
 rphb14 phb14_src phb14 500
 
 * LOGIC
-xlogic clk en det_a det_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
+xlogic clk en clk_a clk_b clk_a_late clk_b_late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 + phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 phb8 phb9 phb10 phb11 phb12 phb13 phb14
 + hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss mautik_logic
 

@@ -33,8 +33,16 @@ xbuf14 ph14 en pb14 pbn14 vdda vss phase_buf
 * VOLTAGE TO TIME
 xvtc vfb vref ramp_reset vbp_vtc det_a det_b vdda vss vtc
 
+* HALF-SLOT DELAYS
+* Banks A and B are clocked through a half_delay whose starving devices are held fully on, so each late line
+* trails its bank's line by the starved part alone. A driver of 30 flop clocks takes several times half a slot.
+xdelay_a det_a clk_a vss vdda vdda vss half_delay
+xdelay_b det_b clk_b vss vdda vdda vss half_delay
+xdelay_a_late det_a clk_a_late vbp_ring vbn_ring vdda vss half_delay
+xdelay_b_late det_b clk_b_late vbp_ring vbn_ring vdda vss half_delay
+
 * LOGIC AND SAMPLER
-xlogic clk en det_a det_b pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14
+xlogic clk en clk_a clk_b clk_a_late clk_b_late pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14
 + pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 pbn6 pbn7 pbn8 pbn9 pbn10 pbn11 pbn12 pbn13 pbn14
 + hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss mautik_logic
 
