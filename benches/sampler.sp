@@ -61,65 +61,72 @@ xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn cl
 xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE BUFFERS AND SAMPLER BANKS
-* Each output carries two dfxtp_1 D pins at their Liberty capacitance and 5f of wire.
-* The 60 bank flops would cost three times the rest of this run, and their decisions come from the flop runs.
+* Each output carries four dfxtp_1 D pins, one in each bank, at their Liberty capacitance and 5f of wire.
+* The 120 bank flops would cost several times the rest of this run, and their decisions come from the flop runs.
 xbuf0 ph0 en q0 qn0 vdd_buf 0 phase_buf
-cq0 q0 0 8.36f
-cqn0 qn0 0 8.36f
+cq0 q0 0 11.71f
+cqn0 qn0 0 11.71f
 xbuf1 ph1 en q1 qn1 vdd_buf 0 phase_buf
-cq1 q1 0 8.36f
-cqn1 qn1 0 8.36f
+cq1 q1 0 11.71f
+cqn1 qn1 0 11.71f
 xbuf2 ph2 en q2 qn2 vdd_buf 0 phase_buf
-cq2 q2 0 8.36f
-cqn2 qn2 0 8.36f
+cq2 q2 0 11.71f
+cqn2 qn2 0 11.71f
 xbuf3 ph3 en q3 qn3 vdd_buf 0 phase_buf
-cq3 q3 0 8.36f
-cqn3 qn3 0 8.36f
+cq3 q3 0 11.71f
+cqn3 qn3 0 11.71f
 xbuf4 ph4 en q4 qn4 vdd_buf 0 phase_buf
-cq4 q4 0 8.36f
-cqn4 qn4 0 8.36f
+cq4 q4 0 11.71f
+cqn4 qn4 0 11.71f
 xbuf5 ph5 en q5 qn5 vdd_buf 0 phase_buf
-cq5 q5 0 8.36f
-cqn5 qn5 0 8.36f
+cq5 q5 0 11.71f
+cqn5 qn5 0 11.71f
 xbuf6 ph6 en q6 qn6 vdd_buf 0 phase_buf
-cq6 q6 0 8.36f
-cqn6 qn6 0 8.36f
+cq6 q6 0 11.71f
+cqn6 qn6 0 11.71f
 xbuf7 ph7 en q7 qn7 vdd_buf 0 phase_buf
-cq7 q7 0 8.36f
-cqn7 qn7 0 8.36f
+cq7 q7 0 11.71f
+cqn7 qn7 0 11.71f
 xbuf8 ph8 en q8 qn8 vdd_buf 0 phase_buf
-cq8 q8 0 8.36f
-cqn8 qn8 0 8.36f
+cq8 q8 0 11.71f
+cqn8 qn8 0 11.71f
 xbuf9 ph9 en q9 qn9 vdd_buf 0 phase_buf
-cq9 q9 0 8.36f
-cqn9 qn9 0 8.36f
+cq9 q9 0 11.71f
+cqn9 qn9 0 11.71f
 xbuf10 ph10 en q10 qn10 vdd_buf 0 phase_buf
-cq10 q10 0 8.36f
-cqn10 qn10 0 8.36f
+cq10 q10 0 11.71f
+cqn10 qn10 0 11.71f
 xbuf11 ph11 en q11 qn11 vdd_buf 0 phase_buf
-cq11 q11 0 8.36f
-cqn11 qn11 0 8.36f
+cq11 q11 0 11.71f
+cqn11 qn11 0 11.71f
 xbuf12 ph12 en q12 qn12 vdd_buf 0 phase_buf
-cq12 q12 0 8.36f
-cqn12 qn12 0 8.36f
+cq12 q12 0 11.71f
+cqn12 qn12 0 11.71f
 xbuf13 ph13 en q13 qn13 vdd_buf 0 phase_buf
-cq13 q13 0 8.36f
-cqn13 qn13 0 8.36f
+cq13 q13 0 11.71f
+cqn13 qn13 0 11.71f
 xbuf14 ph14 en q14 qn14 vdd_buf 0 phase_buf
-cq14 q14 0 8.36f
-cqn14 qn14 0 8.36f
+cq14 q14 0 11.71f
+cqn14 qn14 0 11.71f
 
 * DETECTOR OUTPUTS
-* Both detectors stay low here. Each net carries its order flop and a 10f wire estimate behind a replica of the detector's output inverter.
+* Both detectors stay low here. The late lines' half_delay cells load the ring's bias lines as at the top level.
 vdet_src det_src 0 {vdd}
 rdet det_src det_in 500
 xdrva_n det_a det_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrva_p det_a det_in vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrvb_n det_b det_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrvb_p det_b det_in vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xorder det_a det_b 0 0 vddd vddd order sky130_fd_sc_hd__dfxtp_1
 cwdet_a det_a 0 10f
 cwdet_b det_b 0 10f
+xdelay_a det_a clk_a 0 vdd_vtc vdd_vtc 0 half_delay
+xdelay_b det_b clk_b 0 vdd_vtc vdd_vtc 0 half_delay
+xdelay_a_late det_a clk_a_late vbp vbn vdd_vtc 0 half_delay
+xdelay_b_late det_b clk_b_late vbp vbn vdd_vtc 0 half_delay
+cclk_a clk_a 0 65.61f
+cclk_b clk_b 0 65.5f
+cclk_a_late clk_a_late 0 63.82f
+cclk_b_late clk_b_late 0 63.82f
 
 .control
 set num_threads=1

@@ -1,7 +1,14 @@
 namespace eval sampler {
-    variable bracket 200e-12    ;# s, each side of the detector edge
-    variable steps 8
-    variable buffer_delay 220e-12
+    variable bracket 160e-12    ;# s, each side of the edge of a path's clock line
+    variable steps 9
+    # A ring node's full swing at tt, for the runs without the ring. Both banks of a pair see the same D edge,
+    # so the half delay hardly depends on it.
+    variable node_edge 385e-12
+    # Path, the bank whose flop it decides, and that flop
+    variable paths {
+        at a true    ac a comp    bt b true    bc b comp
+        alt a_late true    alc a_late comp    blt b_late true    blc b_late comp
+    }
 }
 
 # SIMULATOR OUTPUT
@@ -20,7 +27,7 @@ proc sampler::value {values name} {
         error "no value for $name in the simulator output"
     }
     set value [dict get $values $name]
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
         error "$name is '$value', not a number"
     }
     return $value
@@ -28,7 +35,7 @@ proc sampler::value {values name} {
 
 # EFFECTIVE INTERVALS
 # Each edge is {time flop}, flop being true or comp. The logic sees an edge where the detector trips, so offset(flop) is added.
-proc sampler::intervals {edges offsets period} {
+proc sampler::points {edges offsets period} {
     if {[llength $edges] < 2 || $period <= 0} {
         error "need two edges or more and a positive period"
     }
@@ -38,6 +45,10 @@ proc sampler::intervals {edges offsets period} {
         set shifted [expr {$time + [dict get $offsets $polarity]}]
         lappend points [expr {$shifted - floor($shifted / $period) * $period}]
     }
+    return $points
+}
+
+proc sampler::gaps {points period} {
     set points [lsort -real $points]
     set result {}
     foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
@@ -45,6 +56,10 @@ proc sampler::intervals {edges offsets period} {
     }
     lappend result [expr {[lindex $points 0] + $period - [lindex $points end]}]
     return $result
+}
+
+proc sampler::intervals {edges offsets period} {
+    return [gaps [points $edges $offsets $period] $period]
 }
 
 proc sampler::max_of {values} {
@@ -55,53 +70,89 @@ proc sampler::min_of {values} {
     return [tcl::mathfunc::min {*}$values]
 }
 
-# FIGURES
-# bank_a and bank_b map true and comp to the decision offsets, detector trip minus rising D edge.
-# nodes holds the ring's own crossings in the order of edges, to split the sampler's share from the ring's.
-proc sampler::summary {bank_a bank_b edges nodes period order_flip} {
-    foreach bank [list $bank_a $bank_b] {
+# HALF DELAYS
+# A late bank decides later, so it takes a ring edge for detector trips half a slot earlier.
+# The order is bank A's true and comp flops, then bank B's.
+proc sampler::half_delays {banks} {
+    set result {}
+    foreach {bank late} {a a_late b b_late} {
         foreach flop {true comp} {
-            if {![dict exists $bank $flop] || ![string is double -strict [dict get $bank $flop]]} {
-                error "a bank has no $flop offset"
+            foreach name [list $bank $late] {
+                if {![dict exists $banks $name $flop]} {
+                    error "bank $name has no $flop offset"
+                }
+            }
+            lappend result [expr {[dict get $banks $bank $flop] - [dict get $banks $late $flop]}]
+        }
+    }
+    return $result
+}
+
+# FIGURES
+# banks maps a, b, a_late and b_late to their decision offsets, detector trip minus rising D edge, of the true and comp flops.
+# nodes holds the ring's own crossings in the order of edges, to split the sampler's share from the ring's.
+proc sampler::summary {banks edges nodes period order_flip} {
+    foreach bank {a b a_late b_late} {
+        if {![dict exists $banks $bank]} {
+            error "no bank $bank"
+        }
+        foreach flop {true comp} {
+            if {![dict exists $banks $bank $flop] || ![string is double -strict [dict get $banks $bank $flop]]} {
+                error "bank $bank has no $flop offset"
             }
         }
     }
     if {[llength $nodes] != [llength $edges]} {
         error "[llength $edges] buffered edges against [llength $nodes] ring crossings"
     }
-    set asym [max_of [list [expr {abs([dict get $bank_a true] - [dict get $bank_a comp])}] \
-        [expr {abs([dict get $bank_b true] - [dict get $bank_b comp])}]]]
-    set skew [max_of [list [expr {abs([dict get $bank_a true] - [dict get $bank_b true])}] \
-        [expr {abs([dict get $bank_a comp] - [dict get $bank_b comp])}]]]
-    set seen [concat [intervals $edges $bank_a $period] [intervals $edges $bank_b $period]]
+    set asym {}
+    set seen {}
+    foreach bank {a b a_late b_late} {
+        lappend asym [expr {abs([dict get $banks $bank true] - [dict get $banks $bank comp])}]
+        lappend seen {*}[intervals $edges [dict get $banks $bank] $period]
+    }
+    set skew {}
+    set quantizer {}
+    foreach flop {true comp} {
+        lappend skew [expr {abs([dict get $banks a $flop] - [dict get $banks b $flop])}] \
+            [expr {abs([dict get $banks a_late $flop] - [dict get $banks b_late $flop])}]
+    }
+    foreach {bank late} {a a_late b b_late} {
+        set both [concat [points $edges [dict get $banks $bank] $period] [points $edges [dict get $banks $late] $period]]
+        lappend quantizer {*}[gaps $both $period]
+    }
     set ring [intervals $nodes {true 0 comp 0} $period]
 
-    # Delay from a ring crossing to the decision, for every slot edge and bank
-    set lags {}
+    # Delay from a ring crossing to the decision, for every slot edge, and its spread within each bank
     set delays [dict create]
+    set lags [dict create]
     foreach edge $edges node $nodes {
         lassign $edge time flop
         set delay [expr {[lindex $time 0] - [lindex $node 0]}]
         set delay [expr {$delay - floor($delay / $period) * $period}]
         dict lappend delays $flop $delay
-        foreach bank [list $bank_a $bank_b] {
-            lappend lags [expr {$delay + [dict get $bank $flop]}]
+        foreach bank {a b a_late b_late} {
+            dict lappend lags $bank [expr {$delay + [dict get $banks $bank $flop]}]
         }
     }
+    set spread [lmap {bank values} $lags {expr {[max_of $values] - [min_of $values]}}]
     set mean_true [expr {[tcl::mathop::+ {*}[dict get $delays true]] / [llength [dict get $delays true]]}]
     set mean_comp [expr {[tcl::mathop::+ {*}[dict get $delays comp]] / [llength [dict get $delays comp]]}]
     return [dict create \
-        sampler_asym_ps [expr {$asym * 1e12}] \
-        sampler_skew_ps [expr {$skew * 1e12}] \
+        sampler_asym_ps [expr {[max_of $asym] * 1e12}] \
+        sampler_skew_ps [expr {[max_of $skew] * 1e12}] \
         sampler_interval_min_ps [expr {[min_of $seen] * 1e12}] \
         sampler_interval_max_ps [expr {[max_of $seen] * 1e12}] \
+        half_delay_ps [lmap delay [half_delays $banks] {expr {$delay * 1e12}}] \
+        half_slot_interval_min_ps [expr {[min_of $quantizer] * 1e12}] \
+        half_slot_interval_max_ps [expr {[max_of $quantizer] * 1e12}] \
         order_threshold_ps [expr {abs($order_flip) * 1e12}] \
         ring_interval_min_ps [expr {[min_of $ring] * 1e12}] \
         ring_interval_max_ps [expr {[max_of $ring] * 1e12}] \
         buffer_true_delay_ps [expr {$mean_true * 1e12}] \
         buffer_comp_delay_ps [expr {$mean_comp * 1e12}] \
         buffer_delay_difference_ps [expr {($mean_true - $mean_comp) * 1e12}] \
-        sampler_lag_spread_ps [expr {([max_of $lags] - [min_of $lags]) * 1e12}]]
+        sampler_lag_spread_ps [expr {[max_of $spread] * 1e12}]]
 }
 
 # RING EDGES
@@ -153,50 +204,55 @@ proc sampler::simulate {name template params} {
     return [figures $output]
 }
 
-# One run with every path at its own offset; a path has captured when its flop took the rising D.
-proc sampler::flop_run {name settings node_edge} {
-    set params [dict create node_edge $node_edge]
-    dict for {key value} $settings { dict set params $key $value }
-    set values [simulate $name benches/sampler_flop.sp $params]
+# FLOP RUNS
+# A path has captured when its flop took the rising D. The order flop's offset is the detector lead of B over A.
+proc sampler::decisions {values} {
+    variable paths
     set result [dict create]
-    foreach path {at ac bt bc} {
-        set trip [value $values trip_[string index $path 0]]
-        dict set result $path [list [expr {[value $values q_$path] > 0.5}] [expr {$trip - [value $values d_$path]}]]
+    foreach {path bank flop} $paths {
+        set offset [expr {[value $values trip_[string index $bank 0]] - [value $values d_$path]}]
+        dict set result $path [list [expr {[value $values q_$path] > 0.5}] $offset]
     }
     dict set result order [list [expr {[value $values q_order] > 0.5}] \
-        [expr {[value $values clk_b] - [value $values clk_a]}]]
+        [expr {[value $values det_rise_b] - [value $values det_rise_a]}]]
     return $result
 }
 
-proc sampler::main {} {
+# Placements that put every D edge on the edge of its path's clock line, from one run with every x at 0
+proc sampler::centres {values} {
+    variable paths
+    set result [dict create]
+    foreach {path bank flop} $paths {
+        dict set result x_$path [expr {[value $values edge_$bank] - [value $values d_$path]}]
+    }
+    dict set result y 0.0
+    return $result
+}
+
+proc sampler::flop_run {name settings node_edge} {
+    set params [dict create node_edge $node_edge]
+    dict for {key value} $settings { dict set params $key $value }
+    return [simulate $name benches/sampler_flop.sp $params]
+}
+
+# Every path and the order flop are bisected together, one run a step.
+proc sampler::bisect {node_edge} {
     variable bracket
     variable steps
-    variable buffer_delay
+    variable paths
 
-    set ring [simulate ring benches/sampler.sp {}]
-    set edges [ring_edges $ring]
-    set nodes [ring_nodes $ring]
-    set period [expr {[value $ring ring_period_ps] * 1e-12}]
-    set node_edge [expr {[value $ring node_edge_ps] / 0.6 * 1e-12}]
-    if {$period <= 0 || $node_edge <= 0} {
-        error "ring period [value $ring ring_period_ps] ps and node edge [value $ring node_edge_ps] ps must be positive"
-    }
-    puts "ring_period_ps = [value $ring ring_period_ps]"
-    puts "node_edge_ps = [value $ring node_edge_ps]"
-    puts "buffer_power_uw = [value $ring buffer_power_uw]"
+    set names [concat [lmap {path bank flop} $paths {set path}] order]
+    set keys [lmap name $names {expr {$name eq "order" ? "y" : "x_$name"}}]
+    set probe [dict create]
+    foreach key $keys { dict set probe $key 0.0 }
+    set centre [centres [flop_run flop_probe $probe $node_edge]]
 
-    # Every path and the order flop are bisected together, one run a step.
-    set keys {x_at x_ac x_bt x_bc y}
-    set names {at ac bt bc order}
-    # A phase edge reaches the flop about half its source edge plus a buffer delay late, so the bracket is moved by that.
-    set lead [expr {$node_edge / 2 + $buffer_delay}]
     foreach key $keys {
-        set centre [expr {$key eq "y" ? 0 : -$lead}]
-        dict set low $key [expr {$centre - $bracket}]
-        dict set high $key [expr {$centre + $bracket}]
+        dict set low $key [expr {[dict get $centre $key] - $bracket}]
+        dict set high $key [expr {[dict get $centre $key] + $bracket}]
     }
-    set low_run [flop_run flop_low $low $node_edge]
-    set high_run [flop_run flop_high $high $node_edge]
+    set low_run [decisions [flop_run flop_low $low $node_edge]]
+    set high_run [decisions [flop_run flop_high $high $node_edge]]
     foreach name $names {
         if {![lindex [dict get $low_run $name] 0] || [lindex [dict get $high_run $name] 0]} {
             error "$name does not change its decision inside its bracket of +/-[format %.0f [expr {$bracket * 1e12}]] ps"
@@ -207,7 +263,7 @@ proc sampler::main {} {
     for {set step 1} {$step <= $steps} {incr step} {
         set middle [dict create]
         foreach key $keys { dict set middle $key [expr {([dict get $low $key] + [dict get $high $key]) / 2}] }
-        set run [flop_run flop_step$step $middle $node_edge]
+        set run [decisions [flop_run flop_step$step $middle $node_edge]]
         foreach key $keys name $names {
             lassign [dict get $run $name] captured offset
             if {$captured} {
@@ -219,20 +275,58 @@ proc sampler::main {} {
             }
         }
     }
+    set decision [dict create]
     foreach name $names {
         dict set decision $name [expr {([dict get $low_offset $name] + [dict get $high_offset $name]) / 2}]
-        puts "decision_${name}_ps = [expr {[dict get $decision $name] * 1e12}]"
+    }
+    return $decision
+}
+
+proc sampler::main {mode} {
+    variable paths
+    variable node_edge
+
+    if {$mode ni {sampler half_delay}} {
+        error "unknown mode '$mode': sampler or half_delay"
+    }
+    set edge $node_edge
+    if {$mode eq "sampler"} {
+        set ring [simulate ring benches/sampler.sp {}]
+        set edges [ring_edges $ring]
+        set nodes [ring_nodes $ring]
+        set period [expr {[value $ring ring_period_ps] * 1e-12}]
+        set edge [expr {[value $ring node_edge_ps] / 0.6 * 1e-12}]
+        if {$period <= 0 || $edge <= 0} {
+            error "ring period [value $ring ring_period_ps] ps and node edge [value $ring node_edge_ps] ps must be positive"
+        }
+        puts "ring_period_ps = [value $ring ring_period_ps]"
+        puts "node_edge_ps = [value $ring node_edge_ps]"
+        puts "buffer_power_uw = [value $ring buffer_power_uw]"
     }
 
-    set bank_a [dict create true [dict get $decision at] comp [dict get $decision ac]]
-    set bank_b [dict create true [dict get $decision bt] comp [dict get $decision bc]]
-    dict for {name value} [summary $bank_a $bank_b $edges $nodes $period [dict get $decision order]] {
-        puts "$name = [format %.2f $value]"
+    set decision [bisect $edge]
+    set banks [dict create]
+    foreach {path bank flop} $paths {
+        dict set banks $bank $flop [dict get $decision $path]
+        puts "decision_${path}_ps = [format %.2f [expr {[dict get $decision $path] * 1e12}]]"
+    }
+    puts "decision_order_ps = [format %.2f [expr {[dict get $decision order] * 1e12}]]"
+
+    if {$mode eq "half_delay"} {
+        foreach delay [half_delays $banks] {
+            puts "half_delay_ps = [format %.2f [expr {$delay * 1e12}]]"
+        }
+        return
+    }
+    dict for {name value} [summary $banks $edges $nodes $period [dict get $decision order]] {
+        foreach item $value {
+            puts "$name = [format %.2f $item]"
+        }
     }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch sampler::main message]} {
+    if {[catch {sampler::main [expr {[llength $argv] ? [lindex $argv 0] : "sampler"}]} message]} {
         puts stderr "sampler: $message"
         exit 1
     }
