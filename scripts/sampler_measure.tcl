@@ -1,8 +1,7 @@
 namespace eval sampler {
     variable bracket 160e-12    ;# s, each side of the edge of a path's clock line
     variable steps 9
-    # A ring node's full swing at tt, for the runs without the ring. Both banks of a pair see the same D edge,
-    # so the half delay hardly depends on it.
+    # A ring node's full swing at tt, for the half_delay bench, which runs no ring and reads only the clock lines
     variable node_edge 385e-12
     # Path, the bank whose flop it decides, and that flop
     variable paths {
@@ -71,9 +70,15 @@ proc sampler::min_of {values} {
 }
 
 # HALF DELAYS
-# A late bank decides later, so it takes a ring edge for detector trips half a slot earlier.
+# The half delay is the late line's edge after its own bank's line, both at the flops' clock pins, for A then B.
+proc sampler::line_delays {values} {
+    return [list [expr {[value $values edge_a_late] - [value $values edge_a]}] \
+        [expr {[value $values edge_b_late] - [value $values edge_b]}]]
+}
+
+# A late flop decides later than its partner in the bank, so it takes a ring edge for detector trips that much earlier.
 # The order is bank A's true and comp flops, then bank B's.
-proc sampler::half_delays {banks} {
+proc sampler::late_decisions {banks} {
     set result {}
     foreach {bank late} {a a_late b b_late} {
         foreach flop {true comp} {
@@ -143,7 +148,7 @@ proc sampler::summary {banks edges nodes period order_flip} {
         sampler_skew_ps [expr {[max_of $skew] * 1e12}] \
         sampler_interval_min_ps [expr {[min_of $seen] * 1e12}] \
         sampler_interval_max_ps [expr {[max_of $seen] * 1e12}] \
-        half_delay_ps [lmap delay [half_delays $banks] {expr {$delay * 1e12}}] \
+        late_decision_ps [lmap delay [late_decisions $banks] {expr {$delay * 1e12}}] \
         half_slot_interval_min_ps [expr {[min_of $quantizer] * 1e12}] \
         half_slot_interval_max_ps [expr {[max_of $quantizer] * 1e12}] \
         order_threshold_ps [expr {abs($order_flip) * 1e12}] \
@@ -235,17 +240,15 @@ proc sampler::flop_run {name settings node_edge} {
     return [simulate $name benches/sampler_flop.sp $params]
 }
 
-# Every path and the order flop are bisected together, one run a step.
-proc sampler::bisect {node_edge} {
+# Every path and the order flop are bisected together, one run a step, around the centres of a probe run.
+proc sampler::bisect {probe node_edge} {
     variable bracket
     variable steps
     variable paths
 
     set names [concat [lmap {path bank flop} $paths {set path}] order]
     set keys [lmap name $names {expr {$name eq "order" ? "y" : "x_$name"}}]
-    set probe [dict create]
-    foreach key $keys { dict set probe $key 0.0 }
-    set centre [centres [flop_run flop_probe $probe $node_edge]]
+    set centre [centres $probe]
 
     foreach key $keys {
         dict set low $key [expr {[dict get $centre $key] - $bracket}]
@@ -304,20 +307,24 @@ proc sampler::main {mode} {
         puts "buffer_power_uw = [value $ring buffer_power_uw]"
     }
 
-    set decision [bisect $edge]
+    # A probe run with every input edge at its detector's trip shows where each clock line lies
+    set placement [dict create y 0.0]
+    foreach {path bank flop} $paths { dict set placement x_$path 0.0 }
+    set probe [flop_run flop_probe $placement $edge]
+    foreach delay [line_delays $probe] {
+        puts "half_delay_ps = [format %.2f [expr {$delay * 1e12}]]"
+    }
+    if {$mode eq "half_delay"} {
+        return
+    }
+
+    set decision [bisect $probe $edge]
     set banks [dict create]
     foreach {path bank flop} $paths {
         dict set banks $bank $flop [dict get $decision $path]
         puts "decision_${path}_ps = [format %.2f [expr {[dict get $decision $path] * 1e12}]]"
     }
     puts "decision_order_ps = [format %.2f [expr {[dict get $decision order] * 1e12}]]"
-
-    if {$mode eq "half_delay"} {
-        foreach delay [half_delays $banks] {
-            puts "half_delay_ps = [format %.2f [expr {$delay * 1e12}]]"
-        }
-        return
-    }
     dict for {name value} [summary $banks $edges $nodes $period [dict get $decision order]] {
         foreach item $value {
             puts "$name = [format %.2f $item]"

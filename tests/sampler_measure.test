@@ -158,7 +158,7 @@ test summary-8 {edges without matching ring crossings fail} -body {
 test summary-9 {a half delay of 25 ps splits every slot in two} -body {
     set edges [slot_edges]
     set result [sampler::summary [banks_of {true 30e-12 comp 30e-12} {true 30e-12 comp 30e-12}] $edges [ring_of $edges 200e-12] 1.5e-9 0]
-    list [lmap delay [dict get $result half_delay_ps] {format %.1f $delay}] \
+    list [lmap delay [dict get $result late_decision_ps] {format %.1f $delay}] \
         [figure $result half_slot_interval_min_ps] [figure $result half_slot_interval_max_ps]
 } -result {{25.0 25.0 25.0 25.0} 25.0 25.0}
 
@@ -168,12 +168,12 @@ test summary-10 {a 17 ps half delay gives 17 and 33 ps steps} -body {
     list [figure $result half_slot_interval_min_ps] [figure $result half_slot_interval_max_ps]
 } -result {17.0 33.0}
 
-test summary-11 {each half delay is its own bank's and keeps its sign} -body {
+test summary-11 {each late decision is its own bank's and keeps its sign} -body {
     set edges [slot_edges]
     set banks [dict create a {true 30e-12 comp 32e-12} b {true 31e-12 comp 33e-12} \
         a_late {true 5e-12 comp 12e-12} b_late {true 40e-12 comp 4e-12}]
     set result [sampler::summary $banks $edges [ring_of $edges 200e-12] 1.5e-9 0]
-    lmap delay [dict get $result half_delay_ps] {format %.1f $delay}
+    lmap delay [dict get $result late_decision_ps] {format %.1f $delay}
 } -result {25.0 20.0 -9.0 29.0}
 
 test summary-12 {the late banks count for asymmetry and skew in either order} -body {
@@ -191,16 +191,6 @@ test summary-13 {a missing late bank fails} -body {
     set edges [slot_edges]
     sampler::summary [dict create a {true 0 comp 0} b {true 0 comp 0} a_late {true 0 comp 0}] $edges [ring_of $edges 200e-12] 1.5e-9 0
 } -returnCodes error -result {no bank b_late}
-
-test half-1 {half delays in the order A true, A comp, B true, B comp} -body {
-    set banks [dict create a {true 30e-12 comp 32e-12} b {true 31e-12 comp 33e-12} \
-        a_late {true 5e-12 comp 12e-12} b_late {true 14e-12 comp 0}]
-    lmap delay [sampler::half_delays $banks] {format %.1f [expr {$delay * 1e12}]}
-} -result {25.0 20.0 17.0 33.0}
-
-test half-2 {a late bank without its comp offset fails} -body {
-    sampler::half_delays [dict create a {true 0 comp 0} b {true 0 comp 0} a_late {true 0} b_late {true 0 comp 0}]
-} -returnCodes error -result {bank a_late has no comp offset}
 
 test main-1 {an unknown mode fails before any simulation} -body {
     sampler::main ring
@@ -261,5 +251,27 @@ test ring-2 {ring crossings pair a rise with the true flop and a fall with the c
     for {set k 0} {$k < 15} {incr k} { append text "node_rise$k = ${k}e-10\nnode_fall$k = 2${k}e-10\n" }
     lrange [sampler::ring_nodes [sampler::figures $text]] 0 3
 } -result {{0e-10 true} {20e-10 comp} {1e-10 true} {21e-10 comp}}
+
+test half-1 {late decisions in the order A true, A comp, B true, B comp, with their sign} -body {
+    set banks [dict create a {true 30e-12 comp 32e-12} b {true 31e-12 comp 33e-12} \
+        a_late {true 5e-12 comp 12e-12} b_late {true 14e-12 comp 40e-12}]
+    lmap delay [sampler::late_decisions $banks] {format %.1f [expr {$delay * 1e12}]}
+} -result {25.0 20.0 17.0 -7.0}
+
+test half-2 {a late bank without its comp offset fails} -body {
+    sampler::late_decisions [dict create a {true 0 comp 0} b {true 0 comp 0} a_late {true 0} b_late {true 0 comp 0}]
+} -returnCodes error -result {bank a_late has no comp offset}
+
+test half-3 {half delays of the clock lines, A then B, with their sign} -body {
+    lmap delay [sampler::line_delays [flop_output edge_a_late 1.58e-9 edge_b_late 1.642e-9]] {
+        format %.1f [expr {$delay * 1e12}]
+    }
+} -result {30.0 -8.0}
+
+test half-4 {a missing clock line fails} -body {
+    set values [flop_output]
+    dict unset values edge_b
+    sampler::line_delays $values
+} -returnCodes error -match glob -result {no value for edge_b*}
 
 cleanupTests
