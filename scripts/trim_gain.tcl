@@ -2,7 +2,9 @@
 
 namespace eval trim_gain {
     variable target 6.25        ;# ps/mV, 50 ps per 8 mV
-    variable step 0.008         ;# V, input each side of zero
+    # The chord at +/-72 mV has the slope of the best-fit line over +/-96 mV, which the step size
+    # is judged on, while the pair's compression and the ramps' expansion leave a little curvature.
+    variable step 0.072         ;# V, input each side of zero
 }
 
 # TABLE LOOKUP

@@ -37,13 +37,13 @@ test figure-garbled {a non-number fails} -body {
 } -returnCodes error -match glob -result {no number*}
 
 # GAIN
-# 50 ps each way over +/-8 mV is 6.25 ps/mV; swapped inputs flip the sign.
-test gain-known {100 ps over 16 mV} -body {
-    format %.4f [trim_gain::gain -50e-12 50e-12]
+# 450 ps each way over +/-72 mV is 6.25 ps/mV; swapped inputs flip the sign.
+test gain-known {900 ps over 144 mV} -body {
+    format %.4f [trim_gain::gain -450e-12 450e-12]
 } -result 6.2500
 
 test gain-sign {a swapped pair gives a negative gain} -body {
-    format %.4f [trim_gain::gain 50e-12 -50e-12]
+    format %.4f [trim_gain::gain 450e-12 -450e-12]
 } -result -6.2500
 
 # SEARCH

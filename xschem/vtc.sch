@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 30 0 1 {name=p9 lab=cs}
 C {lab_pin.sym} 20 -30 0 1 {name=p10 lab=vdda}
 C {lab_pin.sym} -20 0 0 0 {name=p11 lab=vbp_vtc}
 C {lab_pin.sym} 20 0 0 1 {name=p12 lab=vdda}
-T {tail 10 units, 2 I_d} 110 -10 0 0 0.2 0.2 {}
+T {tail 12 units, 2 I_d} 110 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MT1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -128,7 +128,7 @@ C {lab_pin.sym} 540 30 0 1 {name=p57 lab=ramp_a}
 C {lab_pin.sym} 540 -30 0 1 {name=p58 lab=vdda}
 C {lab_pin.sym} 500 0 0 0 {name=p59 lab=vbp_vtc}
 C {lab_pin.sym} 540 0 0 1 {name=p60 lab=vdda}
-T {fixed 7 units, r = 1.4 for a short t0} 630 -10 0 0 0.2 0.2 {}
+T {fixed 6 units, r = 1.0, so the ramps expand what the pair compresses at large inputs} 630 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 140 0 0 {name=MFA1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,15 +174,15 @@ C {lab_pin.sym} 540 670 0 1 {name=p78 lab=vdda}
 C {lab_pin.sym} 500 700 0 0 {name=p79 lab=vbp_vtc}
 C {lab_pin.sym} 540 700 0 1 {name=p80 lab=vdda}
 T {fixed unit} 630 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 840 0 0 {name=MFA6 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 520 840 0 0 {name=MT10 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 870 0 1 {name=p81 lab=ramp_a}
+C {lab_pin.sym} 540 870 0 1 {name=p81 lab=cs}
 C {lab_pin.sym} 540 810 0 1 {name=p82 lab=vdda}
 C {lab_pin.sym} 500 840 0 0 {name=p83 lab=vbp_vtc}
 C {lab_pin.sym} 540 840 0 1 {name=p84 lab=vdda}
-T {fixed unit} 630 830 0 0 0.2 0.2 {}
+T {tail unit} 630 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 980 0 0 {name=MRA L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -308,7 +308,7 @@ C {lab_pin.sym} 1060 1150 0 1 {name=p137 lab=ramp_b}
 C {lab_pin.sym} 1060 1090 0 1 {name=p138 lab=vdda}
 C {lab_pin.sym} 1020 1120 0 0 {name=p139 lab=vbp_vtc}
 C {lab_pin.sym} 1060 1120 0 1 {name=p140 lab=vdda}
-T {fixed 7 units, r = 1.4 for a short t0} 1150 1110 0 0 0.2 0.2 {}
+T {fixed 6 units, r = 1.0, so the ramps expand what the pair compresses at large inputs} 1150 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1260 0 0 {name=MFB1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -354,15 +354,15 @@ C {lab_pin.sym} 1580 110 0 1 {name=p158 lab=vdda}
 C {lab_pin.sym} 1540 140 0 0 {name=p159 lab=vbp_vtc}
 C {lab_pin.sym} 1580 140 0 1 {name=p160 lab=vdda}
 T {fixed unit} 1670 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 280 0 0 {name=MFB6 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1560 280 0 0 {name=MT11 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1580 310 0 1 {name=p161 lab=ramp_b}
+C {lab_pin.sym} 1580 310 0 1 {name=p161 lab=cs}
 C {lab_pin.sym} 1580 250 0 1 {name=p162 lab=vdda}
 C {lab_pin.sym} 1540 280 0 0 {name=p163 lab=vbp_vtc}
 C {lab_pin.sym} 1580 280 0 1 {name=p164 lab=vdda}
-T {fixed unit} 1670 270 0 0 0.2 0.2 {}
+T {tail unit} 1670 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 420 0 0 {name=MRB L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -498,18 +498,18 @@ C {lab_pin.sym} 2100 670 0 1 {name=p222 lab=vdda}
 C {lab_pin.sym} 2060 700 0 0 {name=p223 lab=ramp_reset}
 C {lab_pin.sym} 2100 700 0 1 {name=p224 lab=vdda}
 T {reset_b for both sides, light load} 2190 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CRA model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CRA model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=p225 lab=ramp_a}
 C {lab_pin.sym} 2600 30 0 1 {name=p226 lab=vss}
-T {ramp cap; with the device parasitics gives 6.25 ps/mV near a 9 uA unit} 2710 -10 0 0 0.2 0.2 {}
+T {ramp cap, with the pair drains near 6.25 ps/mV at mid trim} 2710 -10 0 0 0.2 0.2 {}
 C {capa.sym} 2600 140 0 0 {name=CWA m=1 value=3f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 2600 110 0 1 {name=p227 lab=ramp_a}
 C {lab_pin.sym} 2600 170 0 1 {name=p228 lab=vss}
 T {wire load estimate} 2710 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 280 0 0 {name=CRB model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 280 0 0 {name=CRB model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 250 0 1 {name=p229 lab=ramp_b}
 C {lab_pin.sym} 2600 310 0 1 {name=p230 lab=vss}
-T {ramp cap; with the device parasitics gives 6.25 ps/mV near a 9 uA unit} 2710 270 0 0 0.2 0.2 {}
+T {ramp cap, with the pair drains near 6.25 ps/mV at mid trim} 2710 270 0 0 0.2 0.2 {}
 C {capa.sym} 2600 420 0 0 {name=CWB m=1 value=3f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 2600 390 0 1 {name=p231 lab=ramp_b}
 C {lab_pin.sym} 2600 450 0 1 {name=p232 lab=vss}

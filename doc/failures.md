@@ -168,3 +168,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: with the ring trim centred, `bias` at tt printed bias_settle_ns = 27.75. vbn_ring held within 0.05% from 14 ns on, then dipped 1.1% for one injection period when hold fell and took 5 ns to come back.
 - Cause: the footers' drains start to swing when the ring starts, and their gate-drain capacitance kicks the footer line, whose diode was fed only half the header geometry's current.
 - Fix: the footer line's header-geometry feed and its diode are twice as wide (W=4.4 and W=2.6), which halves the line's impedance. `bias` then printed 8.25, 6.75 and 6.75 ns at tt, ss and ff.
+
+## VTC gain compressed at large inputs
+
+- Seen: the transfer at tt (commit after the half-slot merge) read 11 at +96 mV and -11 at -96 mV, 5 codes over the last 48 mV against 6 over the first, for an error of 1.5 LSB. The VTC alone at tt gave 148 ps at 24 mV and 556 ps at 96 mV, 6% short of linear.
+- Cause: the pair steers less than linearly at 96 mV, and with r = 1.4 the ramps' own expansion (the time difference grows as the two currents part) took back only part of it. The gain trim also aimed at the small-signal gain at +/-8 mV, above the slope of the best-fit line.
+- Fix: r = 1.0 (tail of 12 units, 6 fixed units a side) and ramp caps of 5 x 5 um, which leave 3% of compression at 96 mV and 0.11 LSB from the best-fit line at tt. The gain trim aims at the chord over +/-72 mV, which has the slope of the best-fit line over +/-96 mV. Full steering is 21.1 to 24.1 LSB over the corners (`vtc_sat`).
