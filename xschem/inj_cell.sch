@@ -339,66 +339,66 @@ C {lab_pin.sym} 1660 480 0 0 {name=p153 lab=vbn}
 C {lab_pin.sym} 1700 510 0 1 {name=p154 lab=vss}
 C {lab_pin.sym} 1700 480 0 1 {name=p155 lab=vss}
 T {delay footer} 1780 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=MNTP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1680 640 0 0 {name=MPSA L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1700 610 0 1 {name=p156 lab=vbpi}
-C {lab_pin.sym} 1660 640 0 0 {name=p157 lab=run}
-C {lab_pin.sym} 1700 670 0 1 {name=p158 lab=vbp}
-C {lab_pin.sym} 1700 640 0 1 {name=p159 lab=vss}
-T {passes vbp to the injector headers while running} 1780 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 800 0 0 {name=MPTP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1700 610 0 1 {name=p156 lab=vdda}
+C {lab_pin.sym} 1660 640 0 0 {name=p157 lab=stop}
+C {lab_pin.sym} 1700 670 0 1 {name=p158 lab=spA}
+C {lab_pin.sym} 1700 640 0 1 {name=p159 lab=vdda}
+T {header switch, wide so its drop stays near 10 mV} 1780 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 800 0 0 {name=MPSB L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1700 770 0 1 {name=p160 lab=vbp}
+C {lab_pin.sym} 1700 770 0 1 {name=p160 lab=vdda}
 C {lab_pin.sym} 1660 800 0 0 {name=p161 lab=stop}
-C {lab_pin.sym} 1700 830 0 1 {name=p162 lab=vbpi}
+C {lab_pin.sym} 1700 830 0 1 {name=p162 lab=spB}
 C {lab_pin.sym} 1700 800 0 1 {name=p163 lab=vdda}
-T {transmission gate, pfet half} 1780 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 960 0 0 {name=MPOP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {header switch} 1780 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 960 0 0 {name=MPSC L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1700 930 0 1 {name=p164 lab=vdda}
-C {lab_pin.sym} 1660 960 0 0 {name=p165 lab=run}
-C {lab_pin.sym} 1700 990 0 1 {name=p166 lab=vbpi}
+C {lab_pin.sym} 1660 960 0 0 {name=p165 lab=stop}
+C {lab_pin.sym} 1700 990 0 1 {name=p166 lab=spC}
 C {lab_pin.sym} 1700 960 0 1 {name=p167 lab=vdda}
-T {turns the injector headers off when stopped} 1780 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1120 0 0 {name=MNTN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {header switch} 1780 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1120 0 0 {name=MNSA L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1700 1090 0 1 {name=p168 lab=vbni}
+C {lab_pin.sym} 1700 1090 0 1 {name=p168 lab=snA}
 C {lab_pin.sym} 1660 1120 0 0 {name=p169 lab=run}
-C {lab_pin.sym} 1700 1150 0 1 {name=p170 lab=vbn}
+C {lab_pin.sym} 1700 1150 0 1 {name=p170 lab=vss}
 C {lab_pin.sym} 1700 1120 0 1 {name=p171 lab=vss}
-T {passes vbn to the injector footers while running} 1780 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MPTN L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {footer switch, wide so its drop stays near 10 mV} 1780 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNSB L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 -30 0 1 {name=p172 lab=vbn}
-C {lab_pin.sym} 2080 0 0 0 {name=p173 lab=stop}
-C {lab_pin.sym} 2120 30 0 1 {name=p174 lab=vbni}
-C {lab_pin.sym} 2120 0 0 1 {name=p175 lab=vdda}
-T {transmission gate, pfet half} 2200 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=MNON L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2120 -30 0 1 {name=p172 lab=snB}
+C {lab_pin.sym} 2080 0 0 0 {name=p173 lab=run}
+C {lab_pin.sym} 2120 30 0 1 {name=p174 lab=vss}
+C {lab_pin.sym} 2120 0 0 1 {name=p175 lab=vss}
+T {footer switch} 2200 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=MNSC L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 130 0 1 {name=p176 lab=vbni}
-C {lab_pin.sym} 2080 160 0 0 {name=p177 lab=stop}
+C {lab_pin.sym} 2120 130 0 1 {name=p176 lab=snC}
+C {lab_pin.sym} 2080 160 0 0 {name=p177 lab=run}
 C {lab_pin.sym} 2120 190 0 1 {name=p178 lab=vss}
 C {lab_pin.sym} 2120 160 0 1 {name=p179 lab=vss}
-T {turns the injector footers off when stopped} 2200 180 0 0 0.2 0.2 {}
+T {footer switch} 2200 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 320 0 0 {name=MPIBH L=0.35 W=6.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 290 0 1 {name=p180 lab=vdda}
-C {lab_pin.sym} 2080 320 0 0 {name=p181 lab=vbpi}
+C {lab_pin.sym} 2120 290 0 1 {name=p180 lab=spB}
+C {lab_pin.sym} 2080 320 0 0 {name=p181 lab=vbp}
 C {lab_pin.sym} 2120 350 0 1 {name=p182 lab=ipB}
 C {lab_pin.sym} 2120 320 0 1 {name=p183 lab=vdda}
 T {injector header, 0.75 of the main header} 2200 340 0 0 0.2 0.2 {}
@@ -425,16 +425,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2120 770 0 1 {name=p192 lab=inB}
-C {lab_pin.sym} 2080 800 0 0 {name=p193 lab=vbni}
-C {lab_pin.sym} 2120 830 0 1 {name=p194 lab=vss}
+C {lab_pin.sym} 2080 800 0 0 {name=p193 lab=vbn}
+C {lab_pin.sym} 2120 830 0 1 {name=p194 lab=snB}
 C {lab_pin.sym} 2120 800 0 1 {name=p195 lab=vss}
 T {injector footer, half the main footer} 2200 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 960 0 0 {name=MPIAH L=0.35 W=6.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 930 0 1 {name=p196 lab=vdda}
-C {lab_pin.sym} 2080 960 0 0 {name=p197 lab=vbpi}
+C {lab_pin.sym} 2120 930 0 1 {name=p196 lab=spA}
+C {lab_pin.sym} 2080 960 0 0 {name=p197 lab=vbp}
 C {lab_pin.sym} 2120 990 0 1 {name=p198 lab=ipA}
 C {lab_pin.sym} 2120 960 0 1 {name=p199 lab=vdda}
 T {injector header, 0.75 of the main header} 2200 980 0 0 0.2 0.2 {}
@@ -461,16 +461,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2540 130 0 1 {name=p208 lab=inA}
-C {lab_pin.sym} 2500 160 0 0 {name=p209 lab=vbni}
-C {lab_pin.sym} 2540 190 0 1 {name=p210 lab=vss}
+C {lab_pin.sym} 2500 160 0 0 {name=p209 lab=vbn}
+C {lab_pin.sym} 2540 190 0 1 {name=p210 lab=snA}
 C {lab_pin.sym} 2540 160 0 1 {name=p211 lab=vss}
 T {injector footer, half the main footer} 2620 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 320 0 0 {name=MPICH L=0.35 W=6.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2540 290 0 1 {name=p212 lab=vdda}
-C {lab_pin.sym} 2500 320 0 0 {name=p213 lab=vbpi}
+C {lab_pin.sym} 2540 290 0 1 {name=p212 lab=spC}
+C {lab_pin.sym} 2500 320 0 0 {name=p213 lab=vbp}
 C {lab_pin.sym} 2540 350 0 1 {name=p214 lab=ipC}
 C {lab_pin.sym} 2540 320 0 1 {name=p215 lab=vdda}
 T {injector header, 0.75 of the main header} 2620 340 0 0 0.2 0.2 {}
@@ -497,8 +497,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2540 770 0 1 {name=p224 lab=inC}
-C {lab_pin.sym} 2500 800 0 0 {name=p225 lab=vbni}
-C {lab_pin.sym} 2540 830 0 1 {name=p226 lab=vss}
+C {lab_pin.sym} 2500 800 0 0 {name=p225 lab=vbn}
+C {lab_pin.sym} 2540 830 0 1 {name=p226 lab=snC}
 C {lab_pin.sym} 2540 800 0 1 {name=p227 lab=vss}
 T {injector footer, half the main footer} 2620 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 960 0 0 {name=MPIE L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X

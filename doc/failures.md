@@ -174,3 +174,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: the transfer at tt (commit after the half-slot merge) read 11 at +96 mV and -11 at -96 mV, 5 codes over the last 48 mV against 6 over the first, for an error of 1.5 LSB. The VTC alone at tt gave 148 ps at 24 mV and 556 ps at 96 mV, 6% short of linear.
 - Cause: the pair steers less than linearly at 96 mV, and with r = 1.4 the ramps' own expansion (the time difference grows as the two currents part) took back only part of it. The gain trim also aimed at the small-signal gain at +/-8 mV, above the slope of the best-fit line.
 - Fix: r = 1.0 (tail of 12 units, 6 fixed units a side) and ramp caps of 5 x 5 um, which leave 3% of compression at 96 mV and 0.11 LSB from the best-fit line at tt. The gain trim aims at the chord over +/-72 mV, which has the slope of the best-fit line over +/-96 mV. Full steering is 21.1 to 24.1 LSB over the corners (`vtc_sat`).
+
+## Ring lines kicked by the injector switch-off
+
+- Seen: `wake` at tt printed bias_settle_ns = 27.1. vbn_ring fell 1.22% and vbp_ring rose 1.04% for one injection period when hold fell, and took about 5 ns to come back within 1%.
+- Cause: while stopped, the injectors' header and footer gates were parked at the rails and reconnected to the lines at release, so they dumped their gate charge into the lines. A scratch `bias` run without that parking showed only the ring's own start, 0.7% on vbn_ring and of the other sign.
+- Fix: the injector header and footer gates stay on vbp and vbn, and wide switches in their sources stop them instead. `bias` at tt then showed 0.65% on vbn_ring and 0.42% on vbp_ring at release.
