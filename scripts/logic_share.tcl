@@ -2,6 +2,10 @@
 
 namespace eval logic_share {
     variable liberty sky130_fd_sc_hd__tt_025C_1v80.lib
+    # The system clock is the top bit of the d_cosim wrapper's input vector (clk, en, clk_a, clk_b,
+    # clk_a_late, clk_b_late, ph[14:0]). A clock put on any other pin makes OpenSTA charge that
+    # pin's flops at the clock's rate even where the VCD holds them still.
+    variable clock_pin {pins_in[20]}
 }
 
 # VCD WINDOW
@@ -90,13 +94,14 @@ proc logic_share::vcd_window {source target start stop} {
 # OpenSTA reads the synthesised logic and the window's VCD; the total of report_power is in W.
 proc logic_share::power {netlist vcd folder} {
     variable liberty
+    variable clock_pin
     set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib $liberty]
     set script [file join $folder [file rootname [file tail $vcd]].sta]
     set channel [open $script w]
     puts $channel "read_liberty $library"
     puts $channel "read_verilog $netlist"
     puts $channel "link_design mautik_gates"
-    puts $channel "create_clock -name clk -period 12 \[get_ports {pins_in\[18\]}\]"
+    puts $channel "create_clock -name clk -period 12 \[get_ports {$clock_pin}\]"
     puts $channel "read_vcd -scope mautik_cosim/gates $vcd"
     puts $channel "report_activity_annotation"
     puts $channel "report_power"

@@ -48,4 +48,14 @@ test window-6 {a missing file fails} -body {
 } -returnCodes error -match glob -result {no VCD at *}
 
 removeDirectory logic_share_work
+# CLOCK PIN
+# The clock of the power run must be the bit that the d_cosim wrapper names clk.
+test clock-pin {the clock pin is the wrapper's clk bit} -body {
+    set channel [open [file join $root rtl mautik_cosim.sv] r]
+    set text [read $channel]
+    close $channel
+    regexp {wire\s+clk\s*=\s*(pins_in\[[0-9]+\]);} $text -> bit
+    expr {$bit eq $logic_share::clock_pin}
+} -result 1
+
 cleanupTests

@@ -180,3 +180,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: `wake` at tt printed bias_settle_ns = 27.1. vbn_ring fell 1.22% and vbp_ring rose 1.04% for one injection period when hold fell, and took about 5 ns to come back within 1%.
 - Cause: while stopped, the injectors' header and footer gates were parked at the rails and reconnected to the lines at release, so they dumped their gate charge into the lines. A scratch `bias` run without that parking showed only the ring's own start, 0.7% on vbn_ring and of the other sign.
 - Fix: the injector header and footer gates stay on vbp and vbn, and wide switches in their sources stop them instead. `bias` at tt then showed 0.65% on vbn_ring and 0.42% on vbp_ring at release.
+
+## Power-down current charged for a clock on the sampler's pin
+
+- Seen: CI's run of `power` at tt printed logic_powerdown_ua = 58.3 and powerdown_current failed at 58.8 uA against 2 uA, while the transistors drew 0.45 uA. OpenSTA put 3.39 uW of internal power on each of the 31 sampler flops in the power-down window.
+- Cause: the logic share declared its 12 ns clock on pins_in[18], the system clock's bit before the four-bank sampler widened the d_cosim input vector; that bit is now clk_a, so OpenSTA clocked the sampler at 83 MHz although the VCD held clk_a still.
+- Fix: the clock is declared on pins_in[20], the bit that the wrapper names clk, and a tcltest case compares the two. The same run's windows then give 24 nW of logic in power-down and 0.600 mW active (was 0.691 mW).
