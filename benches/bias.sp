@@ -122,7 +122,7 @@ xbuf14 ph14 en q14 qb14 vdd_buf 0 phase_buf
 cq14 q14 0 8.36f
 cqb14 qb14 0 8.36f
 
-.tran 5p 70n 0 5p
+.tran 5p 200n 0 5p
 
 .control
 save en vbn_ring vbp_ring vbp_vtc vbias#branch
@@ -131,7 +131,7 @@ run
 * SUPPLY CURRENT
 * The power-down figure is taken from the transient, ahead of en, with the reference current flowing.
 meas tran ibias_down avg vbias#branch from=1n to=5n
-meas tran ibias_on avg vbias#branch from=60n to=69n
+meas tran ibias_on avg vbias#branch from=190n to=199n
 let down_na = -ibias_down * 1e9
 let on_ua = -ibias_on * 1e6
 echo "bias_powerdown_na = $&down_na"

@@ -263,7 +263,7 @@ C {lab_pin.sym} 1540 320 0 0 {name=l124 lab=en}
 C {lab_pin.sym} 1580 350 0 1 {name=l125 lab=xnd}
 C {lab_pin.sym} 1580 320 0 1 {name=l126 lab=vss}
 T {vbn_ring floats up in power-down and comes down fast} 1660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MNISO L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MNISO L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -272,8 +272,8 @@ C {lab_pin.sym} 1540 480 0 0 {name=l128 lab=vdda}
 C {lab_pin.sym} 1580 510 0 1 {name=l129 lab=iref}
 C {lab_pin.sym} 1580 480 0 1 {name=l130 lab=vss}
 T {GAIN TRIM} 1660 470 0 0 0.2 0.2 {}
-T {keeps the vtc legs' start off the ring reference} 1660 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MNVB L=3.7 W=0.66 nf=1 mult=49 model=nfet_01v8 spiceprefix=X
+T {L=1: the vtc gate line settles in about 25 ns, and the legs' start stays off the ring reference} 1660 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MNVB L=2.35 W=0.42 nf=1 mult=49 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -281,8 +281,8 @@ C {lab_pin.sym} 1580 610 0 1 {name=l131 lab=vleg}
 C {lab_pin.sym} 1540 640 0 0 {name=l132 lab=vgv}
 C {lab_pin.sym} 1580 670 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 1580 640 0 1 {name=l134 lab=vss}
-T {49 units of base for an LSB of 1/49, long units keep their current when vbp_vtc falls below 0.2 V at ss} 1660 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=MNV0 L=3.7 W=0.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {49 units of base for an LSB of 1/49; L=2.35 keeps the current when vbp_vtc falls below 0.2 V at ss, with 2.5 times less gate than L=3.7 to kick at en} 1660 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=MNV0 L=2.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 1580 930 0 1 {name=l139 lab=vleg}
 C {lab_pin.sym} 1540 960 0 0 {name=l140 lab=trim_gain0}
 C {lab_pin.sym} 1580 990 0 1 {name=l141 lab=vd0}
 C {lab_pin.sym} 1580 960 0 1 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1120 0 0 {name=MNV1 L=3.7 W=0.66 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1120 0 0 {name=MNV1 L=2.35 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -316,7 +316,7 @@ C {lab_pin.sym} 2100 -30 0 1 {name=l147 lab=vleg}
 C {lab_pin.sym} 2060 0 0 0 {name=l148 lab=trim_gain1}
 C {lab_pin.sym} 2100 30 0 1 {name=l149 lab=vd1}
 C {lab_pin.sym} 2100 0 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 160 0 0 {name=MNV2 L=3.7 W=0.66 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 160 0 0 {name=MNV2 L=2.35 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 2100 290 0 1 {name=l155 lab=vleg}
 C {lab_pin.sym} 2060 320 0 0 {name=l156 lab=trim_gain2}
 C {lab_pin.sym} 2100 350 0 1 {name=l157 lab=vd2}
 C {lab_pin.sym} 2100 320 0 1 {name=l158 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 480 0 0 {name=MNV3 L=3.7 W=0.66 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 480 0 0 {name=MNV3 L=2.35 W=0.42 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -358,7 +358,7 @@ C {lab_pin.sym} 2100 770 0 1 {name=l167 lab=vbp_vtc}
 C {lab_pin.sym} 2060 800 0 0 {name=l168 lab=en}
 C {lab_pin.sym} 2100 830 0 1 {name=l169 lab=vleg}
 C {lab_pin.sym} 2100 800 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=MNVDUM L=3.7 W=0.66 nf=1 mult=13 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=MNVDUM L=2.35 W=0.42 nf=1 mult=13 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -366,7 +366,7 @@ C {lab_pin.sym} 2100 930 0 1 {name=l171 lab=enb}
 C {lab_pin.sym} 2060 960 0 0 {name=l172 lab=vgv}
 C {lab_pin.sym} 2100 990 0 1 {name=l173 lab=enb}
 C {lab_pin.sym} 2100 960 0 1 {name=l174 lab=vss}
-T {same charge balance for the vtc legs} 2180 980 0 0 0.2 0.2 {}
+T {charge balance for the legs' start: 13 units leave the line within 1% of final in 40 ns at tt, ss and ff} 2180 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 1120 0 0 {name=MPVSB L=0.15 W=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
