@@ -3,7 +3,8 @@ Design review
 
 The plan, "mautik architecture", was reviewed before design work by reviewers who had no part
 in it. They worked concrete cases by hand against the specification and the plan, and reported
-only faults they could show. A second reading of the plan added two cases (S1 and S2). Each row names the run
+only faults they could show. A second reading of the plan added two cases (S1 and S2), and the review of the first cut six
+more (R1 to R6). Each row names the run
 that covers it. Rows whose run is not built yet name the step that builds it, and stand in
 ``signoff/pending``.
 
@@ -56,9 +57,14 @@ that covers it. Rows whose run is not built yet name the step that builds it, an
      - With clk locked to clk_inj the two 50 ps quantizations give fixed bins, some 0.01 to
        0.09 LSB wide, and a zero bin from 0.05 to 15.7 mV across PVT.
      - serious
-     - Inherent to the two-sample method. The model carries the start phase and the ramps'
-       common-mode drift, reports INL and DNL, and gives the zero-bin width at each corner.
-     - The model bench and its zero-bin sweep, in the model step (pending).
+     - Fixed by half-slot sampling (row S1): banks A' and B' sample each detector edge half a
+       slot later through half_delay, and the code is (S_A - S_B)/2 over the four banks, so no
+       alignment of the ramps to the slot grid gives a bin wider than one step. The model
+       carries the alignment and reports INL, DNL and the step widths.
+     - Rows ``half_delay`` (``sampler``) and ``half_delay_mismatch`` (``half_delay``); the RTL
+       testbench of ``make rtl-test`` over every half-slot alignment and the half delay's
+       range; the model's sweep over 12 alignments (rows of step_min and step_max) in the
+       model step (pending).
    * - 6
      - The en register and a gate on the free-running clk took 3.0 uA by Liberty; clk_inj
        toggling inside inj_cell and floating ring nodes add more.
@@ -118,10 +124,11 @@ that covers it. Rows whose run is not built yet name the step that builds it, an
        slot boundary together. Code 0 then spans -8 to +8 mV, or vanishes, and steps are
        16 mV. Nothing sets the alignment of the zero-input trip to the slot grid.
      - serious
-     - Open. A second sample of each detector edge half a slot later, with the difference
-       halved, keeps 8 mV steps at any alignment. It needs a second pair of banks and a
-       half-slot delay that tracks the ring.
-     - A binding step-width row swept over alignment, with the model (pending).
+     - Fixed: a second sample of each detector edge half a slot later (half_delay, starved
+       from the ring lines, and banks A' and B'), with the difference halved, keeps 8 mV steps
+       at any alignment.
+     - As row 5; the transfer at two alignments of the ramps (inj_delay 0 and a quarter
+       period) in the corner step.
    * - S2
      - Slots of 25, 75, 25 ps put det_a and det_b only 125 ps apart at s = +4. An order flop
        that needs 140 ps reads the overflow wrong and gives -15 for +3.
@@ -129,3 +136,52 @@ that covers it. Rows whose run is not built yet name the step that builds it, an
      - The order flop must be right from 75 ps (three 25 ps slots) in both directions at
        every corner, its aperture centred with a matched kit-cell delay.
      - Row ``order_threshold`` at 75 ps (``sampler``).
+   * - R1
+     - The first cut locked unevenly: at the tabulated code the ring alone gave intervals of
+       1.8 to 118 ps, because only rings 0 and 1 were injected and ring 2 followed through the
+       weak coupling, about 20 ps of distortion per 1% of frequency error.
+     - serious
+     - Every ring carries an injector (V(0,0), V(1,3) and V(2,2)), fed from the taps of a
+       starved chain that sets each injector's phase against the clock; the three injected
+       cells run at 0.9 of the plain cell's current, since the running injector speeds its
+       cell by about a tenth.
+     - Rows ``ring_interval_min``, ``ring_interval_max`` and ``ring_order`` (``core``),
+       ``interval_slope`` (``slope``, at -0.5% and +0.5% detune), ``relock_time`` and
+       ``relock_order`` (``relock``); the interval rows of ``wake``.
+   * - R2
+     - The trim search aimed 1.5% fast, where the lock was one-sided and the distortion
+       largest; the lock range was about 2% wide and not centred.
+     - serious
+     - The search aims at the frequency of the ring as it runs when locked, with the
+       injectors and clock path in place and the clock detuned so far that it cannot pull,
+       exactly at 666.67 MHz.
+     - Rows ``trim_accuracy`` (``trim``), ``lock_range_centre`` (``lockcentre``) and the
+       stretch row ``lock_range_stretch`` (``lockrange`` at -8% and +8%).
+   * - R3
+     - The ring bias took 33 ns at tt and about 70 ns at ss to settle, so the ring was still
+       pulling in at the end of the wake run.
+     - serious
+     - Mirror legs fed from the always-on reference, header and footer lines with low
+       impedance and their own charge balance; the VTC line's legs and gate line sized to
+       settle before the first ramp.
+     - Row ``bias_settling`` at 10 ns (``wake``); rows ``bias_start``, ``vtc_bias_start``
+       and ``bias_powerdown`` (``bias``).
+   * - R4
+     - trim_ring sat at code 63 at ss and 3 at ff, trim_gain at 31 at ss and 0 at ff; the
+       ring spanned 1.65:1 over the corners at a fixed code.
+     - serious
+     - Both trims span the corners with 5% to spare at each end, in steps of 0.8% or less
+       for the ring; no tabulated code is within 2 of either end.
+     - ``make trim`` (the trim table names its codes at every corner); row ``trim_accuracy``
+       at every corner.
+   * - R5
+     - Bins depended on where the zero-input trip fell in its slot: 0.04 to 16 mV.
+     - serious
+     - Half-slot sampling, as rows 5 and S1.
+     - As row 5.
+   * - R6
+     - CI took about 95 minutes, over 60.
+     - minor
+     - The transfer is a command bench whose parts, each after its own wake, run as parallel
+       ngspice processes; the power-down prefix of the wake decks is 8 ns.
+     - CI's wall time, printed by ``.ci/run`` and recorded in the README.
