@@ -235,7 +235,7 @@ C {lab_pin.sym} 1020 1120 0 0 {name=l112 lab=en}
 C {lab_pin.sym} 1060 1150 0 1 {name=l113 lab=vbp_ring}
 C {lab_pin.sym} 1060 1120 0 1 {name=l114 lab=vdda}
 T {parks the headers off} 1140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPNL L=0.35 W=4.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPNL L=0.35 W=4.4 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -244,8 +244,8 @@ C {lab_pin.sym} 1540 0 0 0 {name=l116 lab=vbp_ring}
 C {lab_pin.sym} 1580 30 0 1 {name=l117 lab=vbn_ring}
 C {lab_pin.sym} 1580 0 0 1 {name=l118 lab=vdda}
 T {FOOTER LINE} 1660 -10 0 0 0.2 0.2 {}
-T {header geometry, so the footers track the headers, at a current that holds the line when the ring starts} 1660 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND L=0.35 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {header geometry, so the footers track the headers; two units of W=4.4, so the line has half the impedance and holds within 0.7% when the ring starts at ff, at the same voltage} 1660 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND L=0.35 W=2.6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 1540 160 0 0 {name=l120 lab=vbn_ring}
 C {lab_pin.sym} 1580 190 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1580 160 0 1 {name=l122 lab=vss}
 T {footer geometry, W sets the footer to header balance} 1660 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MNNDS L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MNNDS L=0.15 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -262,8 +262,8 @@ C {lab_pin.sym} 1580 290 0 1 {name=l123 lab=vbn_ring}
 C {lab_pin.sym} 1540 320 0 0 {name=l124 lab=en}
 C {lab_pin.sym} 1580 350 0 1 {name=l125 lab=xnd}
 C {lab_pin.sym} 1580 320 0 1 {name=l126 lab=vss}
-T {vbn_ring floats up in power-down and comes down fast} 1660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MNISO L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {vbn_ring floats up in power-down and comes down fast; as wide as the diode it serves} 1660 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MNISO L=0.5 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 1540 480 0 0 {name=l128 lab=vdda}
 C {lab_pin.sym} 1580 510 0 1 {name=l129 lab=iref}
 C {lab_pin.sym} 1580 480 0 1 {name=l130 lab=vss}
 T {GAIN TRIM} 1660 470 0 0 0.2 0.2 {}
-T {L=1: the vtc gate line settles in about 25 ns, and the legs' start stays off the ring reference} 1660 490 0 0 0.2 0.2 {}
+T {W=0.84 L=0.5: the vtc gate line is within 1 mV of final at the first ramp at tt, and the ring lines stay within 1% when the legs start} 1660 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MNVB L=2.35 W=0.42 nf=1 mult=49 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -2,23 +2,26 @@
 
 mautik is a windowed time-domain error ADC for the digital buck controller of a power-management chip. It converts the difference between the fed-back output (vfb) and a 0.6 V reference (vref) into a signed 31-level code, once every 96 ns (10.42 MS/s), with an 8 mV step after trim across +/-120 mV. It wakes from power-down to a valid code in about 72 ns, so the controller can switch it off between pulses in light load. It is built on SKY130 1.8 V core devices for 1.62 to 1.98 V and -20 to 100 C.
 
-A PMOS voltage-to-time converter turns the input into the time between two detector edges. A 3 x 5 injection-locked cyclic-coupled ring oscillator (Cyc-CRO) divides the 1.5 ns period of the 666.67 MHz injection clock into 30 phases of 50 ps. Two banks of kit flops sample the buffered phases on each detector edge, and the conversion logic turns the difference of the two samples into the code. The ring follows "The Injection Locked Cyclic-Coupled Ring Oscillator for Phase Order Stability" (A. Wall, D. O'Hare): a static hold on one node of each ring while the bias ramps forces the k=1 mode on every wake, and the injection clock, injected at V(0,0) and V(1,3), locks it.
+A PMOS voltage-to-time converter turns the input into the time between two detector edges. A 3 x 5 injection-locked cyclic-coupled ring oscillator (Cyc-CRO) divides the 1.5 ns period of the 666.67 MHz injection clock into 30 phases of 50 ps. Four banks of kit flops sample the buffered phases: banks A and B on the two detector edges, and banks A' and B' half a slot later, through half_delay, so each edge is quantized to 25 ps and the step stays 8 mV wherever the ramps fall in a slot. The conversion logic turns the four samples into the code. The ring follows "The Injection Locked Cyclic-Coupled Ring Oscillator for Phase Order Stability" (A. Wall, D. O'Hare): a static hold on one node of each ring while the bias starts forces the k=1 mode on every wake, and the injection clock, injected into one node of each ring (V(0,0), V(1,3) and V(2,2)) from the taps of a starved delay chain, locks it with even phases.
 
 ```
-          vfb vref                               clk_inj_p/n (666.67 MHz)
-            |  |                                        |
-        +---v--v----+ det_a, det_b  +---------+  +------v---------------+
-        |    vtc    |-------------->| sampler |  | cro: 3x5 Cyc-CRO     |
-        | pair,ramps|               | 2 x 30  |  | with inj_cell        |
-        | detectors |<--+           | + order |  +------+-------^-------+
-        +-----^-----+   |           +-^----+--+         |ph     | hold
-              |vb_vtc   | ramp_reset  |    | qa,qb,   +-v-------+---+
-        +-----+-----+   |             |    | order    | phase_buf  |
- iref ->|   bias    |   |             +----|----------| x15, out   |
- trims->|           |---|--vb_ring------------------->| and outb   |
-        +-----------+   |                  v          +------------+
-                        +-------------+ mautik_ctrl: wake, frame, decode
-                                      +--> code[4:0], valid    <-- clk, en
+          vfb vref                                    clk_inj_p/n (666.67 MHz)
+            |  |                                             |
+        +---v--v----+  det_a, det_b         +-----------+  +-v--------------------+
+        |    vtc    |--+------------------->|  sampler  |  | cro: 3x5 Cyc-CRO     |
+        | pair,ramps|  |   +------------+   |  4 banks  |  | with inj_cell        |
+        | detectors |  +-->| half_delay |-->|  x 15     |  +-+-----------------^--+
+        +-----^-----+      +-----^------+   |  + order  |    | ph[14:0]        |
+              | vbp_vtc          | ring     +--^-----+--+  +-v-----------+     |
+        +-----+-----+            | lines       |     |     | phase_buf   |     | hold
+ iref ->|   bias    |------------+-------------|-----|---->| x15, out    |     |
+ trims->|           |  ring lines to cro       +-----|-----| and outb    |     |
+        +-----------+                                |     +-------------+     |
+              ^ ramp_reset                           | qa, qa', qb, qb', order |
+              |                              +-------v-------------------------+--+
+              +------------------------------| mautik_ctrl: wake, frame, decode   |<-- clk, en
+                                             +--> code[4:0], valid                |
+                                             +------------------------------------+
 ```
 
 ## Results
@@ -75,9 +78,9 @@ The logic runs in d_cosim as its netlist on kit cells, which draws nothing in ng
 
 A frame is 8 clk cycles. The ramps are released at frame edge 0, both detectors fire within about 3 ns, and edge 1 reads the banks and registers code and valid. The ramps are reset from edge 1 to the next edge 0. en low resets the logic asynchronously, sets hold and ramp_reset, stops the logic clock at its root and parks the ring, the phase buffers and the ramps, while both clocks keep running. After en rises, hold is released at edge 2 (24 ns), the first ramp at edge 5 (60 ns) and the first code is registered at edge 6 (72 ns).
 
-The code is the difference of the two samples, folded into -14..+15. Differences of 3 LSB or less are taken as they are. Beyond that the order flop, which records which detector fired first, confirms the sign or saturates the code at +15 or -15.
+Each bank word decodes to a slot from 0 to 29. The sum of an edge's two slots (its bank and its late bank) quantizes that edge to 25 ps, and the code is half the difference of the two sums, rounded half up and folded. Differences of 6 half-slots (3 LSB) or less are taken as they are. Beyond that the order flop, which records which detector fired first, confirms the sign or saturates the code at +15 or -15.
 
-The whole-circuit benches run the logic's netlist on kit cells in Icarus through ngspice's d_cosim, with explicit bridge delays. Kit buffers at transistor level drive hold and ramp_reset, and the phase buffers and detectors carry the sampler's pin capacitance from Liberty plus a wire estimate. The sampler's flops sample ideally there, so their own timing is measured at transistor level by the sampler bench.
+The whole-circuit benches run the logic's netlist on kit cells in Icarus through ngspice's d_cosim, with explicit bridge delays. Kit buffers at transistor level drive hold and ramp_reset, and the phase buffers, detectors and half_delay cells carry the sampler's pin capacitance from Liberty plus a wire estimate. The sampler's flops sample ideally there, so their own timing is measured at transistor level by the sampler bench, with all four banks.
 
 The trim codes for each corner are in `spice/trim_table.spice`, written by `make trim` from the trim searches. The controller applies the code of its corner.
 
@@ -97,20 +100,20 @@ The project needs these tools, all present on the team's machines:
 | `make trim` | searches the trim codes at every corner and rewrites `spice/trim_table.spice` |
 | `make test` | the Tcl tests, the RTL testbench and `signoff run` on `signoff/mautik.toml` |
 
-`make sim` takes TB from wake, transfer, power, offset, vtc_sat, trim, trim_gain, lockrange, mode, sampler and logic_boundary, CORNER from tt, ss and ff, and VIEW from sch (the default), rcx and model. Nothing is drawn yet and the model is not built, so VIEW=rcx and VIEW=model stop with a message.
+`make sim` takes TB from the benches that `signoff/mautik.toml` names (`make help` lists them: wake, transfer, power, bias, mode, lockrange, core, slope, relock, trim, lockcentre, offset, trim_gain, vtc_sat, logic_boundary, sampler and half_delay), CORNER from tt, ss and ff, and VIEW from sch (the default), rcx and model. Nothing is drawn yet and the model is not built, so VIEW=rcx and VIEW=model stop with a message. `make sim TB=wake` enables the converter and prints k1_order, lock_ns, first_code_ns, the interval figures and bias_settle_ns.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `xschem/` | analog leaves: cro_cell, inj_cell, phase_buf, vtc, bias |
+| `xschem/` | analog leaves: cro_cell, cro_cell_inj, inj_cell, phase_buf, half_delay, vtc, bias |
 | `spice/` | hand-written levels above them (cro, the logic boundary, the top) and the trim table |
 | `rtl/` | conversion logic, sampler and the d_cosim wrapper |
 | `benches/` | ngspice testbenches, one question each |
-| `scripts/` | measurement and trim scripts in Tcl |
+| `scripts/` | measurement, trim and deck scripts in Tcl, and the README's results table |
 | `tests/` | tcltest cases, the logic testbench, and test inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures and the simulation step study |
 
 ## Status
 

@@ -181,8 +181,41 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Cause: while stopped, the injectors' header and footer gates were parked at the rails and reconnected to the lines at release, so they dumped their gate charge into the lines. A scratch `bias` run without that parking showed only the ring's own start, 0.7% on vbn_ring and of the other sign.
 - Fix: the injector header and footer gates stay on vbp and vbn, and wide switches in their sources stop them instead. `bias` at tt then showed 0.65% on vbn_ring and 0.42% on vbp_ring at release.
 
+## Half delay far too long from the first two cells
+
+- Seen: in the sampler work, a half_delay of one starved delay cell gave 255 ps, and two stages sized like the ring's coupling stage gave 164 ps, against 25 +/- 8 ps.
+- Cause: in both, the starved devices had to move large gates and the flops' clock load at the starved current, so the delay was many ring stages long rather than half of one.
+- Fix: two small stages, each timed by one device of the ring's main header or footer geometry, a load on the second stage trimmed for a 25 ps difference at tt, and an unstarved driver for the 30 flop clocks. `half_delay` then gave 17 to 33 ps at tt, ss and ff on the typical samples.
+
+## half_delay nodes floating in power-down
+
+- Seen: with the ring lines parked at the rails, both starved stages of half_delay were off and their outputs floated, so the clock lines of the late banks sat at no defined level in power-down.
+- Cause: every device of the two stages was starved, and the starving devices are off while the lines are parked.
+- Fix: stage 1's pull-up and stage 2's pull-down are not starved, so the cell parks at a defined level while the ring bias is off; one header and one footer a cell.
+
+## Logic testbench read the code one conversion late
+
+- Seen: the RTL testbench of the four-bank decode reported wrong codes that were the right codes of the frame before.
+- Cause: it read code at the clk edge that registers it, before the new value.
+- Fix: the testbench reads code and valid 0.1 ns after the edge that raises valid.
+
 ## Power-down current charged for a clock on the sampler's pin
 
 - Seen: CI's run of `power` at tt printed logic_powerdown_ua = 58.3 and powerdown_current failed at 58.8 uA against 2 uA, while the transistors drew 0.45 uA. OpenSTA put 3.39 uW of internal power on each of the 31 sampler flops in the power-down window.
 - Cause: the logic share declared its 12 ns clock on pins_in[18], the system clock's bit before the four-bank sampler widened the d_cosim input vector; that bit is now clk_a, so OpenSTA clocked the sampler at 83 MHz although the VCD held clk_a still.
 - Fix: the clock is declared on pins_in[20], the bit that the wrapper names clk, and a tcltest case compares the two. The same run's windows then give 24 nW of logic in power-down and 0.600 mW active (was 0.691 mW).
+
+## VTC line still creeping at the first ramp
+
+- Seen: the transfer at tt read the first frame after the wake (-96 mV) as -10 and every later code within 0.5 LSB. `bias` run to 200 ns printed vtc_settle_ns = 147.75 at tt: vbp_vtc came within 6% in 12 ns and then crept back with a time constant of about 65 ns, still 4% low at 60 ns, when the first ramp starts. About 1 mV on vbp_vtc moves the VTC current by about 1%.
+- Cause: when en closes the VTC line's switch, the 64 long legs leave triode for saturation and give up part of their gate charge to their gate line, which reached the reference only through an isolation device of L=4, W=0.42: by estimate 1.6 pF behind about 200 kOhm. A scratch run that saved the gate line showed it 22 mV above the reference just after en. The 13-unit charge balance cancels that only where the legs go deep into saturation; at ss, where vbp_vtc is 0.2 V, fewer units are needed (scratch runs with 13, 14, 16 and 18 units).
+- Tried: a wider isolation device with the long legs (W=1.68, L=0.5) settled the VTC line but carried the kick to the reference and moved vbp_ring by 1.2% for 10 ns at tt (bias_settle_ns = 17.25).
+- Fix: the legs are L=2.35, W=0.42 (the same W/L, 2.5 times less gate and so less kick), the balance stays at 13 units of that geometry, and the isolation device is W=0.84, L=0.5. Scratch `bias` runs to 200 ns gave vbp_vtc within 0.5, 1.0 and 0.7 mV of final at 60 ns at tt, ss and ff, vtc_settle_ns = 18.75, 48.75 and 9.75, and ring lines still settled in 6.75 to 8.25 ns.
+- Left: with the shorter legs the gain trim's span moved against the corners: `make trim` put trim_gain at 31 at ss and 1 at ff, so the 5% spare at each end that the trim needs is not there yet.
+
+## Footer line kicked by the ring's start at ff
+
+- Seen: `bias` at ff printed bias_settle_ns = 26.25: vbn_ring rose 1.14% for one injection period when hold fell, and 0.71% at tt.
+- Cause: the ring starts when hold falls, and its footers' drains start to swing; their gate-drain capacitance puts a charge on the footer line that its diode clears in about one period. Scratch runs with the injection's tap chain running from en, or with the injectors' source switches always on, kicked as much, so neither was the cause.
+- Tried: the footer line's feed, diode and switch twice as wide (W=8.8, 5.2 and 8) held the kick to 0.65% at ff, but lowered vbn_ring by 12 mV, since the kit's models are binned by width, and `make trim` moved every ring code up by 4 to 7.
+- Fix: two units of the same devices (mult=2), which halve the line's impedance at the same voltage: scratch `bias` runs gave bias_settle_ns = 6.75 at tt and ff.
