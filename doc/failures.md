@@ -219,3 +219,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Cause: the ring starts when hold falls, and its footers' drains start to swing; their gate-drain capacitance puts a charge on the footer line that its diode clears in about one period. Scratch runs with the injection's tap chain running from en, or with the injectors' source switches always on, kicked as much, so neither was the cause.
 - Tried: the footer line's feed, diode and switch twice as wide (W=8.8, 5.2 and 8) held the kick to 0.65% at ff, but lowered vbn_ring by 12 mV, since the kit's models are binned by width, and `make trim` moved every ring code up by 4 to 7.
 - Fix: two units of the same devices (mult=2), which halve the line's impedance at the same voltage: scratch `bias` runs gave bias_settle_ns = 6.75 at tt and ff.
+
+## Transfer at tt met with no margin
+
+- Seen: `signoff sim signoff/mautik.toml transfer --corner tt` at commit 952a366 printed error_lsb = 1 against at most 1: +48 mV read 7 and +72 mV read 10. The best-fit step was 7.77 mV, 2.9% under 8 mV, and the intercept +0.24 LSB.
+- Cause: not the VTC gain. A scratch copy of one transfer part, with +72, -72 and 0 mV and the detectors saved, gave detector differences of +450.36, -450.32 and 0.00 ps, 6.255 ps/mV, within 0.1% of the aim. Two other parts are left. The ring's 30 phase intervals at tt are 37.5 to 65.5 ps (`wake`, same commit), so a difference of exactly 9 slots can land across an uneven slot and read 10. And the half-slot decode rounds an odd half-slot difference up, which moves every threshold down by a quarter of a step, a fixed offset of +0.25 LSB (2 mV) that the offset row allows, but that uses up half of the room of an input on a whole step.
+- Fix: none yet. Evening out the locked ring's intervals is the corner work's (`interval_slope`, the core rows).
