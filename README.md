@@ -117,8 +117,6 @@ The project needs these tools, all present on the team's machines:
 
 ## Status
 
-This is the first cut: every block as first-cut transistors at the typical corner. The converter converts at tt, monotonically but with a worst error of 1.5 LSB, because the ring's phase intervals are still uneven: the ring does not settle and lock soon enough after a wake, and the weak injection locks it only when it runs free about 1.5% fast. The ring trim cannot reach the injection frequency at ss. Each cause is in `doc/failures.md`.
+This is the first cut, with the repairs that its review asked for in the ring, the bias and the sampler. At tt the converter wakes in the k=1 order at all four injection phases, locks within 33 ns, gives its first valid code at 72.2 ns, holds its phase intervals within 37 to 66 ps and converts within the transfer rows, with no margin left on transfer_typical (see `doc/failures.md`). At ss and ff the ring locks but unevenly, and with mismatch unevenly at every corner, so the interval rows, the k=1 order across mismatch, the sampler's intervals and the half delay across mismatch are still missed. The lock range is centred 1.95% below the free-running point at tt. With the shorter VTC legs the gain trim sits at code 31 at ss and 1 at ff, at the ends of its range. The drawn core, the model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure.
 
-CI on this 8-core machine: the clean-clone run of `.ci/run` started at 03:54 and had run 87 minutes when this was written, with the three transfer runs near their end. The longest run, transfer at tt, had used 74 CPU minutes for 1924 of its 2022 simulated ns (about 2.3 s of CPU per simulated ns, twice the plan's estimate), so CI takes about 95 minutes, against the plan's 60 and the 120-minute limit. The transfer bench sets 90 minutes.
-
-Corners, mismatch closure and the drawn core come next, then the real-number model, the logic's OpenROAD flow and the planted faults. What is not met or not built is listed in `signoff/pending`, which CI prints.
+CI_TIME_PLACEHOLDER
