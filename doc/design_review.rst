@@ -86,7 +86,8 @@ that covers it. Rows whose run is not built yet name the step that builds it, an
      - Injectors starved from the ring bias, lock range +/-10%, lock within 30 ns of release
        from any phase.
      - Rows ``k1_order``, ``lock_time``, ``wake_time``, ``interval_*`` swept over four
-       injection phases (``wake``).
+       injection phases (``wake``); ``relock_time`` and ``relock_order`` over the same phases
+       (``relock``); the stretch row ``lock_range_stretch`` (``lockrange``).
    * - 9
      - Four trim_gain bits of 3% span 1.56:1, against about 1.75:1 needed for MIM spread and
        gm/Id from 17 to 12.4 /V.
@@ -107,8 +108,10 @@ that covers it. Rows whose run is not built yet name the step that builds it, an
    * - 12
      - 0.87 pF of headers on a 25 uA line settles in over 40 ns.
      - minor
-     - About 80 uA a line, settled within 20 ns of en.
-     - Row ``bias_settling`` (``wake`` prints it).
+     - Low-impedance ring lines fed from the always-on reference, settled within 10 ns of en
+       (row R3).
+     - Row ``bias_settling`` at 10 ns (``wake`` prints it); rows ``bias_start`` and
+       ``vtc_bias_start`` (``bias``).
    * - 13
      - A 4 mV sigma passes 30 samples only 92% of the time; a short pair alone gives 4 mV.
      - minor

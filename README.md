@@ -26,38 +26,67 @@ A PMOS voltage-to-time converter turns the input into the time between two detec
 
 ## Results
 
-All figures below come from one `signoff run signoff/mautik.toml` on a clean clone at commit 73f770c, on the schematic (no block is drawn yet), with the trim codes of `spice/trim_table.spice`. A row holds at every corner unless it names fewer. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C). Mismatch rows use fixed seeds.
+Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit e6bdd35, on the schematic, since no block is drawn yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 48, 34 and 46 and trim_gain 31, 16 and 1 at ss, tt and ff. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| k1_order, four injection phases | 1 | 1 at three phases, 0 at one | 0 | 0 | missed |
-| lock_time | 60 ns max | 64.9 ns best, two phases unlocked | unlocked | 62.6 ns best | missed |
-| wake_time (first code within 1 LSB) | 100 ns max | 72.2 ns | 72.2 ns, none at one phase | 72.2 ns | missed at ss |
-| interval_min | 25 ps min | 0.58 ps | 0.29 ps | 2.30 ps | missed |
-| interval_max | 75 ps max | 148.9 ps | 123.0 ps | 132.7 ps | missed |
-| transfer_typical, tt only | 1 LSB max | 1.5 LSB | 2.0 LSB | 3.0 LSB | missed |
-| lsb_size | 7.6 to 8.4 mV | 8.24 mV | 8.98 mV | 10.42 mV | missed |
-| monotonic | 1 | 1 | 1 | 1 | met |
-| overload_positive / overload_negative | +15 / -15 | +15 / -15 | +15 / -15 | +15 / -15 | met |
-| linearity | 1 LSB max | 1.28 LSB | 1.07 LSB | 1.39 LSB | missed |
-| offset, 30 samples at tt | +/-12 mV | -6.30 to +6.59 mV | | | met |
-| trim_accuracy | +/-0.5 % | +1.69 % | -11.39 % | +1.31 % | missed |
-| active_power, tt only | 4.5 mW max | 3.16 mW (2.81 transistors, 0.34 logic from Liberty) | | | met |
-| powerdown_current, tt only | 2 uA max | 0.197 uA (0.184 transistors, 0.012 logic from Liberty) | | | met |
-| second_wake_order / second_wake_time, tt only | 1 / 100 ns max | 1 / 72.2 ns | | | met |
-| full_steering_min / max | 16 to 25 LSB | 19.73 / 19.78 | 18.53 / 18.94 | 16.98 / 17.38 | met |
-| vtc_saturation margin | 0 mV min | 206.9 mV | 182.2 mV | 127.9 mV | met |
-| sampler_asymmetry | 10 ps max | 2.04 ps | 5.05 ps | 0.84 ps | met |
-| sampler_skew | 5 ps max | 0.03 ps | 1.57 ps | 0.03 ps | met |
-| order_threshold | 75 ps max | 38.7 ps | 65.4 ps | 24.6 ps | met |
-| sampler_interval_min / max | 25 / 75 ps | 2.9 / 150.0 ps | 0.46 / 69.6 ps | 0.42 / 143.3 ps | missed |
-| bias_settling | 20 ns max | 33.1 ns | 70.6 ns | 28.6 ns | missed |
-| logic_boundary failures | 0 | 0 | 0 | 0 | met |
-| lock_range_stretch, +/-8 % | locked | not locked | not locked | not locked | stretch, missed |
+| k1_order | at least 1 | 1 | 1 | 1 | met |
+| k1_order_mismatch | at least 1 | 0 to 1 | 0 to 1 | 0 to 1 | missed |
+| lock_time | at most 60 ns | 28.71 to 32.47 | 30 to 39.75 | 28.25 to 31.99 | met |
+| lock_time_mismatch | at most 60 ns | 29.82 to 43.46 | 28.64 to 31.52 | 28.23 to 31.33 | met |
+| wake_time | at most 100 ns | 72.24 | 72.24 | 72.24 | met |
+| wake_time_stretch | at most 50 ns | 72.24 | 72.24 | 72.24 | stretch, missed |
+| interval_min | at least 25 ps | 37.47 to 37.48 | 11.2 to 11.21 | 26.11 | missed |
+| interval_max | at most 75 ps | 65.54 to 65.55 | 79.58 to 79.59 | 86.36 | missed |
+| interval_min_mismatch | at least 25 ps | 0.7373 to 21.46 | 0.7472 to 17.6 | 9.542 to 21.92 | missed |
+| interval_max_mismatch | at most 75 ps | 75.68 to 103.6 | 81.09 to 113.5 | 74.77 to 131.8 | missed |
+| transfer_typical | at most 1 LSB | 1 |  |  | met |
+| lsb_size | 7.6 to 8.4 mV | 7.771 | 7.722 | 7.846 | met |
+| monotonic | at least 1 | 1 | 1 | 1 | met |
+| linearity | at most 1 LSB | 0.6029 | 0.7843 | 0.7059 | met |
+| offset | -12 to 12 mV | -5.713 to 8.35 |  |  | met |
+| trim_accuracy | -0.5 to 0.5 % | -0.0684 | 0.3979 | 0.0763 | met |
+| lock_range_stretch | at least 1 | 1 | 1 | 1 | stretch, met |
+| active_power | at most 4.5 mW | 3.911 |  |  | met |
+| powerdown_current | at most 2 uA | 0.259 |  |  | met |
+| model_agreement | at most 1 codes |  |  |  | not measured |
+| model_inl | at most 1 LSB |  |  |  | stretch, not measured |
+| model_dnl | at most 0.9 LSB |  |  |  | stretch, not measured |
+| logic_bench | at most 0 |  |  |  | not measured |
+| logic_reset | at most 0 |  |  |  | not measured |
+| flow_violations | at most 0 |  |  |  | not measured |
+| flow_setup_slack | at least 0 ns |  |  |  | not measured |
+| flow_hold_slack | at least 0 ns |  |  |  | not measured |
+| bias_settling | at most 10 ns | 7.625 | 9.125 | 6.125 | met |
+| overload_positive | at least 15 codes | 15 | 15 | 15 | met |
+| overload_negative | at most -15 codes | -15 | -15 | -15 | met |
+| second_wake_order | at least 1 | 1 |  |  | met |
+| second_wake_time | at most 100 ns | 72.24 |  |  | met |
+| bias_start | at most 10 ns | 6.753 | 8.253 | 6.752 | met |
+| vtc_bias_start | at most 50 ns | 18.75 | 18.75 | 11.25 | met |
+| bias_powerdown | at most 300 nA | 0.1854 | 0.1456 | 3.329 | met |
+| ring_interval_min | at least 25 ps | 35.49 | 9.072 | 24.1 | missed |
+| ring_interval_max | at most 75 ps | 67.5 | 81.55 | 88.14 | missed |
+| ring_order | at least 1 | 1 | 1 | 1 | met |
+| interval_slope | at most 10 ps per % | 8.112 | 7.612 | 8.39 | met |
+| relock_time | at most 30 ns | 4.325 to 8.08 | 4.111 to 12.36 | 4.236 to 7.989 | met |
+| relock_order | at least 1 | 1 | 1 | 1 | met |
+| lock_range_centre | -1 to 1 % | -1.953 | -0.781 | -1.758 | missed |
+| full_steering_min | at least 16 LSB | 22.48 | 21.9 | 23.41 | met |
+| full_steering_max | at most 25 LSB | 22.53 | 22.3 | 23.87 | met |
+| vtc_saturation | at least 0 mV | 197.8 | 181.3 | 134.1 | met |
+| logic_boundary | at most 0 | 0 | 0 | 0 | met |
+| sampler_asymmetry | at most 10 ps | 2.25 | 3.61 | 1.36 | met |
+| sampler_skew | at most 5 ps | 0.57 | 0.64 | 0.56 | met |
+| sampler_interval_min | at least 25 ps | 39.11 | 13.79 | 27.51 | missed |
+| sampler_interval_max | at most 75 ps | 63.89 | 76.62 | 86.09 | missed |
+| order_threshold | at most 75 ps | 32.15 | 55.32 | 21.54 | met |
+| half_delay | 17 to 33 ps | 26.56 to 26.75 | 22.37 to 22.64 | 25.16 to 25.32 | met |
+| half_delay_mismatch | 17 to 33 ps | 19.5 to 32.35 | 6.69 to 33.81 | 21.57 to 28.53 | missed |
 
-The transfer figures were computed from the 17 codes of that run, read from its logic's VCD while its transfer runs were finishing, with the same formulas as `scripts/transfer.tcl` and the nominal inputs. The post scripts of the finished transfer runs printed the same figures.
+The rows not measured have no bench yet (the model, the logic bench and the flow), and they stand in `signoff/pending` with every row missed above. The stretch rows gate nothing.
 
-The logic runs in d_cosim as its netlist on kit cells, which draws nothing in ngspice, so the power rows add the logic's share from the kit's tt Liberty with the activity of the same run (OpenSTA, from the run's own VCD, every pin annotated). Figures of the mode and trim_gain benches are not held to a row and were not part of this run.
+The logic runs in d_cosim as its netlist on kit cells, which draws nothing in ngspice, so the power rows add the logic's share from the kit's tt Liberty with the activity of the same run (OpenSTA, from the run's own VCD, every pin annotated): 0.536 mW of the 3.911 mW active, and 0.0135 uA of the 0.259 uA in power-down. Figures of the mode and trim_gain benches are not held to a row and were not part of this run.
 
 ## Pins
 
@@ -119,4 +148,4 @@ The project needs these tools, all present on the team's machines:
 
 This is the first cut, with the repairs that its review asked for in the ring, the bias and the sampler. At tt the converter wakes in the k=1 order at all four injection phases, locks within 33 ns, gives its first valid code at 72.2 ns, holds its phase intervals within 37 to 66 ps and converts within the transfer rows, with no margin left on transfer_typical (see `doc/failures.md`). At ss and ff the ring locks but unevenly, and with mismatch unevenly at every corner, so the interval rows, the k=1 order across mismatch, the sampler's intervals and the half delay across mismatch are still missed. The lock range is centred 1.95% below the free-running point at tt. With the shorter VTC legs the gain trim sits at code 31 at ss and 1 at ff, at the ends of its range. The drawn core, the model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure.
 
-CI_TIME_PLACEHOLDER
+CI on this 8-core machine: the clean-clone run of `.ci/run` at commit e6bdd35 took 2347 s of wall time (39 minutes, which `.ci/run` prints) and 17,272 s of CPU, with an empty HOME. The longest single run was the third part of the transfer at tt (part2, frames 11 to 15), at 1340 s of transient CPU, and the four parts of the transfer at tt took 5047 s together. Alone on a quieter machine the same four parts took 2011 s (33.5 CPU minutes, run p_transfer at commit 952a366), under the plan's 45; signoff's parallel benches share the 8 cores, which raises every run's CPU time.

@@ -20,4 +20,4 @@ The CPU figures are ngspice's own "Transient analysis time" from each run's log,
 
 ## Choice
 
-5 ps stays. A 10 ps step halves the CPU, and moves ring edges by under 1 ps, but it changed the first code at one injection phase from 5 to 6, because +40 mV sits at a code boundary at that alignment; the transfer's rows are judged on single codes, so a step that can move a detector edge across a slot boundary is not taken. A 20 ps step gains little more CPU over 10 ps and moves ring edges by 2 ps. With 5 ps, CI ran in 43 minutes on 8 cores (the run on record before this note), inside 60, because the transfer runs as four parallel parts.
+5 ps stays. A 10 ps step halves the CPU, and moves ring edges by under 1 ps, but it changed the first code at one injection phase from 5 to 6, because +40 mV sits at a code boundary at that alignment; the transfer's rows are judged on single codes, so a step that can move a detector edge across a slot boundary is not taken. A 20 ps step gains little more CPU over 10 ps and moves ring edges by 2 ps. With 5 ps, the clean-clone run of `.ci/run` at commit e6bdd35 took 39 minutes on 8 cores, inside 60, because the transfer runs as four parallel parts.
