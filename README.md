@@ -129,7 +129,7 @@ The project needs these tools, all present on the team's machines:
 | `make trim` | searches the trim codes at every corner and rewrites `spice/trim_table.spice` |
 | `make test` | the Tcl tests, the RTL testbench and `signoff run` on `signoff/mautik.toml` |
 
-`make sim` takes TB from the benches that `signoff/mautik.toml` names (`make help` lists them: wake, transfer, power, bias, mode, lockrange, core, slope, relock, trim, lockcentre, offset, trim_gain, vtc_sat, logic_boundary, sampler and half_delay), CORNER from tt, ss and ff, and VIEW from sch (the default), rcx and model. Nothing is drawn yet and the model is not built, so VIEW=rcx and VIEW=model stop with a message. `make sim TB=wake` enables the converter and prints k1_order, lock_ns, first_code_ns, the interval figures and bias_settle_ns.
+`make sim` takes TB from the benches that `signoff/mautik.toml` names (`make help` lists them: wake, transfer, power, bias, mode, lockrange, core, slope, relock, trim, lockcentre, offset, trim_gain, vtc_sat, logic_boundary, sampler and half_delay), CORNER from tt, ss and ff, and VIEW from sch (the default), rcx and model. Nothing is drawn yet and the model is not built, so VIEW=rcx and VIEW=model stop with a message. `make sim TB=wake` enables the converter and prints k1_order, lock_ns, first_code_ns, the interval figures and bias_settle_ns at each injection phase and for the bench's mismatch samples. `make sim` ends with the status of `signoff sim`, which is non-zero while a row that the bench feeds is missed at that corner (for `wake` at tt, the mismatch rows).
 
 ## Files
 
