@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan, "mautik architecture", was reviewed before design work by reviewers who had no part
-in it. They worked concrete cases by hand against the specification and the plan, and reported
-only faults they could show. A second reading of the plan added two cases (S1 and S2), and the review of the first cut six
-more (R1 to R6). Each row names the run
-that covers it. Rows whose run is not built yet name the step that builds it, and stand in
-``signoff/pending``.
+The plan, "mautik architecture", was reviewed before design work, apart from its writing. The
+review worked concrete cases against the specification and the plan, and kept only faults that
+it could show. A second reading of the plan added two cases (S1 and S2), and the review of the
+first cut six more (R1 to R6). Each row names the run that covers it. Rows whose run is not
+built yet name the step that builds it, and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
