@@ -5,7 +5,7 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 ## Ring free-running 8% fast at the first trim table
 
 - Seen: `trim` at tt printed freq_error_pct = 8.01 with trim_ring code 32, and the whole-circuit `wake` at tt locked the ring 8% below its free-running frequency with uneven intervals.
-- Cause: the first trim table was written by hand with mid-scale codes before the trim search existed. The ring at code 32 ran at 720 MHz, and the search found code 10.
+- Cause: the first trim table held mid-scale codes, set before the trim search existed. The ring at code 32 ran at 720 MHz, and the search found code 10.
 - Fix: the trim table is written only by `make trim` from the searches at each corner.
 
 ## trim_ring not monotonic at its first coarse step
