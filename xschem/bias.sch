@@ -244,7 +244,7 @@ C {lab_pin.sym} 1540 0 0 0 {name=l116 lab=vbp_ring}
 C {lab_pin.sym} 1580 30 0 1 {name=l117 lab=vbn_ring}
 C {lab_pin.sym} 1580 0 0 1 {name=l118 lab=vdda}
 T {FOOTER LINE} 1660 -10 0 0 0.2 0.2 {}
-T {header geometry, so the footers track the headers; two units of W=4.4, so the line has half the impedance and holds within 0.7% when the ring starts at ff, at the same voltage} 1660 10 0 0 0.2 0.2 {}
+T {header geometry, so the footers track the headers; two units of W=4.4 halve the line's impedance at the same voltage, so it holds within 1% when the ring starts at ff} 1660 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND L=0.35 W=2.6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -262,7 +262,7 @@ C {lab_pin.sym} 1580 290 0 1 {name=l123 lab=vbn_ring}
 C {lab_pin.sym} 1540 320 0 0 {name=l124 lab=en}
 C {lab_pin.sym} 1580 350 0 1 {name=l125 lab=xnd}
 C {lab_pin.sym} 1580 320 0 1 {name=l126 lab=vss}
-T {vbn_ring floats up in power-down and comes down fast; as wide as the diode it serves} 1660 340 0 0 0.2 0.2 {}
+T {vbn_ring floats up in power-down and comes down fast; two units, as the diode it serves} 1660 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MNISO L=0.5 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

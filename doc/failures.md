@@ -210,7 +210,7 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: the transfer at tt read the first frame after the wake (-96 mV) as -10 and every later code within 0.5 LSB. `bias` run to 200 ns printed vtc_settle_ns = 147.75 at tt: vbp_vtc came within 6% in 12 ns and then crept back with a time constant of about 65 ns, still 4% low at 60 ns, when the first ramp starts. About 1 mV on vbp_vtc moves the VTC current by about 1%.
 - Cause: when en closes the VTC line's switch, the 64 long legs leave triode for saturation and give up part of their gate charge to their gate line, which reached the reference only through an isolation device of L=4, W=0.42: by estimate 1.6 pF behind about 200 kOhm. A scratch run that saved the gate line showed it 22 mV above the reference just after en. The 13-unit charge balance cancels that only where the legs go deep into saturation; at ss, where vbp_vtc is 0.2 V, fewer units are needed (scratch runs with 13, 14, 16 and 18 units).
 - Tried: a wider isolation device with the long legs (W=1.68, L=0.5) settled the VTC line but carried the kick to the reference and moved vbp_ring by 1.2% for 10 ns at tt (bias_settle_ns = 17.25).
-- Fix: the legs are L=2.35, W=0.42 (the same W/L, 2.5 times less gate and so less kick), the balance stays at 13 units of that geometry, and the isolation device is W=0.84, L=0.5. Scratch `bias` runs to 200 ns gave vbp_vtc within 0.5, 1.0 and 0.7 mV of final at 60 ns at tt, ss and ff, vtc_settle_ns = 18.75, 48.75 and 9.75, and ring lines still settled in 6.75 to 8.25 ns.
+- Fix: the legs are L=2.35, W=0.42 (the same W/L, 2.5 times less gate and so less kick), the balance stays at 13 units of that geometry, and the isolation device is W=0.84, L=0.5. Scratch `bias` runs to 200 ns, with the footer line of the next note, gave vbp_vtc within 0.5, 1.0 and 0.7 mV of final at 60 ns at tt, ss and ff, and the clean-clone CI run at commit e6bdd35 printed vtc_settle_ns = 18.75, 18.75 and 11.25 from `bias` at tt, ss and ff.
 - Left: with the shorter legs the gain trim's span moved against the corners: `make trim` put trim_gain at 31 at ss and 1 at ff, so the 5% spare at each end that the trim needs is not there yet.
 
 ## Footer line kicked by the ring's start at ff
@@ -218,7 +218,7 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: `bias` at ff printed bias_settle_ns = 26.25: vbn_ring rose 1.14% for one injection period when hold fell, and 0.71% at tt.
 - Cause: the ring starts when hold falls, and its footers' drains start to swing; their gate-drain capacitance puts a charge on the footer line that its diode clears in about one period. Scratch runs with the injection's tap chain running from en, or with the injectors' source switches always on, kicked as much, so neither was the cause.
 - Tried: the footer line's feed, diode and switch twice as wide (W=8.8, 5.2 and 8) held the kick to 0.65% at ff, but lowered vbn_ring by 12 mV, since the kit's models are binned by width, and `make trim` moved every ring code up by 4 to 7.
-- Fix: two units of the same devices (mult=2), which halve the line's impedance at the same voltage: scratch `bias` runs gave bias_settle_ns = 6.75 at tt and ff.
+- Fix: two units of the same devices (mult=2), which halve the line's impedance at the same voltage. The clean-clone CI run at commit e6bdd35 printed bias_settle_ns = 6.75, 8.25 and 6.75 from `bias` at tt, ss and ff.
 
 ## Transfer at tt met with no margin
 
