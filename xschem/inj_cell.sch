@@ -167,8 +167,8 @@ C {lab_pin.sym} 860 -30 0 1 {name=p76 lab=vdda}
 C {lab_pin.sym} 820 0 0 0 {name=p77 lab=vbp}
 C {lab_pin.sym} 860 30 0 1 {name=p78 lab=dp1}
 C {lab_pin.sym} 860 0 0 1 {name=p79 lab=vdda}
-T {delay header, 2.2x the main header for 50 ps a stage} 940 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 160 0 0 {name=MPD1 L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {delay header, 2.2x the main header for 50 ps a stage at tt} 940 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 160 0 0 {name=MPD1 L=0.15 W=5.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -176,8 +176,8 @@ C {lab_pin.sym} 860 130 0 1 {name=p80 lab=dp1}
 C {lab_pin.sym} 820 160 0 0 {name=p81 lab=x0}
 C {lab_pin.sym} 860 190 0 1 {name=p82 lab=s1}
 C {lab_pin.sym} 860 160 0 1 {name=p83 lab=vdda}
-T {as the coupling pull-up} 940 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 320 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {4x the coupling pull-up, so the header sets the delay and it tracks the slot over corners} 940 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 320 0 0 {name=MND1 L=0.15 W=1.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 860 290 0 1 {name=p84 lab=s1}
 C {lab_pin.sym} 820 320 0 0 {name=p85 lab=x0}
 C {lab_pin.sym} 860 350 0 1 {name=p86 lab=dn1}
 C {lab_pin.sym} 860 320 0 1 {name=p87 lab=vss}
-T {minimum} 940 340 0 0 0.2 0.2 {}
+T {LVT as the ring, in the pull-up ratio} 940 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 480 0 0 {name=MNDF1 L=0.35 W=9.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -204,7 +204,7 @@ C {lab_pin.sym} 820 640 0 0 {name=p93 lab=vbp}
 C {lab_pin.sym} 860 670 0 1 {name=p94 lab=dp2}
 C {lab_pin.sym} 860 640 0 1 {name=p95 lab=vdda}
 T {delay header} 940 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 800 0 0 {name=MPD2 L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 840 800 0 0 {name=MPD2 L=0.15 W=5.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 820 800 0 0 {name=p97 lab=s1}
 C {lab_pin.sym} 860 830 0 1 {name=p98 lab=s2}
 C {lab_pin.sym} 860 800 0 1 {name=p99 lab=vdda}
 T {delay pull-up} 940 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 960 0 0 {name=MND2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 960 0 0 {name=MND2 L=0.15 W=1.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 1240 0 0 0 {name=p109 lab=vbp}
 C {lab_pin.sym} 1280 30 0 1 {name=p110 lab=dp3}
 C {lab_pin.sym} 1280 0 0 1 {name=p111 lab=vdda}
 T {delay header} 1360 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 160 0 0 {name=MPD3 L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1260 160 0 0 {name=MPD3 L=0.15 W=5.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1240 160 0 0 {name=p113 lab=s2}
 C {lab_pin.sym} 1280 190 0 1 {name=p114 lab=s3}
 C {lab_pin.sym} 1280 160 0 1 {name=p115 lab=vdda}
 T {delay pull-up} 1360 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 320 0 0 {name=MND3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 320 0 0 {name=MND3 L=0.15 W=1.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1240 640 0 0 {name=p125 lab=vbp}
 C {lab_pin.sym} 1280 670 0 1 {name=p126 lab=dp4}
 C {lab_pin.sym} 1280 640 0 1 {name=p127 lab=vdda}
 T {delay header} 1360 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 800 0 0 {name=MPD4 L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1260 800 0 0 {name=MPD4 L=0.15 W=5.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 1240 800 0 0 {name=p129 lab=s3}
 C {lab_pin.sym} 1280 830 0 1 {name=p130 lab=s4}
 C {lab_pin.sym} 1280 800 0 1 {name=p131 lab=vdda}
 T {delay pull-up} 1360 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 960 0 0 {name=MND4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 960 0 0 {name=MND4 L=0.15 W=1.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 1660 0 0 0 {name=p141 lab=vbp}
 C {lab_pin.sym} 1700 30 0 1 {name=p142 lab=dp5}
 C {lab_pin.sym} 1700 0 0 1 {name=p143 lab=vdda}
 T {delay header} 1780 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 160 0 0 {name=MPD5 L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1680 160 0 0 {name=MPD5 L=0.15 W=5.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -321,7 +321,7 @@ C {lab_pin.sym} 1660 160 0 0 {name=p145 lab=s4}
 C {lab_pin.sym} 1700 190 0 1 {name=p146 lab=s5}
 C {lab_pin.sym} 1700 160 0 1 {name=p147 lab=vdda}
 T {delay pull-up} 1780 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 320 0 0 {name=MND5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 320 0 0 {name=MND5 L=0.15 W=1.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -393,7 +393,7 @@ C {lab_pin.sym} 2080 160 0 0 {name=p177 lab=run}
 C {lab_pin.sym} 2120 190 0 1 {name=p178 lab=vss}
 C {lab_pin.sym} 2120 160 0 1 {name=p179 lab=vss}
 T {footer switch} 2200 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 320 0 0 {name=MPIBH L=0.35 W=6.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 320 0 0 {name=MPIBH L=0.35 W=4.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 2120 290 0 1 {name=p180 lab=spB}
 C {lab_pin.sym} 2080 320 0 0 {name=p181 lab=vbp}
 C {lab_pin.sym} 2120 350 0 1 {name=p182 lab=ipB}
 C {lab_pin.sym} 2120 320 0 1 {name=p183 lab=vdda}
-T {injector header, 0.75 of the main header} 2200 340 0 0 0.2 0.2 {}
+T {injector header, half the main header as the footer is} 2200 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 480 0 0 {name=MPIB L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -429,7 +429,7 @@ C {lab_pin.sym} 2080 800 0 0 {name=p193 lab=vbn}
 C {lab_pin.sym} 2120 830 0 1 {name=p194 lab=snB}
 C {lab_pin.sym} 2120 800 0 1 {name=p195 lab=vss}
 T {injector footer, half the main footer} 2200 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 960 0 0 {name=MPIAH L=0.35 W=6.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 960 0 0 {name=MPIAH L=0.35 W=4.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -437,7 +437,7 @@ C {lab_pin.sym} 2120 930 0 1 {name=p196 lab=spA}
 C {lab_pin.sym} 2080 960 0 0 {name=p197 lab=vbp}
 C {lab_pin.sym} 2120 990 0 1 {name=p198 lab=ipA}
 C {lab_pin.sym} 2120 960 0 1 {name=p199 lab=vdda}
-T {injector header, 0.75 of the main header} 2200 980 0 0 0.2 0.2 {}
+T {injector header, half the main header as the footer is} 2200 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1120 0 0 {name=MPIA L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -465,7 +465,7 @@ C {lab_pin.sym} 2500 160 0 0 {name=p209 lab=vbn}
 C {lab_pin.sym} 2540 190 0 1 {name=p210 lab=snA}
 C {lab_pin.sym} 2540 160 0 1 {name=p211 lab=vss}
 T {injector footer, half the main footer} 2620 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 320 0 0 {name=MPICH L=0.35 W=6.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 320 0 0 {name=MPICH L=0.35 W=4.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -473,7 +473,7 @@ C {lab_pin.sym} 2540 290 0 1 {name=p212 lab=spC}
 C {lab_pin.sym} 2500 320 0 0 {name=p213 lab=vbp}
 C {lab_pin.sym} 2540 350 0 1 {name=p214 lab=ipC}
 C {lab_pin.sym} 2540 320 0 1 {name=p215 lab=vdda}
-T {injector header, 0.75 of the main header} 2620 340 0 0 0.2 0.2 {}
+T {injector header, half the main header as the footer is} 2620 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 480 0 0 {name=MPIC L=0.15 W=1.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
