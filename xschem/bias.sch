@@ -273,7 +273,7 @@ C {lab_pin.sym} 1580 510 0 1 {name=l129 lab=iref}
 C {lab_pin.sym} 1580 480 0 1 {name=l130 lab=vss}
 T {GAIN TRIM} 1660 470 0 0 0.2 0.2 {}
 T {W=0.84 L=0.5: the vtc gate line is within 1 mV of final at the first ramp at tt, and the ring lines stay within 1% when the legs start} 1660 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MNVB L=2.35 W=0.42 nf=1 mult=49 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MNVB L=2.35 W=0.42 nf=1 mult=59 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 1580 610 0 1 {name=l131 lab=vleg}
 C {lab_pin.sym} 1540 640 0 0 {name=l132 lab=vgv}
 C {lab_pin.sym} 1580 670 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 1580 640 0 1 {name=l134 lab=vss}
-T {49 units of base for an LSB of 1/49; L=2.35 keeps the current when vbp_vtc falls below 0.2 V at ss, with 2.5 times less gate than L=3.7 to kick at en} 1660 660 0 0 0.2 0.2 {}
+T {59 units of base, so no step of the 32 codes exceeds 2.4% at any corner; L=2.35 keeps the current when vbp_vtc falls below 0.2 V at ss, with 2.5 times less gate than L=3.7 to kick at en} 1660 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=MNV0 L=2.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -358,7 +358,7 @@ C {lab_pin.sym} 2100 770 0 1 {name=l167 lab=vbp_vtc}
 C {lab_pin.sym} 2060 800 0 0 {name=l168 lab=en}
 C {lab_pin.sym} 2100 830 0 1 {name=l169 lab=vleg}
 C {lab_pin.sym} 2100 800 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=MNVDUM L=2.35 W=0.42 nf=1 mult=13 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=MNVDUM L=2.35 W=0.42 nf=1 mult=15 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -366,7 +366,7 @@ C {lab_pin.sym} 2100 930 0 1 {name=l171 lab=enb}
 C {lab_pin.sym} 2060 960 0 0 {name=l172 lab=vgv}
 C {lab_pin.sym} 2100 990 0 1 {name=l173 lab=enb}
 C {lab_pin.sym} 2100 960 0 1 {name=l174 lab=vss}
-T {charge balance for the legs' start: 13 units leave the line within 1% of final in 40 ns at tt, ss and ff} 2180 980 0 0 0.2 0.2 {}
+T {charge balance for the legs' start, 13 units scaled with the base to 15} 2180 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 1120 0 0 {name=MPVSB L=0.15 W=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -375,8 +375,8 @@ C {lab_pin.sym} 2100 1090 0 1 {name=l175 lab=vdda}
 C {lab_pin.sym} 2060 1120 0 0 {name=l176 lab=vss}
 C {lab_pin.sym} 2100 1150 0 1 {name=l177 lab=xvb}
 C {lab_pin.sym} 2100 1120 0 1 {name=l178 lab=vdda}
-T {always on, the same drop as the bit 4 switch} 2180 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MPVDB L=1 W=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
+T {always on, in series with the base diode as the bit 4 switch is with its units} 2180 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MPVDB L=0.64 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l179 lab=xvb}
 C {lab_pin.sym} 2580 0 0 0 {name=l180 lab=vbp_vtc}
 C {lab_pin.sym} 2620 30 0 1 {name=l181 lab=vbp_vtc}
 C {lab_pin.sym} 2620 0 0 1 {name=l182 lab=vdda}
-T {vtc line diode of units narrower than the vtc's W=2, which takes some corner spread out of the gain} 2700 20 0 0 0.2 0.2 {}
+T {vtc line diode of narrow short units against the vtc's W=2 L=1 tail. They give the tail more current at ss and less at ff, which halves the gain spread over the corners (1.49 at code 16, against 1.85 with W=1 L=1). L is steep here, so it sets the typical code} 2700 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 160 0 0 {name=MPVSS L=0.15 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -393,7 +393,7 @@ C {lab_pin.sym} 2620 130 0 1 {name=l183 lab=vdda}
 C {lab_pin.sym} 2580 160 0 0 {name=l184 lab=trim_gain4}
 C {lab_pin.sym} 2620 190 0 1 {name=l185 lab=xvs}
 C {lab_pin.sym} 2620 160 0 1 {name=l186 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 320 0 0 {name=MPVDS L=1 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2600 320 0 0 {name=MPVDS L=0.6 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 2620 290 0 1 {name=l187 lab=xvs}
 C {lab_pin.sym} 2580 320 0 0 {name=l188 lab=vbp_vtc}
 C {lab_pin.sym} 2620 350 0 1 {name=l189 lab=vbp_vtc}
 C {lab_pin.sym} 2620 320 0 1 {name=l190 lab=vdda}
-T {+2 while bit 4 is low, 4/3 a coarse step} 2700 340 0 0 0.2 0.2 {}
+T {+2 while bit 4 is low; L=0.6 makes them a little stronger than the base units, so the step from code 15 to 16 is as large as a fine step} 2700 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 480 0 0 {name=MPVPARK L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
