@@ -65,6 +65,54 @@ proc trim_gain::search {measure {low 0} {high 31}} {
     return [list $best [dict get $cache $best]]
 }
 
+# SPAN AND STEPS
+# Every code is measured, so the search, the ends and the steps come from the same runs.
+proc trim_gain::sweep {measure {codes 32}} {
+    set gains [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        dict set gains $code [{*}$measure $code]
+    }
+    return $gains
+}
+
+# Largest step between neighbouring codes, in percent of the smaller gain, and whether every
+# code gives less gain than the one below it.
+proc trim_gain::steps {gains} {
+    set codes [lsort -integer [dict keys $gains]]
+    if {[llength $codes] < 2} {
+        error "fewer than two codes to compare"
+    }
+    set worst 0.0
+    set monotonic 1
+    set previous {}
+    foreach code $codes {
+        set gain [dict get $gains $code]
+        if {![string is double -strict $gain] || $gain <= 0} {
+            error "gain '$gain' at code $code is not a positive number"
+        }
+        if {$previous ne {}} {
+            if {$code != $previous_code + 1} {
+                error "codes $previous_code and $code are not neighbours"
+            }
+            if {$gain >= $previous} { set monotonic 0 }
+            set step [expr {(max($gain, $previous) / min($gain, $previous) - 1) * 100}]
+            if {$step > $worst} { set worst $step }
+        }
+        set previous $gain
+        set previous_code $code
+    }
+    return [list $worst $monotonic]
+}
+
+# Room left beyond the chosen code, in percent of its gain: up to code 0 and down to the top code.
+proc trim_gain::spare {gains code} {
+    set codes [lsort -integer [dict keys $gains]]
+    set chosen [dict get $gains $code]
+    set high [dict get $gains [lindex $codes 0]]
+    set low [dict get $gains [lindex $codes end]]
+    return [list [expr {($high / $chosen - 1) * 100}] [expr {($chosen / $low - 1) * 100}]]
+}
+
 # DECK
 proc trim_gain::deck {header netlist vdd code vin} {
     set bits {}
@@ -120,10 +168,21 @@ proc trim_gain::main {} {
     set table [open [file join $root spice trim_table.spice]]
     set code [table_code [read $table] $env(SIGNOFF_PROCESS_INDEX)]
     close $table
-    puts "gain_ps_per_mv = [format %.4g [measure $code]]"
-    lassign [search trim_gain::measure] best best_gain
+    set gains [sweep trim_gain::measure]
+    puts "gain_ps_per_mv = [format %.4g [dict get $gains $code]]"
+
+    lassign [search [list dict get $gains]] best best_gain
     puts "gain_code_best = $best"
     puts "gain_best_ps_per_mv = [format %.4g $best_gain]"
+
+    puts "gain_code0_ps_per_mv = [format %.4g [dict get $gains 0]]"
+    puts "gain_code31_ps_per_mv = [format %.4g [dict get $gains 31]]"
+    lassign [spare $gains $best] above below
+    puts "gain_spare_high_pct = [format %.3g $above]"
+    puts "gain_spare_low_pct = [format %.3g $below]"
+    lassign [steps $gains] worst monotonic
+    puts "gain_step_max_pct = [format %.3g $worst]"
+    puts "gain_monotonic = $monotonic"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -77,4 +77,60 @@ test search-failure {a failed run stops the search} -body {
     trim_gain::search broken
 } -returnCodes error -result {ngspice failed}
 
+# SPAN AND STEPS
+# Gains 8, 7.8, 7.5, 7.4: steps of 2.56%, 4% and 1.35%, so the middle one is the worst.
+set falling_gains {0 8.0 1 7.8 2 7.5 3 7.4}
+test steps-known {worst step and monotonic on a falling table} -body {
+    lassign [trim_gain::steps $falling_gains] worst monotonic
+    list [format %.3f $worst] $monotonic
+} -result {4.000 1}
+
+test steps-order {the worst step is found wherever it falls} -body {
+    lassign [trim_gain::steps {0 8.0 1 7.9 2 7.8 3 7.5}] first
+    lassign [trim_gain::steps {0 8.0 1 7.7 2 7.6 3 7.5}] second
+    list [format %.3f $first] [format %.3f $second]
+} -result {4.000 3.896}
+
+test steps-rising {a gain that rises with the code is not monotonic, and its step counts} -body {
+    lassign [trim_gain::steps {0 8.0 1 7.5 2 7.8 3 7.4}] worst monotonic
+    list [format %.3f $worst] $monotonic
+} -result {6.667 0}
+
+test steps-flat {equal neighbours are not monotonic} -body {
+    lindex [trim_gain::steps {0 8.0 1 8.0 2 7.9}] 1
+} -result 0
+
+test steps-gap {a missing code fails} -body {
+    trim_gain::steps {0 8.0 1 7.8 3 7.4}
+} -returnCodes error -match glob -result {*not neighbours}
+
+test steps-garbled {a gain that is not a number fails} -body {
+    trim_gain::steps {0 8.0 1 nan-ish 2 7.4}
+} -returnCodes error -match glob -result {*not a positive number}
+
+test steps-negative {a negative gain, as from swapped detectors, fails} -body {
+    trim_gain::steps {0 -8.0 1 -7.8}
+} -returnCodes error -match glob -result {*not a positive number}
+
+test steps-single {one code cannot give a step} -body {
+    trim_gain::steps {0 8.0}
+} -returnCodes error -match glob -result {fewer than two*}
+
+# From 6.25 at code 1: 8 at code 0 is 28% above, 5 at code 3 is 25% below.
+test spare-known {room above and below the chosen code} -body {
+    lassign [trim_gain::spare {0 8.0 1 6.25 2 5.5 3 5.0} 1] above below
+    list [format %.2f $above] [format %.2f $below]
+} -result {28.00 25.00}
+
+test spare-missing {a chosen code that was not measured fails} -body {
+    trim_gain::spare {0 8.0 1 6.25} 5
+} -returnCodes error -match glob -result {*not known*}
+
+test sweep-cached {a search over a swept table needs no further runs} -body {
+    set ::calls 0
+    set gains [trim_gain::sweep counted]
+    set found [trim_gain::search [list dict get $gains]]
+    list $::calls [lindex $found 0]
+} -result {32 16}
+
 cleanupTests
