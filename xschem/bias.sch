@@ -358,7 +358,7 @@ C {lab_pin.sym} 2100 770 0 1 {name=l167 lab=vbp_vtc}
 C {lab_pin.sym} 2060 800 0 0 {name=l168 lab=en}
 C {lab_pin.sym} 2100 830 0 1 {name=l169 lab=vleg}
 C {lab_pin.sym} 2100 800 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=MNVDUM L=2.35 W=0.42 nf=1 mult=15 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 960 0 0 {name=MNVDUM L=2.35 W=0.42 nf=1 mult=14 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -366,7 +366,7 @@ C {lab_pin.sym} 2100 930 0 1 {name=l171 lab=enb}
 C {lab_pin.sym} 2060 960 0 0 {name=l172 lab=vgv}
 C {lab_pin.sym} 2100 990 0 1 {name=l173 lab=enb}
 C {lab_pin.sym} 2100 960 0 1 {name=l174 lab=vss}
-T {charge balance for the legs' start, 13 units scaled with the base to 15} 2180 980 0 0 0.2 0.2 {}
+T {charge balance for the legs' start: 14 units leave vbp_vtc within 1 mV of final at the first ramp at tt, ss and ff. One unit more or less moves it by 2 mV at ss} 2180 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 1120 0 0 {name=MPVSB L=0.15 W=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
