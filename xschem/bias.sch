@@ -384,7 +384,7 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l179 lab=xvb}
 C {lab_pin.sym} 2580 0 0 0 {name=l180 lab=vbp_vtc}
 C {lab_pin.sym} 2620 30 0 1 {name=l181 lab=vbp_vtc}
 C {lab_pin.sym} 2620 0 0 1 {name=l182 lab=vdda}
-T {vtc line diode of narrow short units against the vtc's W=2 L=1 tail. They give the tail more current at ss and less at ff, which halves the gain spread over the corners (1.49 at code 16, against 1.85 with W=1 L=1). L is steep here, so it sets the typical code} 2700 20 0 0 0.2 0.2 {}
+T {vtc line diode of narrow short units against the vtc's W=2 L=1 tail. Against W=1 L=1 units they move the tail current up at ss and down at ff, which cuts the gain spread over the corners at code 16 from 1.85 to 1.49. The current is steep in L here, so L sets the typical code} 2700 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 160 0 0 {name=MPVSS L=0.15 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
