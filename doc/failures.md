@@ -225,3 +225,28 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: `signoff sim signoff/mautik.toml transfer --corner tt` at commit 952a366 printed error_lsb = 1 against at most 1: +48 mV read 7 and +72 mV read 10. The best-fit step was 7.77 mV, 2.9% under 8 mV, and the intercept +0.24 LSB.
 - Cause: not the VTC gain. A scratch copy of one transfer part, with +72, -72 and 0 mV and the detectors saved, gave detector differences of +450.36, -450.32 and 0.00 ps, 6.255 ps/mV, within 0.1% of the aim. Two other parts are left. The ring's 30 phase intervals at tt are 37.5 to 65.5 ps (`wake`, same commit), so a difference of exactly 9 slots can land across an uneven slot and read 10. And the half-slot decode rounds an odd half-slot difference up, which moves every threshold down by a quarter of a step, a fixed offset of +0.25 LSB (2 mV) that the offset row allows, but that uses up half of the room of an input on a whole step.
 - Fix: none yet. Evening out the locked ring's intervals is the corner work's (`interval_slope`, the core rows).
+
+## Injection taps that did not track the slot
+
+- Seen: `core` at ss gave intervals of 9.1 to 81.5 ps and at ff 24.1 to 88.1 ps, with ring 1 about 17 ps early and ring 2 about 14 ps late at ss. Scratch runs of the core deck that wrote the tap nodes measured the spacing of the injection taps s2, s3 and s4 at about 76 ps at ss, 52 ps at tt and 41 ps at ff, against a slot of exactly 50 ps while locked.
+- Cause: the tap stages had 1.15/0.42 um switches under 19/9.6 um starving devices, so the switches and not the header set the delay. A switch-limited delay does not follow the trimmed bias, and at ss the weak standard-Vt switches at 1.62 V and -20 C made it 50% too long.
+- Fix: switches of 5.2 um (pfet) and 1.9 um (LVT nfet), so the header and footer set each tap delay and it follows the ring's current. The pull-down delay then tracks within 48, 44 and 46 ps at ss, tt and ff. The pull-up still runs slow at ss (70 ps), so ss keeps the least margin. With trim codes from a short search (47, 33 and 44), the core deck gave 28.7 to 68.7 ps at ss, 35.2 to 63.4 ps at tt and 39.8 to 61.9 ps at ff.
+
+## Injected nodes with early rising edges
+
+- Seen: in the same runs each injected node (V(0,0), V(1,3), V(2,2)) rose 10 to 15 ps early against its own falling edge, at tt and at ss.
+- Cause: the injector's header was 0.75 of the main header but its footer only half the main footer, so an injected cell pulled up about 1.65 times and down 1.4 times as hard as a plain cell.
+- Fix: injector headers of 4.4 um, half the main header as the footers are.
+
+## Lock range centred 1.4% low
+
+- Seen: `lockcentre` at tt gave -11.7% to +9.0% (centre -1.37%) after the two fixes above; it was -14.5% to +10.5% (centre -1.95%) before.
+- Tried: injector headers of 3.3 um gave -10.5% to +7.8%, centre -1.37%; injector footers of 2.6 um gave -12.9% to +10.5%, centre -1.17%, with the ff intervals 34.1 to 65.9 ps instead of 39.8 to 61.9 ps. The strengths scale the range but hardly move its centre.
+- Open: the row stays in signoff/pending. The free-running point is the mean of two runs with the clock 30% fast and 30% slow, which still pull the ring by +3.4% and -3.0% at tt, so the asymmetry may partly sit in that estimate.
+
+## Locked intervals across mismatch set by the bias chain
+
+- Seen: `core` at tt with 5 mismatch samples gave 1.7 to 104.7 ps. At the ring nodes the edge positions spread with a standard deviation of 13 to 18 ps, and the phase buffers add 11 to 16 ps. The free-running frequency at the tabulated code was +3.2% in sample 1 and -10.4% in sample 4.
+- Cause: scratch runs of sample 4 with the Vth mismatch of chosen devices removed (a copy of the kit's model with its mismatch term at zero) left the node spread at 14.2 ps with every ring, coupling and injection device ideal, 17.2 ps with ideal line diodes, 13.0 ps with an ideal footer line, 10.2 ps with the whole bias block ideal and 9.4 ps with only the reference mirror ideal (its 9-unit diode and the ring legs at W=0.42, L=1). The mismatch of the reference mirror and the footer line shifts the ring's free-running frequency, and the injection then pulls the ring with distorted intervals, about 8 ps for each 1% of error.
+- Tried: the reference mirror at L=4 cut sample 4's error from -10.7% to -4.6% of nominal and sample 1's from +2.8% to +0.7%, but the ring lines then took 26 ns to start at ff (47 ns at W=1.68, L=4) and the VTC line 86 to 100 ns, because the VTC legs share the reference diode and the charge balance is tuned to the old geometry. It was not kept.
+- Open: the mismatch rows stay in signoff/pending. The reference mirror, the footer line and the phase buffers all need more area or a lower gm/Id, with the VTC reference separated from the ring's.
