@@ -199,7 +199,7 @@ cqb14 qb14 0 11.71f
 
 .control
 save v(vdda) i(vbuf) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14)
-tran 5p 6.5n
+tran 5p 7n
 let half = v(vdda)[0] / 2
 let t_meas = 4.5n
 let true_delay = vector(15)
