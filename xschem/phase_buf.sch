@@ -10,7 +10,7 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=out}
 C {opin.sym} -400 120 0 0 {name=p4 lab=outb}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA L=0.15 W=0.97 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -18,17 +18,8 @@ C {lab_pin.sym} 20 30 0 1 {name=p7 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=p8 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=p9 lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=p10 lab=vdda}
-T {with MPL, holds the threshold of a near vdd/2 at tt, ss and ff} 100 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MPL L=0.35 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 190 0 1 {name=p11 lab=a}
-C {lab_pin.sym} -20 160 0 0 {name=p12 lab=in}
-C {lab_pin.sym} 20 130 0 1 {name=p13 lab=vdda}
-C {lab_pin.sym} 20 160 0 1 {name=p14 lab=vdda}
-T {LVT share lifts the threshold at ss, where standard devices sit 60 mV low} 100 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {0.97/0.5 as before, so the ring node sees the same 0.22 um2 of gate} 100 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNA L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -36,8 +27,8 @@ C {lab_pin.sym} 20 290 0 1 {name=p15 lab=a}
 C {lab_pin.sym} -20 320 0 0 {name=p16 lab=in}
 C {lab_pin.sym} 20 350 0 1 {name=p17 lab=xn}
 C {lab_pin.sym} 20 320 0 1 {name=p18 lab=vss}
-T {W=1, since a 0.5 um input device spread the q delay by 6 ps} 100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNE L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {small so the ring node sees under 1.7 um of gate} 100 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNE L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -45,7 +36,7 @@ C {lab_pin.sym} 20 450 0 1 {name=p19 lab=xn}
 C {lab_pin.sym} -20 480 0 0 {name=p20 lab=en}
 C {lab_pin.sym} 20 510 0 1 {name=p21 lab=vss}
 C {lab_pin.sym} 20 480 0 1 {name=p22 lab=vss}
-T {wide, so the stack adds little to the input fall} 100 500 0 0 0.2 0.2 {}
+T {4x MNA, so the stack adds little to the input fall} 100 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPE L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,7 +46,7 @@ C {lab_pin.sym} -20 640 0 0 {name=p24 lab=en}
 C {lab_pin.sym} 20 610 0 1 {name=p25 lab=vdda}
 C {lab_pin.sym} 20 640 0 1 {name=p26 lab=vdda}
 T {minimum, parks a high in power-down} 100 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,8 +54,8 @@ C {lab_pin.sym} 20 830 0 1 {name=p27 lab=b}
 C {lab_pin.sym} -20 800 0 0 {name=p28 lab=a}
 C {lab_pin.sym} 20 770 0 1 {name=p29 lab=vdda}
 C {lab_pin.sym} 20 800 0 1 {name=p30 lab=vdda}
-T {b mirrors the input stage, so its rise offsets the slower a rise} 100 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MN2 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {a drives this stage alone, and b mirrors the input stage, so its rise offsets the slower a rise} 100 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -73,7 +64,7 @@ C {lab_pin.sym} -20 960 0 0 {name=p32 lab=a}
 C {lab_pin.sym} 20 990 0 1 {name=p33 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=p34 lab=vss}
 T {b mirrors the input stage} 100 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=MP3 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=MP3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +73,7 @@ C {lab_pin.sym} -20 1120 0 0 {name=p36 lab=b}
 C {lab_pin.sym} 20 1090 0 1 {name=p37 lab=vdda}
 C {lab_pin.sym} 20 1120 0 1 {name=p38 lab=vdda}
 T {c as b} 100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN3 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -91,7 +82,7 @@ C {lab_pin.sym} 580 0 0 0 {name=p40 lab=b}
 C {lab_pin.sym} 620 30 0 1 {name=p41 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=p42 lab=vss}
 T {c as b} 700 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MTN L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MTN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -100,7 +91,7 @@ C {lab_pin.sym} 580 160 0 0 {name=p44 lab=vdda}
 C {lab_pin.sym} 620 190 0 1 {name=p45 lab=b}
 C {lab_pin.sym} 620 160 0 1 {name=p46 lab=vss}
 T {pass gate in place of the c inverter, sized for equal q and qb at tt} 700 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MTP L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MTP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,7 +100,7 @@ C {lab_pin.sym} 580 320 0 0 {name=p48 lab=vss}
 C {lab_pin.sym} 620 290 0 1 {name=p49 lab=b}
 C {lab_pin.sym} 620 320 0 1 {name=p50 lab=vdda}
 T {pass gate, as the c pull-up} 700 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPO L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPO L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -117,8 +108,8 @@ C {lab_pin.sym} 620 510 0 1 {name=p51 lab=out}
 C {lab_pin.sym} 580 480 0 0 {name=p52 lab=c}
 C {lab_pin.sym} 620 450 0 1 {name=p53 lab=vdda}
 C {lab_pin.sym} 620 480 0 1 {name=p54 lab=vdda}
-T {drives four D pins and wire, no larger because of the power} 700 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MNO L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {drives four D pins and wire} 700 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MNO L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -126,8 +117,8 @@ C {lab_pin.sym} 620 610 0 1 {name=p55 lab=out}
 C {lab_pin.sym} 580 640 0 0 {name=p56 lab=c}
 C {lab_pin.sym} 620 670 0 1 {name=p57 lab=vss}
 C {lab_pin.sym} 620 640 0 1 {name=p58 lab=vss}
-T {drives four D pins and wire, no larger because of the power} 700 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPB L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {drives four D pins and wire} 700 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -136,7 +127,7 @@ C {lab_pin.sym} 580 800 0 0 {name=p60 lab=d}
 C {lab_pin.sym} 620 770 0 1 {name=p61 lab=vdda}
 C {lab_pin.sym} 620 800 0 1 {name=p62 lab=vdda}
 T {same as the out stage} 700 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 960 0 0 {name=MNB L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 960 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
