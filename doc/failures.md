@@ -250,3 +250,15 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Cause: scratch runs of sample 4 with the Vth mismatch of chosen devices removed (a copy of the kit's model with its mismatch term at zero) left the node spread at 14.2 ps with every ring, coupling and injection device ideal, 17.2 ps with ideal line diodes, 13.0 ps with an ideal footer line, 10.2 ps with the whole bias block ideal and 9.4 ps with only the reference mirror ideal (its 9-unit diode and the ring legs at W=0.42, L=1). The mismatch of the reference mirror and the footer line shifts the ring's free-running frequency, and the injection then pulls the ring with distorted intervals, about 8 ps for each 1% of error.
 - Tried: the reference mirror at L=4 cut sample 4's error from -10.7% to -4.6% of nominal and sample 1's from +2.8% to +0.7%, but the ring lines then took 26 ns to start at ff (47 ns at W=1.68, L=4) and the VTC line 86 to 100 ns, because the VTC legs share the reference diode and the charge balance is tuned to the old geometry. It was not kept.
 - Open: the mismatch rows stay in signoff/pending. The reference mirror, the footer line and the phase buffers all need more area or a lower gm/Id, with the VTC reference separated from the ring's.
+
+## Phase buffer balanced at half the supply made the ring less even
+
+- Seen: a phase buffer redesigned so that its q and qb paths, timed from the ring node at half the supply, agreed within 3 ps at tt and ss made `core` worse: 16.7 to 79.0 ps at ss and 30.7 to 65.9 ps at tt, against 28.7 to 68.7 and 35.2 to 63.4 ps with the old buffer.
+- Cause: the ring node's own rising and falling edges are not symmetric (at ss its rising edges cross half the supply about 12 ps late and its falling edges 14 ps early against the slot grid), and the old buffer's input threshold takes most of that back. Only the whole path from the ring cell to the buffer output has to be even, so a buffer target referred to half the supply is the wrong one.
+- Fix: the old phase buffer stays, with its bench and rows dropped. The redesign's measurement still stands for mismatch: the 0.5 um input nfet alone adds 5.8 ps of delay spread, so a larger input stage is the next step, with a new trim.
+
+## half_delay outside 17 to 33 ps across mismatch
+
+- Seen: `half_delay` with 5 samples gave 6.69 ps at ss sample 5, and 5 of 30 values outside 17 to 33 ps.
+- Cause: 0.5 and 1 um switches on slow starved edges, each stage timed by a single starving device.
+- Fix: wider switches and loads, with each starved stage timed by three separate units of the ring's main header and footer so their mismatch averages. The row then gave 20.3 to 30.8 ps at every corner.
