@@ -16,7 +16,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl sim trim test tcltest signoff clean help
+.PHONY: all netlist rtl sim trim test tcltest signoff clean help layout pex
 
 all: netlist rtl
 
@@ -33,6 +33,30 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+# LAYOUT
+# layout/CELL.tcl draws CELL in Magic and writes build/layout/CELL.gds; a PNG of it goes to doc/.
+CELL ?= cro
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/$(CELL).gds
+
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+	$(PYTHON_EXE) layout/render.py $@ doc/$*_layout.png
+
+# The drawn core's schematic is cro.spice without the wire estimate that its layout replaces.
+build/netlist/cro_drawn.spice: spice/cro.spice
+	@mkdir -p $(@D)
+	grep -v '^cw[0-9]* ' $< > $@
+	@grep -q '^\.subckt cro ' $@ || { echo "no cro subcircuit in $@" >&2; rm -f $@; exit 1; }
+
+# Capacitance only, on the configuration's own extraction; the plot shows each ring node's share.
+pex: layout netlist build/netlist/cro_drawn.spice
+	signoff extract signoff/$(CELL).toml $(CELL)
+	$(PYTHON_EXE) layout/node_caps.py build/extracted/$(CELL).spice doc/$(CELL)_node_caps.png
 
 # LOGIC
 # The kit's functional cell models have no delays, so the sampler samples ideally in d_cosim.
