@@ -53,19 +53,20 @@ array set size {
     inj.MNIE       {nfet_01v8_lvt 0.42 0.15 1}
 }
 
+
 # GEOMETRY
-# Lengths in um. Tracks are metal2 along x in three channels of a row cell: above the pfets, between the
-# rows for gates, and below the nfets.
+# Lengths in um. Row cells (the injection cell) carry metal2 tracks along x in three channels.
 set grid       0.005
 set rail_h     0.48
 set track_w    0.4
 set track_p    0.6
 set stub_w     0.23
 set column_gap 0.6
-set cell_w     10.0
 set strap_w    0.44
 set strap_p    1.0
-set link_p     0.8
+set wire_w     0.14
+set device_gap 0.35
+set bundle_p   1.5
 
 set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 set out_dir build/layout
@@ -116,23 +117,31 @@ proc label_at {text layer x y} {
 
 # KIT DEVICES
 # Each distinct device is a cell drawn at its origin by the kit's own procedure, without a guard ring,
-# with its gate contact on the side that faces the gate channel.  The gate rectangles are read back
-# from the saved cell, since they locate every terminal.
+# with its gate contact on the side that faces the gate channel (flip turns it to the other side for
+# rows drawn upside down). The gate rectangles are read back from the saved cell, since they locate
+# every terminal.
 
-proc kit_device {key row} {
+proc kit_device {key row {flip 0} {short {}}} {
     global size device_gates
     lassign $size($key) model w l nf
-    set name "dev_${model}_[string map {. p} $w]_[string map {. p} $l]_$nf"
+    set top [expr {($row eq "n") != $flip}]
+    set name "dev_${model}_[string map {. p} $w]_[string map {. p} $l]_${nf}[expr {$top ? "t" : "b"}]$short"
     if {[info exists device_gates($name)]} {
         return $name
     }
     if {$model eq "tap"} {
         return [kit_tap $row $w]
     }
-    set top [expr {$row eq "n" ? 1 : 0}]
     load $name -silent
     set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [list w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc $top botc [expr {1 - $top}]]]
+    # Metal1 on a short strip covers only its gate-contact end, to keep the tall drains' metal short.
+    # The kit counts a two-finger device's middle strip as its source.
+    set anchor [expr {$top ? "-" : "+"}]
+    switch $short {
+        both { dict set parameters viasrc ${anchor}20; dict set parameters viadrn ${anchor}20 }
+        source { dict set parameters viasrc ${anchor}20 }
+    }
     sky130::sky130_fd_pr__${model}_draw $parameters
     save $name
     set gates {}
@@ -385,63 +394,291 @@ proc pack_columns {columns} {
     return [list $placed [expr {$x - $column_gap + 0.5}]]
 }
 
-# RING CELL
-# One stage of one ring with the load that every ring node carries: a hold drain and an injector drain
-# pair. Where the node has no hold or injector, the same devices are tied off as dummies, so every node
-# sees the same drawn load. A dummy cell ties every device to its rail and stands at the array ends.
-set ring_tracks {
-    bot {inx vnc vnm out}
-    mid {vss_m vbn hold cin in ig vbp vdd_m}
-    top {out vpm vpc ip}
-}
-set ring_continuous {bot.inx mid.vss_m mid.vbn mid.hold mid.ig mid.vbp mid.vdd_m top.ip}
 
-# Column positions of the coupling straps (a shield each side of T0, T1, T2) and of the main input's strap.
-set shield_left 5.4
-set input_x 2.2
+# RING STAGE
+# One stage of one ring, drawn in local coordinates with y up from its vss rail: nfets hang from
+# y(nt), pfets stand on y(pb), and the gate channel between them holds vbn, main track A, the coupling
+# input, main track B and vbp. Above the short pfets run the injector and hold lines, below the short
+# nfets the injector's footer line. Every node carries a hold drain and an injector drain pair, tied off
+# where the node has none, so every node sees the same drawn load.
 
-proc ring_columns {kind hold_real inj_real} {
-    set columns [list \
-        [list p [list $kind.MPMH {vpm vdda vpm} vbp] n [list $kind.MNMF {vnm vss vnm} vbn]] \
-        [list p [list $kind.MPM {out vpm} in] n [list $kind.MNM {out vnm} in]] \
-        [list p [list $kind.MPC {out vpc} cin] n [list $kind.MNC {out vnc} cin]] \
-        [list p [list $kind.MPCH {vpc vdda} vbp] n [list $kind.MNCF {vnc vss} vbn]] \
-        [list p [list load.INJP [list out [expr {$inj_real ? "ip" : "vdda"}]] [expr {$inj_real ? "ig" : "vdd_m"}]] \
-              n [list load.INJN [list out [expr {$inj_real ? "inx" : "vss"}]] [expr {$inj_real ? "ig" : "vss_m"}]]] \
-        [list p {} n [list load.HOLD {out vss} [expr {$hold_real ? "hold" : "vss_m"}]]]]
-    return $columns
+proc half_width {key} {
+    global size
+    lassign $size($key) model w l nf
+    return [expr {$nf * ($l + 0.29) / 2 + 0.145}]
 }
 
-proc dummy_columns {} {
-    set columns {}
-    foreach column [ring_columns cell 0 0] {
-        set tied {}
-        foreach {row key} $column {
-            if {$key ne {}} {
-                lassign $key sizekey strips gate
-                set rail [expr {$row eq "p" ? "vdda" : "vss"}]
-                set key [list $sizekey [lmap strip $strips {set rail}] [expr {$row eq "p" ? "vdd_m" : "vss_m"}]]
-            }
-            lappend tied $row $key
-        }
-        lappend columns $tied
-    }
-    return $columns
+proc finger_w {key} {
+    global size
+    lassign $size($key) model w l nf
+    return [expr {double($w) / $nf}]
 }
 
-proc ring_cell {name kind hold_real inj_real} {
-    global ring_tracks ring_continuous cell_w shield_left strap_p input_x
-    if {$kind eq "dummy"} {
-        lassign [pack_columns [dummy_columns]] columns
+# Columns
+set x(head) [expr {0.3 + [half_width cell.MPMH]}]
+set x(main) [expr {$x(head) + [half_width cell.MPMH] + $device_gap + [half_width cell.MPM]}]
+set x(lane) [expr {$x(main) + 0.665}]
+set x(cpl) [expr {$x(main) + 1.33}]
+set x(cpl_head) [expr {$x(cpl) + [half_width cell.MPC] + $device_gap + [half_width cell.MPCH]}]
+set x(inj) [expr {$x(cpl_head) + [half_width cell.MPCH] + $device_gap + [half_width load.INJP]}]
+set x(hold) [expr {$x(inj) + [half_width load.INJP] + $device_gap + 0.2 + [half_width load.HOLD]}]
+set stage_w [expr {$x(hold) + [half_width load.HOLD] + 0.3}]
+
+# Coupling wires: T2 sits on the main pull-up's drain, T0 and T1 at one pitch and two.
+set x(t2) [expr {$x(main) + 0.22}]
+set x(t0) [expr {$x(t2) + $bundle_p}]
+set x(t1) [expr {$x(t2) + 2 * $bundle_p}]
+set cin_length 0
+foreach k {0 1 2} {
+    set cin_length [expr {max($cin_length, abs($x(t$k) - $x(cpl)) + 0.4)}]
+}
+
+# Rows and tracks
+set n_tall 0
+set p_tall 0
+foreach key [array names size] {
+    if {![regexp {^(cell|cell_inj|load)\.} $key]} continue
+    if {[string match pfet* [lindex $size($key) 0]]} {
+        set p_tall [expr {max($p_tall, [finger_w $key])}]
     } else {
-        lassign [pack_columns [ring_columns $kind $hold_real $inj_real]] columns
+        set n_tall [expr {max($n_tall, [finger_w $key])}]
     }
-    set coupling [lmap k {1 2 3} {expr {$shield_left + $k * $strap_p}}]
-    set extend [dict create top.out $coupling bot.out $coupling mid.cin $coupling mid.in [list $input_x]]
+}
+set y(nt) [expr {0.5 + $n_tall}]
+set y(vbn) [expr {$y(nt) + 0.275}]
+set y(A) [expr {$y(nt) + 1.0}]
+set y(cin) [expr {$y(nt) + 1.6}]
+set y(B) [expr {$y(nt) + 2.2}]
+set y(vbp) [expr {$y(nt) + 2.88}]
+set y(pb) [expr {$y(nt) + 3.2}]
+set y(pt) [expr {$y(pb) + $p_tall}]
+set stage_h [expr {$y(pt) + 0.5}]
+set y(pout) [expr {$y(pb) + 0.2}]
+set y(ip) [expr {$y(pb) + 0.85}]
+set y(ig) [expr {$y(pb) + 1.45}]
+set y(hold) [expr {$y(pb) + 2.05}]
+set y(vpm) [expr {$y(pb) + 0.2}]
+set y(nout) [expr {$y(nt) - 0.2}]
+set y(inx) [expr {$y(nt) - 0.9}]
+set y(vnm) [expr {$y(nt) - 0.3}]
+set y(vss) 0
+set y(vdda) $stage_h
+
+# Placement of the stage being drawn: origin, mirror in x, flip in y.
+array set place {x 0 y 0 mirror 0 flip 0}
+
+proc gx {value} {
+    global place stage_w
+    return [expr {$place(mirror) ? $place(x) + $stage_w - $value : $place(x) + $value}]
+}
+
+proc gy {value} {
+    global place stage_h
+    return [expr {$place(flip) ? $place(y) + $stage_h - $value : $place(y) + $value}]
+}
+
+proc local {layer x0 y0 x1 y1} {
+    set a [gx $x0]
+    set b [gx $x1]
+    set c [gy $y0]
+    set d [gy $y1]
+    draw $layer [expr {min($a, $b)}] [expr {min($c, $d)}] [expr {max($a, $b)}] [expr {max($c, $d)}]
+}
+
+proc local_via1 {x0 y0} {
+    via1_at [gx $x0] [gy $y0]
+}
+
+proc local_via2 {x0 y0} {
+    via2_at [gx $x0] [gy $y0]
+}
+
+# A vertical metal1 line of stub width, and a horizontal metal2 wire.
+proc local_m1 {x0 y0 y1} {
+    global stub_w
+    local m1 [expr {$x0 - $stub_w / 2}] [expr {min($y0, $y1)}] [expr {$x0 + $stub_w / 2}] [expr {max($y0, $y1)}]
+}
+
+proc local_m2 {y0 x0 x1} {
+    global wire_w
+    local m2 [expr {min($x0, $x1)}] [expr {$y0 - $wire_w / 2}] [expr {max($x0, $x1)}] [expr {$y0 + $wire_w / 2}]
+}
+
+# Places one kit device with its diffusion on its row's edge and returns {strips gates height} in local x.
+proc local_device {key row xc {short {}}} {
+    global place y device_gates size
+    set cell [kit_device $key $row $place(flip) $short]
+    set gates $device_gates($cell)
+    set bottom [lindex $gates 0 1]
+    set height [expr {[lindex $gates 0 3] - $bottom}]
+    if {$row eq "p"} {
+        set ends [list [gy $y(pb)] [gy [expr {$y(pb) + $height}]]]
+    } else {
+        set ends [list [gy $y(nt)] [gy [expr {$y(nt) - $height}]]]
+    }
+    put_cell $cell [gx $xc] [expr {min([lindex $ends 0], [lindex $ends 1]) - $bottom}]
+    set strips [list [expr {$xc + [lindex $gates 0 0] - 0.145}]]
+    set centres {}
+    foreach gate $gates {
+        lappend strips [expr {$xc + [lindex $gate 2] + 0.145}]
+        lappend centres [expr {$xc + ([lindex $gate 0] + [lindex $gate 2]) / 2}]
+    }
+    return [list $strips $centres $height]
+}
+
+proc pad_y {row} {
+    global y
+    return [expr {$row eq "p" ? $y(pb) - 0.32 : $y(nt) + 0.275}]
+}
+
+# A strip taken to its own rail.
+proc to_rail {row strip height} {
+    global y
+    if {$row eq "p"} {
+        local_m1 $strip [expr {$y(pb) + $height}] $y(vdda)
+    } else {
+        local_m1 $strip [expr {$y(nt) - $height}] $y(vss)
+    }
+}
+
+# A device's gates tied to its last strip, which is on a rail: a bar along the contact row.
+proc tie_gates {row gates strip} {
+    global y
+    set pad [pad_y $row]
+    local m1 [lindex $gates 0] [expr {$pad - 0.115}] [expr {$strip + 0.115}] [expr {$pad + 0.115}]
+    if {$row eq "p"} {
+        local m1 [expr {$strip - 0.1}] [expr {$pad - 0.115}] [expr {$strip + 0.115}] [expr {$y(pb) + 0.1}]
+    } else {
+        local m1 [expr {$strip - 0.1}] [expr {$y(nt) - 0.1}] [expr {$strip + 0.115}] [expr {$pad + 0.115}]
+    }
+}
+
+# kind is cell, cell_inj or dummy; a dummy ties every device to its rail.
+proc draw_stage {kind ring hold_real inj_real} {
+    global x y size cin_length
+    set sizes [expr {$kind eq "dummy" ? "cell" : $kind}]
+    set inj_p [expr {$inj_real ? {out ip} : {out vdda}}]
+    set inj_n [expr {$inj_real ? {out inx} : {out vss}}]
+    set short [expr {$kind eq "dummy" ? {{} {}} : {source both}}]
+    set devices [list \
+        head_p $sizes.MPMH p $x(head) {vdda vpm vdda} vbp [lindex $short 0] \
+        head_n $sizes.MNMF n $x(head) {vss vnm vss} vbn [lindex $short 0] \
+        main_p $sizes.MPM p $x(main) {vpm out} in [lindex $short 1] \
+        main_n $sizes.MNM n $x(main) {vnm out} in [lindex $short 1] \
+        cpl_p $sizes.MPC p $x(cpl) {out vpc} cin {} \
+        cpl_n $sizes.MNC n $x(cpl) {out vnc} cin {} \
+        cpl_head_p $sizes.MPCH p $x(cpl_head) {vpc vdda} vbp {} \
+        cpl_head_n $sizes.MNCF n $x(cpl_head) {vnc vss} vbn {} \
+        inj_p load.INJP p $x(inj) $inj_p [expr {$inj_real ? "ig" : "tie"}] {} \
+        inj_n load.INJN n $x(inj) $inj_n [expr {$inj_real ? "ig" : "tie"}] {} \
+        hold_n load.HOLD n $x(hold) {out vss} [expr {$hold_real ? "hold" : "tie"}] {}]
+
+    foreach {name key row xc nets gate metal} $devices {
+        lassign [local_device $key $row $xc $metal] strips centres height
+        set strip($name) $strips
+        set centre($name) $centres
+        set tall($name) $height
+        set rail [expr {$row eq "p" ? "vdda" : "vss"}]
+        foreach s $strips net $nets {
+            if {$net eq $rail || $kind eq "dummy"} {
+                to_rail $row $s $height
+            }
+        }
+        if {$gate eq "tie" || $kind eq "dummy"} {
+            tie_gates $row $centres [lindex $strips end]
+        }
+    }
     if {$kind eq "dummy"} {
-        set extend {}
+        return
     }
-    return [row_cell $name $columns $ring_tracks $ring_continuous $cell_w $extend]
+
+    # Inner nodes of the main and coupling inverters
+    foreach {name other level} {head_p main_p vpm head_n main_n vnm} {
+        set a [lindex $strip($name) 1]
+        set b [lindex $strip($other) 0]
+        local_via1 $a $y($level)
+        local_via1 $b $y($level)
+        local_m2 $y($level) [expr {$a - 0.13}] [expr {$b + 0.13}]
+    }
+    set a [expr {[lindex $strip(cpl_p) 1] - 0.115}]
+    set b [expr {[lindex $strip(cpl_head_p) 0] + 0.115}]
+    local m1 $a [expr {$y(pb) + 0.55}] $b [expr {$y(pb) + 0.95}]
+    local m1 $a [expr {$y(nt) - 0.4}] $b [expr {$y(nt) - 0.1}]
+
+    # Ring node: both inverters' drains, a lane through the gate channel and a metal2 bar each side
+    set a [expr {[lindex $strip(main_p) 1] - 0.115}]
+    set b [expr {[lindex $strip(cpl_p) 0] + 0.115}]
+    local m1 $a $y(pb) $b [expr {$y(pb) + 0.4}]
+    local m1 $a [expr {$y(nt) - 0.4}] $b $y(nt)
+    local_m1 $x(lane) $y(nout) $y(pout)
+    local_via1 $x(lane) $y(pout)
+    local_via1 $x(lane) $y(nout)
+    local_via1 [lindex $strip(inj_p) 0] $y(pout)
+    local_via1 [lindex $strip(inj_n) 0] $y(nout)
+    local_via1 [lindex $strip(hold_n) 0] $y(nout)
+    local_m2 $y(pout) [expr {$x(lane) - 0.15}] [expr {[lindex $strip(inj_p) 0] + 0.15}]
+    local_m2 $y(nout) [expr {$x(lane) - 0.15}] [expr {[lindex $strip(hold_n) 0] + 0.15}]
+
+    # Inputs: each inverter's pfet and nfet gates joined straight across the channel
+    set top [pad_y p]
+    set bottom [pad_y n]
+    local_m1 $x(main) $bottom $top
+    local_m1 $x(cpl) $bottom $top
+    local_via1 $x(cpl) $y(cin)
+    # As tall as the via pads, which are too close for a notch where the coupling wire lands near the
+    # input's via. Every ring's track has the same length.
+    set landing $x(t[expr {($ring + 2) % 3}])
+    set a [expr {min($landing, $x(cpl)) - 0.2}]
+    set b [expr {max($landing, $x(cpl)) + 0.2}]
+    set a [expr {min($a, $b - $cin_length)}]
+    local m2 $a [expr {$y(cin) - 0.19}] $b [expr {$y(cin) + 0.19}]
+
+    # Bias gates down to their tracks
+    foreach name {head_p cpl_head_p} {
+        foreach g $centre($name) {
+            local m1 [expr {$g - 0.18}] $y(vbp) [expr {$g + 0.18}] $top
+            local_via1 $g $y(vbp)
+        }
+    }
+    foreach name {head_n cpl_head_n} {
+        foreach g $centre($name) {
+            local m1 [expr {$g - 0.18}] $bottom [expr {$g + 0.18}] $y(vbn)
+            local_via1 $g $y(vbn)
+        }
+    }
+
+    # Injector: gates up past its pfet to the ig line, sources to ip and inx
+    if {$inj_real} {
+        set side [expr {$x(inj) + 0.66}]
+        local_m1 $x(inj) $bottom $top
+        local m1 $x(inj) [expr {$top - 0.115}] [expr {$side + 0.115}] [expr {$top + 0.115}]
+        local_m1 $side [expr {$top - 0.115}] [expr {$y(ig) + 0.13}]
+        local_via1 $side $y(ig)
+        local_via1 [lindex $strip(inj_p) 1] $y(ip)
+        set s [lindex $strip(inj_n) 1]
+        local_m1 $s [expr {$y(nt) - $tall(inj_n)}] [expr {$y(inx) - 0.13}]
+        local_via1 $s $y(inx)
+    }
+    if {$hold_real} {
+        local_m1 $x(hold) $bottom [expr {$y(hold) + 0.13}]
+        local_via1 $x(hold) $y(hold)
+    }
+}
+
+# Rails with their taps, the nwell and the lines that run the length of a band.
+proc draw_band_lines {x0 x1} {
+    global y rail_h stage_h wire_w
+    foreach {level contact diffusion} [list $y(vss) psc psd $y(vdda) nsc nsd] {
+        local m1 $x0 [expr {$level - $rail_h / 2}] $x1 [expr {$level + $rail_h / 2}]
+        local $diffusion [expr {$x0 + 0.2}] [expr {$level - 0.2}] [expr {$x1 - 0.2}] [expr {$level + 0.2}]
+        local $contact [expr {$x0 + 0.33}] [expr {$level - 0.085}] [expr {$x1 - 0.33}] [expr {$level + 0.085}]
+        local li [expr {$x0 + 0.25}] [expr {$level - 0.085}] [expr {$x1 - 0.25}] [expr {$level + 0.085}]
+        local mcon [expr {$x0 + 0.4}] [expr {$level - 0.085}] [expr {$x1 - 0.4}] [expr {$level + 0.085}]
+    }
+    local nwell $x0 [expr {$y(pb) - 0.55}] $x1 [expr {$stage_h + 0.45}]
+    foreach level {vbn vbp ip ig hold inx} {
+        local_m2 $y($level) $x0 $x1
+    }
 }
 
 # INJECTION CELL
@@ -536,15 +773,16 @@ proc inj_cell {name} {
     return [list $f $width $leaving]
 }
 
+
 # CORE
-# Macro j holds stage j of the three rings, one ring a row, so the coupling wires T0 to T2 run
-# vertically inside it, each the full height of the macro between two shields. The macros stand
-# out and back in the order M0 M4 M1 M3 M2, so every main wire spans one or two macros; each is
-# drawn the length of the longest, the shorter ones ending in a stub. Dummy columns close both ends.
+# Macro j is a column of stage j of the three rings, ring 1 upright between rings 0 and 2 drawn upside
+# down, so the coupling wires T0 to T2 run straight up the macro on metal3. The macros stand out and
+# back in the order M0 M4 M1 M3 M2, the returning ones mirrored, so a main wire spans one or two macros
+# on a metal2 track of its band. Dummy columns close both ends.
 set injected {0 0 1 3 2 2}
 set held {0 1 1 3 2 2}
 set macro_order {0 4 1 3 2}
-set band_gap 1.0
+set mirrored {3 4}
 
 proc node_has {list i j} {
     foreach {a b} $list {
@@ -555,32 +793,20 @@ proc node_has {list i j} {
     return 0
 }
 
-set ring_names [dict create]
-proc ring_variant {i j} {
-    global injected held ring_names
-    set kind [expr {[node_has $injected $i $j] ? "cell_inj" : "cell"}]
-    set hold [node_has $held $i $j]
-    set inject [node_has $injected $i $j]
-    set name ring_${kind}_h${hold}_i$inject
-    if {![dict exists $ring_names $name]} {
-        dict set ring_names $name [ring_cell $name $kind $hold $inject]
-    }
-    return $name
-}
-
-# Cells first, so that the top cell is edited last.
-set frame [ring_cell ring_dummy dummy 0 0]
-foreach i {0 1 2} {
-    foreach j {0 1 2 3 4} {
-        set variant($i,$j) [ring_variant $i $j]
+# Devices first, so that the top cell is edited last.
+foreach flip {0 1} {
+    foreach key [array names size] {
+        if {[regexp {^(cell|cell_inj|load)\.} $key]} {
+            foreach short {{} source both} {
+                kit_device $key [expr {[string match pfet* [lindex $size($key) 0]] ? "p" : "n"}] $flip $short
+            }
+        }
     }
 }
 lassign [inj_cell inj_cell] inj_frame inj_width inj_leaving
 
 load cro_core -silent
-set band_h [dict get $frame height]
-set band_p [expr {$band_h + $band_gap}]
-set array_h [expr {2 * $band_p + $band_h}]
+set array_h [expr {3 * $stage_h}]
 
 # Left bus: one metal3 strap a net, between the injection cell and the array.
 set bus_nets {vss vdda vbp vbn hold s3 ipA inA s2 ipB inB s4 ipC inC en clk_p clk_n}
@@ -591,46 +817,54 @@ foreach net $bus_nets {
     incr n
 }
 set array_x [expr {$bus_x0 + $n * $strap_p + 0.5}]
+set array_x1 [expr {$array_x + 7 * $stage_w}]
 set bottom -3.0
 set top [expr {max($array_h, [dict get $inj_frame height]) + 1.5}]
 foreach net $bus_nets {
     draw m3 [expr {$bus($net) - $strap_w / 2}] $bottom [expr {$bus($net) + $strap_w / 2}] $top
 }
 
-proc column_x {position} {
-    global array_x cell_w
-    return [expr {$array_x + $position * $cell_w}]
-}
-
-# Ring cells, dummies at positions 0 and 6.
-foreach i {0 1 2} {
-    set y [expr {$i * $band_p}]
-    put_cell ring_dummy [column_x 0] $y
-    put_cell ring_dummy [column_x 6] $y
-    foreach j {0 1 2 3 4} {
-        put_cell $variant($i,$j) [column_x [expr {[lsearch $macro_order $j] + 1}]] $y
+proc place_stage {i position} {
+    global place array_x stage_w stage_h macro_order mirrored
+    set place(x) [expr {$array_x + $position * $stage_w}]
+    set place(y) [expr {$i * $stage_h}]
+    set place(flip) [expr {$i != 1}]
+    set place(mirror) 0
+    if {$position >= 1 && $position <= 5} {
+        set place(mirror) [expr {[lindex $macro_order [expr {$position - 1}]] in $mirrored}]
     }
 }
 
-# Band tracks and rails run on to the bus, and each takes a via to its own strap.
+proc position_of {j} {
+    global macro_order
+    return [expr {[lsearch $macro_order $j] + 1}]
+}
+
+# Bands, stages and dummies
 set band_bus {
-    0 {mid.ig s3 top.ip ipA bot.inx inA}
-    1 {mid.ig s2 top.ip ipB bot.inx inB}
-    2 {mid.ig s4 top.ip ipC bot.inx inC}
+    0 {ig s3 ip ipA inx inA}
+    1 {ig s2 ip ipB inx inB}
+    2 {ig s4 ip ipC inx inC}
 }
 foreach i {0 1 2} {
-    set base [expr {$i * $band_p}]
-    set links [concat {mid.vss_m vss mid.vdd_m vdda mid.vbn vbn mid.vbp vbp mid.hold hold} [dict get $band_bus $i]]
-    foreach {track net} $links {
-        set y [expr {$base + [dict get $frame $track]}]
-        draw m2 [expr {$bus_x0 - 0.3}] [expr {$y - $track_w / 2}] [expr {$array_x + 0.1}] [expr {$y + $track_w / 2}]
-        via2_at $bus($net) $y
+    place_stage $i 0
+    set place(x) 0
+    draw_band_lines [expr {$bus_x0 - 0.3}] $array_x1
+    foreach {level net} [concat {vbn vbn vbp vbp hold hold} [dict get $band_bus $i]] {
+        via2_at $bus($net) [gy $y($level)]
     }
-    foreach {rail net} {vss_rail vss vdda_rail vdda} {
-        set y [expr {$base + [dict get $frame $rail]}]
-        draw m1 [expr {$bus_x0 - 0.3}] [expr {$y - $rail_h / 2}] [expr {$array_x + 0.1}] [expr {$y + $rail_h / 2}]
-        via1_at $bus($net) $y
-        via2_at $bus($net) $y
+    foreach level {vss vdda} {
+        via1_at $bus($level) [gy $y($level)]
+        via2_at $bus($level) [gy $y($level)]
+    }
+    foreach position {0 6} {
+        place_stage $i $position
+        draw_stage dummy $i 0 0
+    }
+    foreach j {0 1 2 3 4} {
+        place_stage $i [position_of $j]
+        set kind [expr {[node_has $injected $i $j] ? "cell_inj" : "cell"}]
+        draw_stage $kind $i [node_has $held $i $j] [node_has $injected $i $j]
     }
 }
 
@@ -639,77 +873,114 @@ foreach i {0 1 2} {
 put_cell inj_cell 0 0
 set edge [expr {$inj_width + 0.5}]
 foreach {net channel} $inj_leaving {
-    set y [dict get $inj_frame $channel.$net]
-    draw m2 [expr {$inj_width - 0.1}] [expr {$y - $track_w / 2}] [expr {$edge + 0.2}] [expr {$y + $track_w / 2}]
-    via2_at $edge $y
-    via3_at $edge $y
-    draw m3 [expr {$edge - 0.33}] [expr {$y - 0.19}] [expr {$edge + 0.33}] [expr {$y + 0.19}]
-    draw m4 [expr {$edge - 0.17}] [expr {$y - 0.17}] [expr {$bus($net) + 0.17}] [expr {$y + 0.17}]
-    via3_at $bus($net) $y
+    set level [dict get $inj_frame $channel.$net]
+    draw m2 [expr {$inj_width - 0.1}] [expr {$level - $track_w / 2}] [expr {$edge + 0.2}] [expr {$level + $track_w / 2}]
+    via2_at $edge $level
+    via3_at $edge $level
+    draw m3 [expr {$edge - 0.33}] [expr {$level - 0.19}] [expr {$edge + 0.33}] [expr {$level + 0.19}]
+    draw m4 [expr {$edge - 0.17}] [expr {$level - 0.17}] [expr {$bus($net) + 0.17}] [expr {$level + 0.17}]
+    via3_at $bus($net) $level
 }
 foreach {rail net} {vss_rail vss vdda_rail vdda} {
-    set y [dict get $inj_frame $rail]
-    draw m1 [expr {$inj_width - 0.1}] [expr {$y - $rail_h / 2}] [expr {$edge + 0.3}] [expr {$y + $rail_h / 2}]
-    via1_at $edge $y
-    via2_at $edge $y
-    via3_at $edge $y
-    draw m3 [expr {$edge - 0.33}] [expr {$y - 0.19}] [expr {$edge + 0.33}] [expr {$y + 0.19}]
-    draw m4 [expr {$edge - 0.17}] [expr {$y - 0.17}] [expr {$bus($net) + 0.17}] [expr {$y + 0.17}]
-    via3_at $bus($net) $y
+    set level [dict get $inj_frame $rail]
+    draw m1 [expr {$inj_width - 0.1}] [expr {$level - $rail_h / 2}] [expr {$edge + 0.3}] [expr {$level + $rail_h / 2}]
+    via1_at $edge $level
+    via2_at $edge $level
+    via3_at $edge $level
+    draw m3 [expr {$edge - 0.33}] [expr {$level - 0.19}] [expr {$edge + 0.33}] [expr {$level + 0.19}]
+    draw m4 [expr {$edge - 0.17}] [expr {$level - 0.17}] [expr {$bus($net) + 0.17}] [expr {$level + 0.17}]
+    via3_at $bus($net) $level
 }
 
-# Coupling straps. T_i carries V(i, j): it takes the outputs of ring i and feeds the coupling
-# input of ring i+1 (ring 0 from ring 2).
+# COUPLING WIRES
+# T_i carries V(i, j) from ring i's outputs to ring i+1's coupling input (ring 0's from ring 2).
+# T2 lands on the main pull-up's drain at the far end of ring 2's pfet row, which is the lowest point of
+# its node; T0 and T1 land on the node's metal2 bars. Each is drawn as long as T2, the spare length
+# running on past its upper end.
+proc landing {i level} {
+    global place
+    place_stage $i 1
+    set place(mirror) 0
+    set place(x) 0
+    return [gy $level]
+}
+
+set spans [list \
+    [list [landing 0 $y(nout)] [landing 1 $y(cin)]] \
+    [list [landing 1 $y(pout)] [landing 2 $y(cin)]] \
+    [list [landing 2 [expr {$y(pt) - 0.25}]] [landing 0 $y(cin)]]]
+set t_length 0
+foreach span $spans {
+    set t_length [expr {max($t_length, abs([lindex $span 1] - [lindex $span 0]))}]
+}
+foreach i {0 1 2} {
+    lassign [lsort -real [lindex $spans $i]] low high
+    if {$low + $t_length > $array_h - 0.5} {
+        set low [expr {$high - $t_length}]
+    }
+    set t_span($i) [list $low [expr {$low + $t_length}]]
+}
+
 foreach j {0 1 2 3 4} {
-    set x0 [column_x [expr {[lsearch $macro_order $j] + 1}]]
-    foreach k {0 4} {
-        set x [expr {$x0 + $shield_left + $k * $strap_p}]
-        draw m3 [expr {$x - $strap_w / 2}] 0 [expr {$x + $strap_w / 2}] $array_h
-        foreach i {0 1 2} {
-            via2_at $x [expr {$i * $band_p + [dict get $frame mid.vss_m]}]
-        }
-    }
+    set position [position_of $j]
+    place_stage 1 $position
     foreach i {0 1 2} {
-        set x [expr {$x0 + $shield_left + ($i + 1) * $strap_p}]
-        set strap($i,$j) $x
-        draw m3 [expr {$x - $strap_w / 2}] 0 [expr {$x + $strap_w / 2}] $array_h
-        set base [expr {$i * $band_p}]
-        via2_at $x [expr {$base + [dict get $frame top.out]}]
-        via2_at $x [expr {$base + [dict get $frame bot.out]}]
-        set next [expr {(($i + 1) % 3) * $band_p}]
-        via2_at $x [expr {$next + [dict get $frame mid.cin]}]
+        set column [gx $x(t$i)]
+        set strap($i,$j) $column
+        lassign $t_span($i) low high
+        draw m3 [expr {$column - 0.15}] $low [expr {$column + 0.15}] $high
     }
+
+    place_stage 0 $position
+    local_via2 $x(t0) $y(nout)
+    local_via2 $x(t2) $y(cin)
+    place_stage 1 $position
+    local_via2 $x(t1) $y(pout)
+    local_via2 $x(t0) $y(cin)
+    place_stage 2 $position
+    set far_end [expr {$y(pt) - 0.25}]
+    local mcon [expr {$x(t2) - 0.085}] [expr {$far_end - 0.085}] [expr {$x(t2) + 0.085}] [expr {$far_end + 0.085}]
+    local_via1 $x(t2) $far_end
+    local_via2 $x(t2) $far_end
+    local_via2 $x(t1) $y(cin)
 }
 
-# Main wires on metal4, one track a link in the band of its ring.
+# MAIN WIRES
+# Link j runs from stage j's node to stage j+1's input on track A or B. The shorter links are drawn as
+# long as the longest, running on into free track past their source (link 2) or their input (link 4).
+set link_track {0 A 1 A 2 B 3 B 4 B}
+set link_spare {0 none 1 none 2 source 3 none 4 input}
 set longest 0
-foreach i {0 1 2} {
-    foreach j {0 1 2 3 4} {
-        set to [expr {($j + 1) % 5}]
-        set length [expr {abs([column_x [expr {[lsearch $macro_order $to] + 1}]] + $input_x - $strap($i,$j))}]
-        set longest [expr {max($longest, $length)}]
-    }
+foreach j {0 1 2 3 4} {
+    place_stage 1 [position_of $j]
+    set from($j) [gx $x(lane)]
+    place_stage 1 [position_of [expr {($j + 1) % 5}]]
+    set to($j) [gx $x(main)]
+    set longest [expr {max($longest, abs($to($j) - $from($j)))}]
 }
 foreach i {0 1 2} {
     foreach j {0 1 2 3 4} {
-        set to [expr {($j + 1) % 5}]
-        set y [expr {$i * $band_p + [dict get $frame pfet_bottom] + 0.5 + $j * $link_p}]
-        set from_x $strap($i,$j)
-        set to_x [expr {[column_x [expr {[lsearch $macro_order $to] + 1}]] + $input_x}]
-        set end_x [expr {$from_x + ($to_x > $from_x ? $longest : -$longest)}]
-        draw m4 [expr {min($from_x, $end_x) - 0.17}] [expr {$y - 0.17}] [expr {max($from_x, $end_x) + 0.17}] [expr {$y + 0.17}]
-        via3_at $from_x $y
-        via3_at $to_x $y
-        set in_y [expr {$i * $band_p + [dict get $frame mid.in]}]
-        draw m3 [expr {$to_x - $strap_w / 2}] $in_y [expr {$to_x + $strap_w / 2}] $y
-        via2_at $to_x $in_y
+        set level $y([dict get $link_track $j])
+        set direction [expr {$to($j) > $from($j) ? 1 : -1}]
+        set spare [expr {$longest - abs($to($j) - $from($j))}]
+        set a $from($j)
+        set b $to($j)
+        switch [dict get $link_spare $j] {
+            source { set a [expr {$a - $direction * $spare}] }
+            input { set b [expr {$b + $direction * $spare}] }
+        }
+        place_stage $i 0
+        set place(x) 0
+        local_m2 $level [expr {min($a, $b) - 0.13}] [expr {max($a, $b) + 0.13}]
+        local_via1 $from($j) $level
+        local_via1 $to($j) $level
     }
 }
 
 # GUARD RING
 # A substrate tap ring round the core, on vss.
 set ring_x0 -1.5
-set ring_x1 [expr {[column_x 7] + 1.5}]
+set ring_x1 [expr {$array_x1 + 1.5}]
 set ring_y0 [expr {$bottom - 1.0}]
 set ring_y1 [expr {$top + 1.0}]
 foreach {x0 y0 x1 y1} [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + 0.6}] \
@@ -734,16 +1005,16 @@ foreach {x0 y0 x1 y1} [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + 0.6}] \
         draw mcon [expr {$cx - 0.085}] [expr {$y0 + 0.3}] [expr {$cx + 0.085}] [expr {$y1 - 0.3}]
     }
 }
-set y [expr {$ring_y0 + 0.3}]
-draw m3 [expr {$bus(vss) - $strap_w / 2}] $y [expr {$bus(vss) + $strap_w / 2}] $bottom
-via1_at $bus(vss) $y
-via2_at $bus(vss) $y
+set tap_y [expr {$ring_y0 + 0.3}]
+draw m3 [expr {$bus(vss) - $strap_w / 2}] $tap_y [expr {$bus(vss) + $strap_w / 2}] $bottom
+via1_at $bus(vss) $tap_y
+via2_at $bus(vss) $tap_y
 
 # PORTS
-# In the order of the cro subcircuit; phases on their coupling straps, the rest on the bus.
+# In the order of the cro subcircuit; phases on their coupling wires, the rest on the bus.
 foreach i {0 1 2} {
     foreach j {0 1 2 3 4} {
-        label_at ph[expr {5 * $i + $j}] m3 $strap($i,$j) [expr {$array_h - 0.4}]
+        label_at ph[expr {5 * $i + $j}] m3 $strap($i,$j) [expr {[tcl::mathfunc::max {*}$t_span($i)] - 0.4}]
     }
 }
 foreach net {vbp vbn clk_p clk_n en hold vdda vss} {
