@@ -66,7 +66,7 @@ set strap_w    0.44
 set strap_p    1.0
 set wire_w     0.14
 set device_gap 0.35
-set bundle_p   1.5
+set bundle_p   1.1
 
 set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 set out_dir build/layout
@@ -424,10 +424,12 @@ set x(inj) [expr {$x(cpl_head) + [half_width cell.MPCH] + $device_gap + [half_wi
 set x(hold) [expr {$x(inj) + [half_width load.INJP] + $device_gap + 0.2 + [half_width load.HOLD]}]
 set stage_w [expr {$x(hold) + [half_width load.HOLD] + 0.3}]
 
-# Coupling wires: T2 sits on the main pull-up's drain, T0 and T1 at one pitch and two.
-set x(t2) [expr {$x(main) + 0.22}]
+# Coupling wires over the coupling inverter, clear of the main wires' via stacks at the input and at
+# x(out) on the node's nfet bar.
+set x(t2) [expr {$x(main) + 0.815}]
 set x(t0) [expr {$x(t2) + $bundle_p}]
 set x(t1) [expr {$x(t2) + 2 * $bundle_p}]
+set x(out) [expr {$x(inj) + 0.525}]
 set cin_length 0
 foreach k {0 1 2} {
     set cin_length [expr {max($cin_length, abs($x(t$k) - $x(cpl)) + 0.4)}]
@@ -446,11 +448,11 @@ foreach key [array names size] {
 }
 set y(nt) [expr {0.5 + $n_tall}]
 set y(vbn) [expr {$y(nt) + 0.275}]
-set y(A) [expr {$y(nt) + 1.0}]
-set y(cin) [expr {$y(nt) + 1.6}]
-set y(B) [expr {$y(nt) + 2.2}]
-set y(vbp) [expr {$y(nt) + 2.88}]
-set y(pb) [expr {$y(nt) + 3.2}]
+set y(cin) [expr {$y(nt) + 1.0}]
+set y(vbp) [expr {$y(nt) + 1.68}]
+set y(pb) [expr {$y(nt) + 2.0}]
+set y(A) [expr {$y(nt) - 0.4}]
+set y(B) [expr {$y(nt) + 1.2}]
 set y(pt) [expr {$y(pb) + $p_tall}]
 set stage_h [expr {$y(pt) + 0.5}]
 set y(pout) [expr {$y(pb) + 0.2}]
@@ -625,12 +627,15 @@ proc draw_stage {kind ring hold_real inj_real} {
     local_m1 $x(main) $bottom $top
     local_m1 $x(cpl) $bottom $top
     local_via1 $x(cpl) $y(cin)
+    local_via1 $x(main) $y(cin)
+    local_via2 $x(main) $y(cin)
+    local_via2 $x(out) $y(nout)
     # As tall as the via pads, which are too close for a notch where the coupling wire lands near the
     # input's via. Every ring's track has the same length.
     set landing $x(t[expr {($ring + 2) % 3}])
     set a [expr {min($landing, $x(cpl)) - 0.2}]
     set b [expr {max($landing, $x(cpl)) + 0.2}]
-    set a [expr {min($a, $b - $cin_length)}]
+    set b [expr {max($b, $a + $cin_length)}]
     local m2 $a [expr {$y(cin) - 0.19}] $b [expr {$y(cin) + 0.19}]
 
     # Bias gates down to their tracks
@@ -895,7 +900,7 @@ foreach {rail net} {vss_rail vss vdda_rail vdda} {
 # COUPLING WIRES
 # T_i carries V(i, j) from ring i's outputs to ring i+1's coupling input (ring 0's from ring 2).
 # T2 lands on the main pull-up's drain at the far end of ring 2's pfet row, which is the lowest point of
-# its node; T0 and T1 land on the node's metal2 bars. Each is drawn as long as T2, the spare length
+# its node, by a short metal2 jog; T0 and T1 land on the node's metal2 bars. Each is drawn as long as T2, the spare length
 # running on past its upper end.
 proc landing {i level} {
     global place
@@ -939,28 +944,41 @@ foreach j {0 1 2 3 4} {
     local_via2 $x(t0) $y(cin)
     place_stage 2 $position
     set far_end [expr {$y(pt) - 0.25}]
-    local mcon [expr {$x(t2) - 0.085}] [expr {$far_end - 0.085}] [expr {$x(t2) + 0.085}] [expr {$far_end + 0.085}]
-    local_via1 $x(t2) $far_end
+    set drain [expr {$x(main) + 0.22}]
+    local mcon [expr {$drain - 0.085}] [expr {$far_end - 0.085}] [expr {$drain + 0.085}] [expr {$far_end + 0.085}]
+    local_via1 $drain $far_end
+    local_m2 $far_end [expr {$drain - 0.13}] [expr {$x(t2) + 0.14}]
     local_via2 $x(t2) $far_end
     local_via2 $x(t1) $y(cin)
 }
 
 # MAIN WIRES
-# Link j runs from stage j's node to stage j+1's input on track A or B. The shorter links are drawn as
-# long as the longest, running on into free track past their source (link 2) or their input (link 4).
+# Link j runs on metal4 from stage j's node to stage j+1's input, on track A or B of its band; a metal3
+# jog at each end climbs from the via stack to the track, 1.6 um in all for either track. The shorter
+# links are drawn as long as the longest, running on into free track past their source (link 2) or
+# their input (link 4).
 set link_track {0 A 1 A 2 B 3 B 4 B}
 set link_spare {0 none 1 none 2 source 3 none 4 input}
 set longest 0
 foreach j {0 1 2 3 4} {
     place_stage 1 [position_of $j]
-    set from($j) [gx $x(lane)]
+    set from($j) [gx $x(out)]
     place_stage 1 [position_of [expr {($j + 1) % 5}]]
     set to($j) [gx $x(main)]
     set longest [expr {max($longest, abs($to($j) - $from($j)))}]
 }
+
+# The short jogs are padded to metal3's minimum area.
+proc jog {column from to} {
+    draw m3 [expr {$column - 0.19}] [expr {min($from, $to) - 0.25}] [expr {$column + 0.19}] [expr {max($from, $to) + 0.25}]
+    via3_at $column $to
+}
+
 foreach i {0 1 2} {
+    place_stage $i 0
+    set place(x) 0
     foreach j {0 1 2 3 4} {
-        set level $y([dict get $link_track $j])
+        set level [gy $y([dict get $link_track $j])]
         set direction [expr {$to($j) > $from($j) ? 1 : -1}]
         set spare [expr {$longest - abs($to($j) - $from($j))}]
         set a $from($j)
@@ -969,11 +987,9 @@ foreach i {0 1 2} {
             source { set a [expr {$a - $direction * $spare}] }
             input { set b [expr {$b + $direction * $spare}] }
         }
-        place_stage $i 0
-        set place(x) 0
-        local_m2 $level [expr {min($a, $b) - 0.13}] [expr {max($a, $b) + 0.13}]
-        local_via1 $from($j) $level
-        local_via1 $to($j) $level
+        draw m4 [expr {min($a, $b) - 0.15}] [expr {$level - 0.15}] [expr {max($a, $b) + 0.15}] [expr {$level + 0.15}]
+        jog $from($j) [gy $y(nout)] $level
+        jog $to($j) [gy $y(cin)] $level
     }
 }
 
