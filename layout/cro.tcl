@@ -42,12 +42,12 @@ array set size {
     inj.MNQ1       {nfet_01v8     0.84 0.15 1}
     inj.MNQ2       {nfet_01v8     0.84 0.15 1}
     inj.MPDH       {pfet_01v8_lvt 19   0.35 2}
-    inj.MPD        {pfet_01v8     1.15 0.15 1}
-    inj.MND        {nfet_01v8     0.42 0.15 1}
+    inj.MPD        {pfet_01v8     5.2  0.15 1}
+    inj.MND        {nfet_01v8_lvt 1.9  0.15 1}
     inj.MNDF       {nfet_01v8     9.6  0.35 2}
     inj.MPS        {pfet_01v8     8    0.15 1}
     inj.MNS        {nfet_01v8     4    0.15 1}
-    inj.MPIH       {pfet_01v8_lvt 6.6  0.35 1}
+    inj.MPIH       {pfet_01v8_lvt 4.4  0.35 1}
     inj.MNIF       {nfet_01v8     2.0  0.35 1}
     inj.MPIE       {pfet_01v8     1.15 0.15 1}
     inj.MNIE       {nfet_01v8_lvt 0.42 0.15 1}
