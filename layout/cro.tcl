@@ -456,12 +456,12 @@ set y(B) [expr {$y(nt) + 1.2}]
 set y(pt) [expr {$y(pb) + $p_tall}]
 set stage_h [expr {$y(pt) + 0.5}]
 set y(pout) [expr {$y(pb) + 0.2}]
-set y(ip) [expr {$y(pb) + 0.85}]
-set y(ig) [expr {$y(pb) + 1.45}]
-set y(hold) [expr {$y(pb) + 2.05}]
+set y(ip) [expr {$y(pb) + 1.45}]
+set y(ig) [expr {$y(pb) + 2.05}]
+set y(hold) [expr {$y(pb) + 2.65}]
 set y(vpm) [expr {$y(pb) + 0.2}]
 set y(nout) [expr {$y(nt) - 0.2}]
-set y(inx) [expr {$y(nt) - 0.9}]
+set y(inx) [expr {$y(nt) - 1.6}]
 set y(vnm) [expr {$y(nt) - 0.3}]
 set y(vss) 0
 set y(vdda) $stage_h
@@ -659,7 +659,9 @@ proc draw_stage {kind ring hold_real inj_real} {
         local m1 $x(inj) [expr {$top - 0.115}] [expr {$side + 0.115}] [expr {$top + 0.115}]
         local_m1 $side [expr {$top - 0.115}] [expr {$y(ig) + 0.13}]
         local_via1 $side $y(ig)
-        local_via1 [lindex $strip(inj_p) 1] $y(ip)
+        set s [lindex $strip(inj_p) 1]
+        local_m1 $s [expr {$y(pb) + $tall(inj_p)}] [expr {$y(ip) + 0.13}]
+        local_via1 $s $y(ip)
         set s [lindex $strip(inj_n) 1]
         local_m1 $s [expr {$y(nt) - $tall(inj_n)}] [expr {$y(inx) - 0.13}]
         local_via1 $s $y(inx)
