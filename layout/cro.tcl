@@ -66,7 +66,7 @@ set strap_w    0.44
 set strap_p    1.0
 set wire_w     0.14
 set device_gap 0.35
-set bundle_p   1.1
+set bundle_p   0.8
 
 set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 set out_dir build/layout
@@ -425,11 +425,13 @@ set x(hold) [expr {$x(inj) + [half_width load.INJP] + $device_gap + 0.2 + [half_
 set stage_w [expr {$x(hold) + [half_width load.HOLD] + 0.3}]
 
 # Coupling wires over the coupling inverter, clear of the main wires' via stacks at the input and at
-# x(out) on the node's nfet bar.
+# x(out) on the node's nfet bar, with a vss shield between each two. Unshielded, neighbouring wires
+# coupled the rings by about 1.2 fF a pair and the extracted core locked out of k=1 order.
 set x(t2) [expr {$x(main) + 0.815}]
-set x(t0) [expr {$x(t2) + $bundle_p}]
-set x(t1) [expr {$x(t2) + 2 * $bundle_p}]
-set x(out) [expr {$x(inj) + 0.525}]
+set x(t0) [expr {$x(t2) + 2 * $bundle_p}]
+set x(t1) [expr {$x(t2) + 4 * $bundle_p}]
+set shields [list [expr {$x(t2) + $bundle_p}] [expr {$x(t2) + 3 * $bundle_p}]]
+set x(out) [expr {$x(hold) - 0.155}]
 set cin_length 0
 foreach k {0 1 2} {
     set cin_length [expr {max($cin_length, abs($x(t$k) - $x(cpl)) + 0.4)}]
@@ -460,7 +462,7 @@ set y(ip) [expr {$y(pb) + 1.45}]
 set y(ig) [expr {$y(pb) + 2.05}]
 set y(hold) [expr {$y(pb) + 2.65}]
 set y(vpm) [expr {$y(pb) + 0.2}]
-set y(nout) [expr {$y(nt) - 0.2}]
+set y(nout) [expr {$y(nt) - 0.25}]
 set y(inx) [expr {$y(nt) - 1.6}]
 set y(vnm) [expr {$y(nt) - 0.3}]
 set y(vss) 0
@@ -618,8 +620,8 @@ proc draw_stage {kind ring hold_real inj_real} {
     local_via1 [lindex $strip(inj_p) 0] $y(pout)
     local_via1 [lindex $strip(inj_n) 0] $y(nout)
     local_via1 [lindex $strip(hold_n) 0] $y(nout)
-    local_m2 $y(pout) [expr {$x(lane) - 0.15}] [expr {[lindex $strip(inj_p) 0] + 0.15}]
-    local_m2 $y(nout) [expr {$x(lane) - 0.15}] [expr {[lindex $strip(hold_n) 0] + 0.15}]
+    local_m2 $y(pout) [expr {$x(lane) - 0.15}] [expr {max([lindex $strip(inj_p) 0], $x(t1)) + 0.15}]
+    local_m2 $y(nout) [expr {$x(lane) - 0.15}] [expr {$x(out) + 0.15}]
 
     # Inputs: each inverter's pfet and nfet gates joined straight across the channel
     set top [pad_y p]
@@ -672,8 +674,8 @@ proc draw_stage {kind ring hold_real inj_real} {
     }
 }
 
-# Rails with their taps, the nwell and the lines that run the length of a band.
-proc draw_band_lines {x0 x1} {
+# Rails with their taps, the nwell and the lines along a band; ends gives where a line may stop short.
+proc draw_band_lines {x0 x1 {ends {}}} {
     global y rail_h stage_h wire_w
     foreach {level contact diffusion} [list $y(vss) psc psd $y(vdda) nsc nsd] {
         local m1 $x0 [expr {$level - $rail_h / 2}] $x1 [expr {$level + $rail_h / 2}]
@@ -684,7 +686,11 @@ proc draw_band_lines {x0 x1} {
     }
     local nwell $x0 [expr {$y(pb) - 0.55}] $x1 [expr {$stage_h + 0.45}]
     foreach level {vbn vbp ip ig hold inx} {
-        local_m2 $y($level) $x0 $x1
+        set end $x1
+        if {[dict exists $ends $level]} {
+            set end [dict get $ends $level]
+        }
+        local_m2 $y($level) $x0 $end
     }
 }
 
@@ -704,18 +710,22 @@ proc inj_columns {} {
         {p {inj.MPG2 {x0 vdda} run} n {inj.MNG2 {yg vss} run}} \
         {p {inj.MPQ1 {cpd vdda} clk_p} n {inj.MNQ1 {cpd yq} clk_p}} \
         {p {inj.MPQ2 {cpd vdda} run} n {inj.MNQ2 {yq vss} run}}]
-    set input x0
-    foreach k {1 2 3 4 5} {
-        lappend columns [list p [list inj.MPDH [list dp$k vdda dp$k] vbp] n [list inj.MNDF [list dn$k vss dn$k] vbn]]
-        lappend columns [list p [list inj.MPD [list s$k dp$k] $input] n [list inj.MND [list s$k dn$k] $input]]
-        set input s$k
-    }
     foreach x {A B C} {
         lappend columns [list p [list inj.MPS [list sp$x vdda] stop] n [list inj.MNS [list sn$x vss] run]]
         lappend columns [list p [list inj.MPIH [list ip$x sp$x] vbp] n [list inj.MNIF [list in$x sn$x] vbn]]
     }
-    lappend columns {p {inj.MPIE {vdda vdda} s1} n {inj.MNIE {vss vss} s1}}
-    lappend columns {p {inj.MPIE {vdda vdda} s5} n {inj.MNIE {vss vss} s5}}
+
+    # Delay chain last, at the edge where its taps leave, each end tap's dummy load beside its stage.
+    # The taps are timing nodes sized for their gates alone, so their tracks must stay short.
+    set input x0
+    foreach k {1 2 3 4 5} {
+        lappend columns [list p [list inj.MPDH [list dp$k vdda dp$k] vbp] n [list inj.MNDF [list dn$k vss dn$k] vbn]]
+        lappend columns [list p [list inj.MPD [list dp$k s$k] $input] n [list inj.MND [list dn$k s$k] $input]]
+        if {$k in {1 5}} {
+            lappend columns [list p [list inj.MPIE {vdda vdda} s$k] n [list inj.MNIE {vss vss} s$k]]
+        }
+        set input s$k
+    }
 
     # The channels hold the rails over 15 um from the rows, so tap columns keep every diffusion
     # within reach of a tap.
@@ -729,6 +739,24 @@ proc inj_columns {} {
     }
     lappend tapped $tap
     return $tapped
+}
+
+# The place nearest x that keeps pitch from every place taken.
+proc free_place {x taken pitch} {
+    for {set k 0} {$k < 200} {incr k} {
+        set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1) * $pitch}]
+        set candidate [expr {$x + $step}]
+        set clear 1
+        foreach t $taken {
+            if {abs($t - $candidate) < $pitch - 0.001} {
+                set clear 0
+            }
+        }
+        if {$clear && $candidate > 0.5} {
+            return $candidate
+        }
+    }
+    error "no free place near $x"
 }
 
 proc inj_cell {name} {
@@ -748,20 +776,35 @@ proc inj_cell {name} {
         }
     }
 
-    # Joining straps for nets in more than one channel, spread along the cell.
-    set joins {}
-    set x 1.0
+    # Joining straps for nets in more than one channel, each at the middle of its own net's columns
+    # and a strap pitch clear of the others, so no track runs back along the cell to its strap.
+    set places {}
+    foreach column $columns {
+        foreach {row key} [lrange $column 1 end] {
+            if {$key eq {}} continue
+            foreach net [concat [lindex $key 1] [list [lindex $key 2]]] {
+                dict lappend places $net [lindex $column 0]
+            }
+        }
+    }
+    set joined {}
     foreach net [dict get $nets mid] {
         if {$net in [dict get $nets top] || $net in [dict get $nets bot]} {
-            lappend joins $net $x
-            set x [expr {$x + $strap_p}]
+            lappend joined $net
         }
     }
     foreach net [dict get $nets top] {
         if {$net in [dict get $nets bot] && $net ni [dict get $nets mid]} {
-            lappend joins $net $x
-            set x [expr {$x + $strap_p}]
+            lappend joined $net
         }
+    }
+    set joins {}
+    set taken {}
+    foreach net $joined {
+        set xs [lsort -real [dict get $places $net]]
+        set x [free_place [lindex $xs [expr {[llength $xs] / 2}]] $taken $strap_p]
+        lappend taken $x
+        lappend joins $net $x
     }
 
     # External nets leave on one track each at the right edge.
@@ -827,9 +870,9 @@ set array_x [expr {$bus_x0 + $n * $strap_p + 0.5}]
 set array_x1 [expr {$array_x + 7 * $stage_w}]
 set bottom -3.0
 set top [expr {max($array_h, [dict get $inj_frame height]) + 1.5}]
-foreach net $bus_nets {
-    draw m3 [expr {$bus($net) - $strap_w / 2}] $bottom [expr {$bus($net) + $strap_w / 2}] $top
-}
+# Each strap is drawn at the end, only as long as its own vias need, since the taps and lines that it
+# carries are timing nodes.
+set bus_reach {}
 
 proc place_stage {i position} {
     global place array_x stage_w stage_h macro_order mirrored
@@ -856,13 +899,27 @@ set band_bus {
 foreach i {0 1 2} {
     place_stage $i 0
     set place(x) 0
-    draw_band_lines [expr {$bus_x0 - 0.3}] $array_x1
+    # The injector and hold lines end at the stage that they serve.
+    set ends {}
+    foreach {list levels} [list $injected {ip ig inx} $held {hold}] {
+        foreach {a b} $list {
+            if {$a == $i} {
+                set end [expr {$array_x + ([position_of $b] + 1) * $stage_w}]
+                foreach level $levels {
+                    dict set ends $level $end
+                }
+            }
+        }
+    }
+    draw_band_lines [expr {$bus_x0 - 0.3}] $array_x1 $ends
     foreach {level net} [concat {vbn vbn vbp vbp hold hold} [dict get $band_bus $i]] {
         via2_at $bus($net) [gy $y($level)]
+        dict lappend bus_reach $net [gy $y($level)]
     }
     foreach level {vss vdda} {
         via1_at $bus($level) [gy $y($level)]
         via2_at $bus($level) [gy $y($level)]
+        dict lappend bus_reach $level [gy $y($level)]
     }
     foreach position {0 6} {
         place_stage $i $position
@@ -887,6 +944,7 @@ foreach {net channel} $inj_leaving {
     draw m3 [expr {$edge - 0.33}] [expr {$level - 0.19}] [expr {$edge + 0.33}] [expr {$level + 0.19}]
     draw m4 [expr {$edge - 0.17}] [expr {$level - 0.17}] [expr {$bus($net) + 0.17}] [expr {$level + 0.17}]
     via3_at $bus($net) $level
+    dict lappend bus_reach $net $level
 }
 foreach {rail net} {vss_rail vss vdda_rail vdda} {
     set level [dict get $inj_frame $rail]
@@ -897,6 +955,7 @@ foreach {rail net} {vss_rail vss vdda_rail vdda} {
     draw m3 [expr {$edge - 0.33}] [expr {$level - 0.19}] [expr {$edge + 0.33}] [expr {$level + 0.19}]
     draw m4 [expr {$edge - 0.17}] [expr {$level - 0.17}] [expr {$bus($net) + 0.17}] [expr {$level + 0.17}]
     via3_at $bus($net) $level
+    dict lappend bus_reach $net $level
 }
 
 # COUPLING WIRES
@@ -927,6 +986,8 @@ foreach i {0 1 2} {
     }
     set t_span($i) [list $low [expr {$low + $t_length}]]
 }
+set shield_low [tcl::mathfunc::min {*}[concat $t_span(0) $t_span(1) $t_span(2)]]
+set shield_high [tcl::mathfunc::max {*}[concat $t_span(0) $t_span(1) $t_span(2)]]
 
 foreach j {0 1 2 3 4} {
     set position [position_of $j]
@@ -936,6 +997,12 @@ foreach j {0 1 2 3 4} {
         set strap($i,$j) $column
         lassign $t_span($i) low high
         draw m3 [expr {$column - 0.15}] $low [expr {$column + 0.15}] $high
+    }
+    foreach column $shields {
+        set column [gx $column]
+        draw m3 [expr {$column - 0.15}] $shield_low [expr {$column + 0.15}] $shield_high
+        via1_at $column $stage_h
+        via2_at $column $stage_h
     }
 
     place_stage 0 $position
@@ -1024,9 +1091,17 @@ foreach {x0 y0 x1 y1} [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + 0.6}] \
     }
 }
 set tap_y [expr {$ring_y0 + 0.3}]
-draw m3 [expr {$bus(vss) - $strap_w / 2}] $tap_y [expr {$bus(vss) + $strap_w / 2}] $bottom
 via1_at $bus(vss) $tap_y
 via2_at $bus(vss) $tap_y
+dict lappend bus_reach vss $tap_y
+
+foreach net $bus_nets {
+    set reach [dict get $bus_reach $net]
+    set low [expr {[tcl::mathfunc::min {*}$reach] - 0.2}]
+    set high [expr {max([tcl::mathfunc::max {*}$reach] + 0.2, $low + 1.0)}]
+    set bus_top($net) [expr {$high - 0.2}]
+    draw m3 [expr {$bus($net) - $strap_w / 2}] $low [expr {$bus($net) + $strap_w / 2}] $high
+}
 
 # PORTS
 # In the order of the cro subcircuit; phases on their coupling wires, the rest on the bus.
@@ -1036,7 +1111,7 @@ foreach i {0 1 2} {
     }
 }
 foreach net {vbp vbn clk_p clk_n en hold vdda vss} {
-    label_at $net m3 $bus($net) [expr {$top - 0.4}]
+    label_at $net m3 $bus($net) $bus_top($net)
 }
 save cro_core
 
