@@ -397,10 +397,11 @@ proc pack_columns {columns} {
 
 # RING STAGE
 # One stage of one ring, drawn in local coordinates with y up from its vss rail: nfets hang from
-# y(nt), pfets stand on y(pb), and the gate channel between them holds vbn, main track A, the coupling
-# input, main track B and vbp. Above the short pfets run the injector and hold lines, below the short
-# nfets the injector's footer line. Every node carries a hold drain and an injector drain pair, tied off
-# where the node has none, so every node sees the same drawn load.
+# y(nt), pfets stand on y(pb), and the gate channel between them holds vbn on the nfet contacts, the
+# coupling input and vbp on the pfet contacts. The main wires run above on metal4 at y(A) and y(B).
+# Above the short pfets run the injector and hold lines, below the short nfets the injector's footer
+# line. Every node carries a hold drain and an injector drain pair, tied off where the node has none,
+# so every node sees the same drawn load.
 
 proc half_width {key} {
     global size
@@ -426,7 +427,7 @@ set stage_w [expr {$x(hold) + [half_width load.HOLD] + 0.3}]
 
 # Coupling wires over the coupling inverter, clear of the main wires' via stacks at the input and at
 # x(out) on the node's nfet bar, with a vss shield between each two. Unshielded, neighbouring wires
-# coupled the rings by about 1.2 fF a pair and the extracted core locked out of k=1 order.
+# coupled the rings by about 1.2 fF a pair and the extracted core's intervals came out less even.
 set x(t2) [expr {$x(main) + 0.815}]
 set x(t0) [expr {$x(t2) + 2 * $bundle_p}]
 set x(t1) [expr {$x(t2) + 4 * $bundle_p}]
