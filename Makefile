@@ -102,7 +102,7 @@ sim: netlist rtl
 	@case " $(VIEWS) " in *" $(VIEW) "*) ;; *) echo "unknown VIEW '$(VIEW)'; valid: $(VIEWS)" >&2; exit 2;; esac
 	@case "$(VIEW)" in \
 	  sch) ;; \
-	  rcx) echo "VIEW=rcx: no block is drawn yet, so there is no extracted view to simulate" >&2; exit 2;; \
+	  rcx) echo "VIEW=rcx: the core is drawn (make layout, make pex), but the whole circuit does not run on it yet, because the extracted ring does not lock at its trim code" >&2; exit 2;; \
 	  model) echo "VIEW=model: the real-number model is not built yet" >&2; exit 2;; \
 	esac
 	signoff sim $(CONFIG) $(TB) --corner $(CORNER)
@@ -114,8 +114,9 @@ trim: netlist
 tcltest:
 	tclsh tests/all.tcl
 
-test: netlist rtl tcltest rtl-test
+test: netlist rtl tcltest rtl-test build/layout/cro.gds build/netlist/cro_drawn.spice
 	signoff run $(CONFIG)
+	signoff run signoff/cro.toml
 
 clean:
 	rm -rf build

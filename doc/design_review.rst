@@ -129,8 +129,9 @@ built yet name the step that builds it, and stand in ``signoff/pending``.
      - Fixed: a second sample of each detector edge half a slot later (half_delay, starved
        from the ring lines, and banks A' and B'), with the difference halved, keeps 8 mV steps
        at any alignment.
-     - As row 5; the transfer at two alignments of the ramps (inj_delay 0 and a quarter
-       period) in the corner step.
+     - As row 5; row ``transfer_alignment`` (``transfer`` at tt with the injection clock a
+       quarter period late) beside ``transfer_typical``; row ``half_delay_mismatch``
+       (``half_delay``).
    * - S2
      - Slots of 25, 75, 25 ps put det_a and det_b only 125 ps apart at s = +4. An order flop
        that needs 140 ps reads the overflow wrong and gives -15 for +3.
@@ -146,7 +147,8 @@ built yet name the step that builds it, and stand in ``signoff/pending``.
      - Every ring carries an injector (V(0,0), V(1,3) and V(2,2)), fed from the taps of a
        starved chain that sets each injector's phase against the clock; the three injected
        cells run at 0.9 of the plain cell's current, since the running injector speeds its
-       cell by about a tenth.
+       cell by about a tenth. The chain's stages are set by their header and footer, not by
+       their switches, so the taps stay one slot apart at ss and ff (see the design failures).
      - Rows ``ring_interval_min``, ``ring_interval_max`` and ``ring_order`` (``core``),
        ``interval_slope`` (``slope``, at -0.5% and +0.5% detune), ``relock_time`` and
        ``relock_order`` (``relock``); the interval rows of ``wake``.
@@ -173,9 +175,10 @@ built yet name the step that builds it, and stand in ``signoff/pending``.
        ring spanned 1.65:1 over the corners at a fixed code.
      - serious
      - Both trims span the corners with 5% to spare at each end, in steps of 0.8% or less
-       for the ring; no tabulated code is within 2 of either end.
-     - ``make trim`` (the trim table names its codes at every corner); row ``trim_accuracy``
-       at every corner.
+       for the ring and 2.5% or less for the gain; no tabulated code is within 2 of either end.
+     - ``make trim`` (the trim table names its codes at every corner); rows ``trim_accuracy``
+       (``trim``), ``gain_trim_spare_high``, ``gain_trim_spare_low``, ``gain_trim_code``,
+       ``gain_trim_step`` and ``gain_trim_monotonic`` (``trim_gain``) at every corner.
    * - R5
      - Bins depended on where the zero-input trip fell in its slot: 0.04 to 16 mV.
      - serious

@@ -118,7 +118,7 @@ The trim codes for each corner are in `spice/trim_table.spice`, written by `make
 The project needs these tools, all present on the team's machines:
 
 - `signoff`, the project's sign-off command. It runs the benches at the typical, slow and fast corners, holds every figure to the specification and prints a verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
-- ngspice 45 (with d_cosim), xschem, Icarus Verilog, Yosys and OpenSTA, and the sky130A PDK under `$PDK_ROOT`.
+- ngspice 45 (with d_cosim), xschem, Icarus Verilog, Yosys, OpenSTA, Magic, netgen, and Python with the klayout module in `$PYTHON_EXE`, and the sky130A PDK under `$PDK_ROOT`.
 - tclsh with tcllib.
 
 | command | what it does |
@@ -127,9 +127,11 @@ The project needs these tools, all present on the team's machines:
 | `make rtl` | synthesises the logic onto kit cells and builds it for d_cosim, with its RTL testbench |
 | `make sim TB=wake CORNER=ss` | runs one bench at one corner and prints its figures |
 | `make trim` | searches the trim codes at every corner and rewrites `spice/trim_table.spice` |
-| `make test` | the Tcl tests, the RTL testbench and `signoff run` on `signoff/mautik.toml` |
+| `make layout CELL=cro` | draws the Cyc-CRO core with `layout/cro.tcl` in Magic into `build/layout/cro.gds` and renders `doc/cro_layout.png` |
+| `make pex CELL=cro` | extracts the core's capacitance into `build/extracted/cro.spice` and plots each ring node's wiring in `doc/cro_node_caps.png` |
+| `make test` | the Tcl tests, the RTL testbench, and `signoff run` on `signoff/mautik.toml` and on `signoff/cro.toml` (the drawn core) |
 
-`make sim` takes TB from the benches that `signoff/mautik.toml` names (`make help` lists them: wake, transfer, power, bias, mode, lockrange, core, slope, relock, trim, lockcentre, offset, trim_gain, vtc_sat, logic_boundary, sampler and half_delay), CORNER from tt, ss and ff, and VIEW from sch (the default), rcx and model. Nothing is drawn yet and the model is not built, so VIEW=rcx and VIEW=model stop with a message. `make sim TB=wake` enables the converter and prints k1_order, lock_ns, first_code_ns, the interval figures and bias_settle_ns at each injection phase and for the bench's mismatch samples. `make sim` ends with the status of `signoff sim`, which is non-zero while a row that the bench feeds is missed at that corner (for `wake` at tt, the mismatch rows).
+`make sim` takes TB from the benches that `signoff/mautik.toml` names (`make help` lists them: wake, transfer, power, bias, mode, lockrange, core, slope, relock, trim, lockcentre, offset, trim_gain, vtc_sat, logic_boundary, sampler and half_delay), CORNER from tt, ss and ff, and VIEW from sch (the default), rcx and model. The whole circuit does not run on the drawn core yet and the model is not built, so VIEW=rcx and VIEW=model stop with a message. `make sim TB=wake` enables the converter and prints k1_order, lock_ns, first_code_ns, the interval figures and bias_settle_ns at each injection phase and for the bench's mismatch samples. `make sim` ends with the status of `signoff sim`, which is non-zero while a row that the bench feeds is missed at that corner (for `wake` at tt, the mismatch rows).
 
 ## Files
 
@@ -141,11 +143,14 @@ The project needs these tools, all present on the team's machines:
 | `benches/` | ngspice testbenches, one question each |
 | `scripts/` | measurement, trim and deck scripts in Tcl, and the README's results table |
 | `tests/` | tcltest cases, the logic testbench, and test inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table, design failures and the simulation step study |
+| `layout/` | the Magic Tcl script that draws the core, and the scripts that render it and plot its node capacitance |
+| `signoff/` | the configurations (the converter, and the drawn core), the locked limits and the pending list |
+| `doc/` | design review table, design failures, the simulation step study, and the layout and node capacitance plots |
 
 ## Status
 
-This is the first cut, with the repairs that its review asked for in the ring, the bias and the sampler. At tt the converter wakes in the k=1 order at all four injection phases, locks within 33 ns, gives its first valid code at 72.2 ns, holds its phase intervals within 37 to 66 ps and converts within the transfer rows, with no margin left on transfer_typical (see `doc/failures.md`). At ss and ff the ring locks but unevenly, and with mismatch unevenly at every corner, so the interval rows, the k=1 order across mismatch, the sampler's intervals and the half delay across mismatch are still missed. The lock range is centred 1.95% below the free-running point at tt. With the shorter VTC legs the gain trim sits at code 31 at ss and 1 at ff, at the ends of its range. The drawn core, the model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure.
+The ring now locks evenly at every corner without mismatch. Its injection taps are set by their starving devices, so they stay one slot apart as the corner moves, and the whole-circuit wake holds the intervals within 30.8 to 67.0 ps at ss, 37.3 to 61.3 ps at tt and 41.9 to 61.0 ps at ff at all four injection phases. The transfer meets its rows at tt at both alignments of the ramps to the slot grid, with no margin left on transfer_typical, and the gain trim sits at 26, 13 and 4 at ss, tt and ff with at least 7% to spare at each end. half_delay holds 20.3 to 30.8 ps across mismatch.
+
+Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed. The lock range is centred 1.37% below the free-running point at tt. The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS, but its ring nodes carry 11.6 to 12.3 fF of wiring against the 4 fF the ring was trimmed for, and the extracted ring does not lock at its trim code, so the whole-circuit benches still run the schematic core. The model, the logic's flow, the planted faults, the crossings and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
 CI on this 8-core machine: the clean-clone run of `.ci/run` at commit e6bdd35 took 2347 s of wall time (39 minutes, which `.ci/run` prints) and 17,272 s of CPU, with an empty HOME. The longest single run was the third part of the transfer at tt (part2, frames 11 to 15), at 1340 s of transient CPU, and the four parts of the transfer at tt took 5047 s together. Alone on a quieter machine the same four parts took 2011 s (33.5 CPU minutes, run p_transfer at commit 952a366), under the plan's 45; signoff's parallel benches share the 8 cores, which raises every run's CPU time.
