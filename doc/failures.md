@@ -262,3 +262,21 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: `half_delay` with 5 samples gave 6.69 ps at ss sample 5, and 5 of 30 values outside 17 to 33 ps.
 - Cause: 0.5 and 1 um switches on slow starved edges, each stage timed by a single starving device.
 - Fix: wider switches and loads, with each starved stage timed by three separate units of the ring's main header and footer so their mismatch averages. The row then gave 20.3 to 30.8 ps at every corner.
+
+## Drawn core with 30 fF on every ring node
+
+- Seen: `make pex CELL=cro` on the first drawing gave 28.8 to 30.8 fF of wiring on each ring node, and with it the extracted ring ran at a 3.1 ns period against 1.5 ns and never locked (`core` at tt on a trial configuration that used the drawn core).
+- Cause: wide track channels made each macro about 20 um tall, so each coupling wire was 63 um of metal3, and the metal4 main wires were padded to the longest of about 25 um.
+- Fix: each macro is now a column of the three stage-j cells with the coupling wires straight up it and the main wires on metal4, with vss shields between neighbouring coupling wires (they carried 1.2 fF to each other). The nodes extract at 11.6 to 12.3 fF.
+
+## Extracted ring does not lock at its trim code
+
+- Seen: `signoff sim signoff/cro.toml core --corner tt --samples 0` on the compact drawing gave k1_order 0 and intervals of 4.7 to 150.5 ps, with the ring at about a 1.74 ns period at the tabulated code. Scratch runs of the schematic with the wire estimate raised from 4 to 6, 8 and 11 fF lost the lock too, and the 11 fF case locked again only at code 58 with intervals of 12 to 81 ps.
+- Cause: the ring was sized and trimmed for 4 fF of wire a node. About 10 fF is the floor for these device sizes: each node needs about 15 um of coupling wire, 12 um of main wire and the local metal of its devices. The delay-line taps also carry 13 to 31 fF of wiring where the schematic has gate load only.
+- Open: the ring cells need resizing for the drawn load (more fingers on the main devices, or smaller ones), and the injection cell a more compact drawing, before the whole circuit can run on the extracted core.
+
+## Layout rule faults in the first drawings
+
+- Seen: Magic and KLayout DRC errors (up to 2819 at once) and LVS shorts between a coupling input and a stage input.
+- Cause: device variants created with `load` in the middle of the drawing moved Magic's edit cell off the core; via pads and stubs left notches and gaps under the metal spacing rules; a coupling track padded into an input's via stack; diffusion more than 15 um from a tap.
+- Fix: all device variants are made before the core, stubs and tracks were widened and respaced, the track is padded away from the stack, and tap columns were added. The script stops on any Magic DRC error.
