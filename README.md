@@ -26,29 +26,31 @@ A PMOS voltage-to-time converter turns the input into the time between two detec
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit e6bdd35, on the schematic, since no block is drawn yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 48, 34 and 46 and trim_gain 31, 16 and 1 at ss, tt and ff. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`.
+Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit 86e9fa0, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 33 and 44 and trim_gain 26, 13 and 4 at ss, tt and ff. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`.
+
+That run ended SIGNOFF FAIL, because half_delay_mismatch missed by 0.04 ps at ss sample 3 and was not yet listed in `signoff/pending`. Commit 9d92fa9 lists it and changes nothing else that the run judges.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
 | k1_order | at least 1 | 1 | 1 | 1 | met |
 | k1_order_mismatch | at least 1 | 0 to 1 | 0 to 1 | 0 to 1 | missed |
-| lock_time | at most 60 ns | 28.71 to 32.47 | 30 to 39.75 | 28.25 to 31.99 | met |
-| lock_time_mismatch | at most 60 ns | 29.82 to 43.46 | 28.64 to 31.52 | 28.23 to 31.33 | met |
+| lock_time | at most 60 ns | 31.01 to 36.63 | 28.52 to 38.28 | 36.93 to 38.06 | met |
+| lock_time_mismatch | at most 60 ns | 29.86 to 75.97 | 26.99 to 51.21 | 37.28 to 75.97 | missed |
 | wake_time | at most 100 ns | 72.24 | 72.24 | 72.24 | met |
 | wake_time_stretch | at most 50 ns | 72.24 | 72.24 | 72.24 | stretch, missed |
-| interval_min | at least 25 ps | 37.47 to 37.48 | 11.2 to 11.21 | 26.11 | missed |
-| interval_max | at most 75 ps | 65.54 to 65.55 | 79.58 to 79.59 | 86.36 | missed |
-| interval_min_mismatch | at least 25 ps | 0.7373 to 21.46 | 0.7472 to 17.6 | 9.542 to 21.92 | missed |
-| interval_max_mismatch | at most 75 ps | 75.68 to 103.6 | 81.09 to 113.5 | 74.77 to 131.8 | missed |
+| interval_min | at least 25 ps | 37.33 to 37.36 | 30.8 to 30.86 | 41.86 to 41.87 | met |
+| interval_max | at most 75 ps | 61.28 to 61.3 | 66.93 to 66.97 | 61 to 61.01 | met |
+| interval_min_mismatch | at least 25 ps | 10.16 to 25.58 | 0.1044 to 15.72 | 8.073 to 33.85 | missed |
+| interval_max_mismatch | at most 75 ps | 76.81 to 96.13 | 86.07 to 110.4 | 71.88 to 99.27 | missed |
 | transfer_typical | at most 1 LSB | 1 |  |  | met |
-| lsb_size | 7.6 to 8.4 mV | 7.771 | 7.722 | 7.846 | met |
+| lsb_size | 7.6 to 8.4 mV | 7.91 | 7.961 | 7.71 | met |
 | monotonic | at least 1 | 1 | 1 | 1 | met |
-| linearity | at most 1 LSB | 0.6029 | 0.7843 | 0.7059 | met |
+| linearity | at most 1 LSB | 0.6961 | 0.6103 | 0.6274 | met |
 | offset | -12 to 12 mV | -5.713 to 8.35 |  |  | met |
-| trim_accuracy | -0.5 to 0.5 % | -0.0684 | 0.3979 | 0.0763 | met |
+| trim_accuracy | -0.5 to 0.5 % | -0.3534 | -0.1495 | -0.0838 | met |
 | lock_range_stretch | at least 1 | 1 | 1 | 1 | stretch, met |
-| active_power | at most 4.5 mW | 3.911 |  |  | met |
-| powerdown_current | at most 2 uA | 0.259 |  |  | met |
+| active_power | at most 4.5 mW | 4.049 |  |  | met |
+| powerdown_current | at most 2 uA | 0.2633 |  |  | met |
 | model_agreement | at most 1 codes |  |  |  | not measured |
 | model_inl | at most 1 LSB |  |  |  | stretch, not measured |
 | model_dnl | at most 0.9 LSB |  |  |  | stretch, not measured |
@@ -57,36 +59,38 @@ Every figure below comes from one `signoff run signoff/mautik.toml` (configurati
 | flow_violations | at most 0 |  |  |  | not measured |
 | flow_setup_slack | at least 0 ns |  |  |  | not measured |
 | flow_hold_slack | at least 0 ns |  |  |  | not measured |
-| bias_settling | at most 10 ns | 7.625 | 9.125 | 6.125 | met |
+| bias_settling | at most 10 ns | 7.625 | 7.625 | 7.625 | met |
+| transfer_alignment | at most 1 LSB | 1 |  |  | met |
 | overload_positive | at least 15 codes | 15 | 15 | 15 | met |
 | overload_negative | at most -15 codes | -15 | -15 | -15 | met |
 | second_wake_order | at least 1 | 1 |  |  | met |
 | second_wake_time | at most 100 ns | 72.24 |  |  | met |
-| bias_start | at most 10 ns | 6.753 | 8.253 | 6.752 | met |
-| vtc_bias_start | at most 50 ns | 18.75 | 18.75 | 11.25 | met |
-| bias_powerdown | at most 300 nA | 0.1854 | 0.1456 | 3.329 | met |
-| ring_interval_min | at least 25 ps | 35.49 | 9.072 | 24.1 | missed |
-| ring_interval_max | at most 75 ps | 67.5 | 81.55 | 88.14 | missed |
+| bias_start | at most 10 ns | 6.753 | 6.753 | 6.752 | met |
+| vtc_bias_start | at most 50 ns | 26.25 | 17.25 | 8.252 | met |
+| bias_powerdown | at most 300 nA | 0.2088 | 0.1657 | 3.315 | met |
+| ring_interval_min | at least 25 ps | 35.22 | 28.67 | 39.79 | met |
+| ring_interval_max | at most 75 ps | 63.44 | 68.73 | 61.88 | met |
 | ring_order | at least 1 | 1 | 1 | 1 | met |
-| interval_slope | at most 10 ps per % | 8.112 | 7.612 | 8.39 | met |
-| relock_time | at most 30 ns | 4.325 to 8.08 | 4.111 to 12.36 | 4.236 to 7.989 | met |
+| interval_slope | at most 10 ps per % | 7.626 | 7.521 | 7.453 | met |
+| relock_time | at most 30 ns | 2.498 to 9.245 | 4.127 to 13.88 | 2.432 to 8.055 | met |
 | relock_order | at least 1 | 1 | 1 | 1 | met |
-| lock_range_centre | -1 to 1 % | -1.953 | -0.781 | -1.758 | missed |
-| full_steering_min | at least 16 LSB | 22.48 | 21.9 | 23.41 | met |
-| full_steering_max | at most 25 LSB | 22.53 | 22.3 | 23.87 | met |
-| vtc_saturation | at least 0 mV | 197.8 | 181.3 | 134.1 | met |
+| lock_range_centre | -1 to 1 % | -1.172 | -0.586 | -1.562 | missed |
+| gain_trim_spare_high | at least 5 % | 30.4 | 61.1 | 9.39 | met |
+| gain_trim_spare_low | at least 5 % | 42.1 | 7.14 | 71.4 | met |
+| gain_trim_code | 3 to 28 | 13 | 26 | 4 | met |
+| gain_trim_step | at most 2.5 % | 2.29 | 2.18 | 2.33 | met |
+| gain_trim_monotonic | at least 1 | 1 | 1 | 1 | met |
+| full_steering_min | at least 16 LSB | 22.6 | 21.27 | 23.39 | met |
+| full_steering_max | at most 25 LSB | 22.66 | 21.7 | 23.85 | met |
+| vtc_saturation | at least 0 mV | 199.1 | 175.6 | 134.2 | met |
 | logic_boundary | at most 0 | 0 | 0 | 0 | met |
-| sampler_asymmetry | at most 10 ps | 2.25 | 3.61 | 1.36 | met |
-| sampler_skew | at most 5 ps | 0.57 | 0.64 | 0.56 | met |
-| sampler_interval_min | at least 25 ps | 39.11 | 13.79 | 27.51 | missed |
-| sampler_interval_max | at most 75 ps | 63.89 | 76.62 | 86.09 | missed |
-| order_threshold | at most 75 ps | 32.15 | 55.32 | 21.54 | met |
-| half_delay | 17 to 33 ps | 26.56 to 26.75 | 22.37 to 22.64 | 25.16 to 25.32 | met |
-| half_delay_mismatch | 17 to 33 ps | 19.5 to 32.35 | 6.69 to 33.81 | 21.57 to 28.53 | missed |
-
-The rows not measured have no bench yet (the model, the logic bench and the flow), and they stand in `signoff/pending` with every row missed above. The stretch rows gate nothing.
-
-The logic runs in d_cosim as its netlist on kit cells, which draws nothing in ngspice, so the power rows add the logic's share from the kit's tt Liberty with the activity of the same run (OpenSTA, from the run's own VCD, every pin annotated): 0.536 mW of the 3.911 mW active, and 0.0135 uA of the 0.259 uA in power-down. Figures of the mode and trim_gain benches are not held to a row and were not part of this run.
+| sampler_asymmetry | at most 10 ps | 2.2 | 3.57 | 0.85 | met |
+| sampler_skew | at most 5 ps | 0.6 | 0.65 | 0.54 | met |
+| sampler_interval_min | at least 25 ps | 39.28 | 33.73 | 42.59 | met |
+| sampler_interval_max | at most 75 ps | 59.02 | 64.07 | 62.51 | met |
+| order_threshold | at most 75 ps | 32.2 | 54.7 | 21.56 | met |
+| half_delay | 17 to 33 ps | 27.88 to 28.07 | 24.74 to 25 | 27.3 to 27.47 | met |
+| half_delay_mismatch | 17 to 33 ps | 24.09 to 32.04 | 16.96 to 30.4 | 25.12 to 30.83 | missed |
 
 ## Pins
 
@@ -153,4 +157,4 @@ The ring now locks evenly at every corner without mismatch. Its injection taps a
 
 Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed. The lock range is centred 1.37% below the free-running point at tt. The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS, but its ring nodes carry 11.6 to 12.3 fF of wiring against the 4 fF the ring was trimmed for, and the extracted ring does not lock at its trim code, so the whole-circuit benches still run the schematic core. The model, the logic's flow, the planted faults, the crossings and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
-CI on this 8-core machine: the clean-clone run of `.ci/run` at commit e6bdd35 took 2347 s of wall time (39 minutes, which `.ci/run` prints) and 17,272 s of CPU, with an empty HOME. The longest single run was the third part of the transfer at tt (part2, frames 11 to 15), at 1340 s of transient CPU, and the four parts of the transfer at tt took 5047 s together. Alone on a quieter machine the same four parts took 2011 s (33.5 CPU minutes, run p_transfer at commit 952a366), under the plan's 45; signoff's parallel benches share the 8 cores, which raises every run's CPU time.
+CI on this 8-core machine: the clean-clone run of `.ci/run` at commit 86e9fa0, with an empty HOME, took 2726 s of wall time (45 minutes, which `.ci/run` prints) for the netlists, the logic, the tests and the mautik configuration, and stopped there on the unlisted half_delay_mismatch miss. The drawn core's configuration comes after it in `make test`; alone (`signoff run signoff/cro.toml` at commit 63daa22) it took about 4 minutes, 225 s of that in its 15 core runs.
