@@ -937,26 +937,28 @@ foreach i {0 1 2} {
 # clear of the band tracks on metal2.
 put_cell inj_cell 0 0
 set edge [expr {$inj_width + 0.5}]
-foreach {net channel} $inj_leaving {
-    set level [dict get $inj_frame $channel.$net]
-    draw m2 [expr {$inj_width - 0.1}] [expr {$level - $track_w / 2}] [expr {$edge + 0.2}] [expr {$level + $track_w / 2}]
-    via2_at $edge $level
+
+# From metal2 at the cell's edge up to metal4 and across to the net's bus track.
+proc climb_to_bus {net level} {
+    global edge bus bus_reach
     via3_at $edge $level
     draw m3 [expr {$edge - 0.33}] [expr {$level - 0.19}] [expr {$edge + 0.33}] [expr {$level + 0.19}]
     draw m4 [expr {$edge - 0.17}] [expr {$level - 0.17}] [expr {$bus($net) + 0.17}] [expr {$level + 0.17}]
     via3_at $bus($net) $level
     dict lappend bus_reach $net $level
 }
+foreach {net channel} $inj_leaving {
+    set level [dict get $inj_frame $channel.$net]
+    draw m2 [expr {$inj_width - 0.1}] [expr {$level - $track_w / 2}] [expr {$edge + 0.2}] [expr {$level + $track_w / 2}]
+    via2_at $edge $level
+    climb_to_bus $net $level
+}
 foreach {rail net} {vss_rail vss vdda_rail vdda} {
     set level [dict get $inj_frame $rail]
     draw m1 [expr {$inj_width - 0.1}] [expr {$level - $rail_h / 2}] [expr {$edge + 0.3}] [expr {$level + $rail_h / 2}]
     via1_at $edge $level
     via2_at $edge $level
-    via3_at $edge $level
-    draw m3 [expr {$edge - 0.33}] [expr {$level - 0.19}] [expr {$edge + 0.33}] [expr {$level + 0.19}]
-    draw m4 [expr {$edge - 0.17}] [expr {$level - 0.17}] [expr {$bus($net) + 0.17}] [expr {$level + 0.17}]
-    via3_at $bus($net) $level
-    dict lappend bus_reach $net $level
+    climb_to_bus $net $level
 }
 
 # COUPLING WIRES
