@@ -4,11 +4,11 @@ cd $root
 set corners {ss -1 tt 0 ff 1}
 
 # SEARCHES
-# Both searches at every corner in one signoff run, two at a time on the shared machine, without mismatch.
+# Both searches at every corner in one signoff run, all six at once, without mismatch.
 # signoff exits non-zero when the tabulated codes miss a row, which is why the table is remade,
 # so only a search that printed no code stops it.
 catch {exec signoff sim signoff/mautik.toml trim trim_gain --corner ss,tt,ff --samples 0 \
-    -j 2 --out build/signoff/trim_table 2>@1} output
+    -j 6 --out build/signoff/trim_table 2>@1} output
 puts $output
 
 proc best {output bench corner name} {
