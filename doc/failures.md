@@ -280,3 +280,21 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: Magic and KLayout DRC errors (up to 2819 at once) and LVS shorts between a coupling input and a stage input.
 - Cause: device variants created with `load` in the middle of the drawing moved Magic's edit cell off the core; via pads and stubs left notches and gaps under the metal spacing rules; a coupling track padded into an input's via stack; diffusion more than 15 um from a tap.
 - Fix: all device variants are made before the core, stubs and tracks were widened and respaced, the track is padded away from the stack, and tap columns were added. The script stops on any Magic DRC error.
+
+## Gain trim codes at both ends of the range
+
+- Seen: `make trim` gave trim_gain 31, 16 and 1 at ss, tt and ff; a sweep of all 32 codes gave 6.41 ps/mV at code 31 at ss and 6.46 ps/mV at code 0 at ff, both short of 6.25.
+- Cause: the L=2.35 VTC legs sit at about 0.23 V of drain voltage at ss and 0.74 V at ff, so their current ran 11% low at ss and 6% high at ff. The gain at code 16 spread 1.85:1 from ss to ff against a trim range of 1.84 to 1.91.
+- Fix: a VTC line diode of 8 narrow, short units (W=0.42, L=0.64) plus 2 switched by bit 4, against the VTC's W=2, L=1 tail, which cut the spread to 1.49. `trim_gain` (ss, tt, ff) then gave codes 26, 13 and 4 with 7.1% and 9.4% to spare at the ends.
+
+## Gain steps of 2.8% with the short diode
+
+- Seen: with the 49-leg base and the short diode, `trim_gain` gave a largest step of 2.83% at ff, 2.92% with the diode at L=0.55, against 2.5%.
+- Cause: the short diode makes the gain follow the current more steeply, so each fine step grows. With one diode switch unit for every diode unit the centre also moved about 4%, leaving 3.8% to spare at ss.
+- Fix: a 59-leg base, 6 diode switch units, and the two bit 4 units at L=0.6 so that the step from code 15 to 16 is a fine step (at L=0.56 it was 4.3 to 4.7%). The largest step is now 2.33%.
+
+## VTC line over-balanced at ss
+
+- Seen: `bias` at ss with 15 charge balance units gave vtc_settle_ns = 86.25, with vbp_vtc still 2.8 mV off at the first ramp; 12 and 13 units gave -3.1 and -1.1 mV.
+- Cause: at ss the legs sit at about 0.17 V of drain voltage and give back less gate charge at en, so each unit moves the line by about 2 mV there.
+- Fix: 14 units, leaving vbp_vtc within 1 mV of final at the first ramp at tt, ss and ff.
