@@ -16,12 +16,12 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl sim trim test tcltest signoff clean help layout pex
+.PHONY: all netlist rtl sim trim crossings test tcltest signoff clean help layout pex
 
 all: netlist rtl
 
 help:
-	@echo "make netlist | rtl | sim TB=<bench> CORNER=<corner> VIEW=<view> | trim | test"
+	@echo "make netlist | rtl | sim TB=<bench> CORNER=<corner> VIEW=<view> | trim | crossings | test"
 	@echo "benches: $(BENCHES)"
 	@echo "corners: $(CORNERS)    views: $(VIEWS)"
 
@@ -109,6 +109,17 @@ sim: netlist rtl
 
 trim: netlist
 	tclsh scripts/trim_table.tcl
+
+# CROSSINGS
+# Each block's shortest bench at the crossed corners, run once outside CI. A bench that misses a row does not
+# stop the others, but the target fails at the end.
+CROSSED_CORNERS := ss_cold_low,ff_hot_low,tt_cold_high,ss_passive_low,ff_passive_high
+CROSSED_BENCHES := bias core vtc_sat half_delay logic_boundary
+crossings: netlist rtl
+	@status=0; for bench in $(CROSSED_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 -j 5 \
+	    --out build/signoff/crossings_$$bench || status=1; \
+	done; exit $$status
 
 # TESTS
 tcltest:

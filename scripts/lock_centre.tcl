@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts ring_measure.tcl]
+source [file join $root scripts trim_code.tcl]
 
 # SETTINGS
 # Each side of the lock range is bracketed 25% wide from the free-running frequency and halved
@@ -23,6 +24,7 @@ set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set run_dir [need SIGNOFF_DIR]
 set process_index [need SIGNOFF_PROCESS_INDEX]
+set vdd [need SIGNOFF_VDD]
 foreach file [list $header $netlist] {
     if {![file readable $file]} {
         puts stderr "lock_centre: cannot read $file"
@@ -35,7 +37,7 @@ if {[catch {
     set in [open [file join $root spice trim_table.spice]]
     set table [read $in]
     close $in
-    set code [ring::table_value $table trim_ring_code $process_index]
+    set code [trim_code::lookup $table trim_ring_code $process_index $vdd]
 } message]} {
     puts stderr "lock_centre: $message"
     exit 2

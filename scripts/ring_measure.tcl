@@ -21,23 +21,6 @@ proc ring::figure {text name} {
     return $value
 }
 
-# TRIM TABLE
-# A table line reads {process_index < -0.5 ? SS : process_index > 0.5 ? FF : TT}.
-proc ring::table_value {text param process_index} {
-    set pattern "^\\.param\\s+$param\\s*=\\s*\\{\\s*process_index\\s*<\\s*-0\\.5\\s*\\?\\s*(\\d+)\\s*:\\s*process_index\\s*>\\s*0\\.5\\s*\\?\\s*(\\d+)\\s*:\\s*(\\d+)\\s*\\}\\s*$"
-    foreach line [split $text \n] {
-        if {[regexp $pattern [string trim $line] -> slow fast typical]} {
-            if {$process_index < -0.5} {
-                return $slow
-            } elseif {$process_index > 0.5} {
-                return $fast
-            }
-            return $typical
-        }
-    }
-    error "trim table has no readable $param line"
-}
-
 # FREQUENCY ERROR
 proc ring::error_pct {freq_hz} {
     variable target_hz

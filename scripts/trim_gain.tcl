@@ -1,24 +1,12 @@
 # VTC gain against trim_gain, at the tabulated code and from a search at this corner.
 
+source [file join [file dirname [file normalize [info script]]] trim_code.tcl]
+
 namespace eval trim_gain {
     variable target 6.25        ;# ps/mV, 50 ps per 8 mV
     # The chord at +/-72 mV has the slope of the best-fit line over +/-96 mV, which the step size
     # is judged on, while the pair's compression and the ramps' expansion leave a little curvature.
     variable step 0.072         ;# V, input each side of zero
-}
-
-# TABLE LOOKUP
-# The table keys every code on process_index with nested ternaries: slow, fast, typical.
-proc trim_gain::table_code {text process_index} {
-    if {![regexp {\.param\s+trim_gain_code\s*=\s*\{process_index\s*<\s*-0\.5\s*\?\s*(\d+)\s*:\s*process_index\s*>\s*0\.5\s*\?\s*(\d+)\s*:\s*(\d+)\s*\}} $text -> slow fast typical]} {
-        error "no trim_gain_code line in the trim table"
-    }
-    if {![string is double -strict $process_index]} {
-        error "process_index '$process_index' is not a number"
-    }
-    if {$process_index < -0.5} { return $slow }
-    if {$process_index > 0.5} { return $fast }
-    return $typical
 }
 
 # FIGURE PARSING
@@ -166,7 +154,7 @@ proc trim_gain::main {} {
     global env
     set root [file dirname [file dirname [file normalize [info script]]]]
     set table [open [file join $root spice trim_table.spice]]
-    set code [table_code [read $table] $env(SIGNOFF_PROCESS_INDEX)]
+    set code [trim_code::lookup [read $table] trim_gain_code $env(SIGNOFF_PROCESS_INDEX) $env(SIGNOFF_VDD)]
     close $table
     set gains [sweep trim_gain::measure]
     puts "gain_ps_per_mv = [format %.4g [dict get $gains $code]]"

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts ring_measure.tcl]
+source [file join $root scripts trim_code.tcl]
 
 # SETTINGS
 # The ring runs from 1 ns and its frequency is averaged over the last 28 ns of each run, about
@@ -22,6 +23,7 @@ set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set run_dir [need SIGNOFF_DIR]
 set process_index [need SIGNOFF_PROCESS_INDEX]
+set vdd [need SIGNOFF_VDD]
 foreach file [list $header $netlist] {
     if {![file readable $file]} {
         puts stderr "trim_ring: cannot read $file"
@@ -83,7 +85,7 @@ if {[catch {
     set in [open $table_file]
     set table [read $in]
     close $in
-    set table_code [ring::table_value $table trim_ring_code $process_index]
+    set table_code [trim_code::lookup $table trim_ring_code $process_index $vdd]
 } message]} {
     puts stderr "trim_ring: $message"
     exit 2

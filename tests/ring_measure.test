@@ -29,19 +29,6 @@ test figure-garbled {a garbled number fails} -body {
     ring::figure "period_s = 1.5e-0x9" period_s
 } -returnCodes error -match glob -result {*not a number*}
 
-# TRIM TABLE
-test table-three {each process index takes its own column} -body {
-    list [ring::table_value $table trim_ring_code -1] [ring::table_value $table trim_ring_code 0] [ring::table_value $table trim_ring_code 1]
-} -result {41 30 17}
-
-test table-missing {a missing parameter fails} -body {
-    ring::table_value $table trim_gain_code 0
-} -returnCodes error -match glob -result {*no readable*}
-
-test table-garbled {a garbled line fails} -body {
-    ring::table_value ".param trim_ring_code = {process_index < -0.5 ? 41 : 17}" trim_ring_code 0
-} -returnCodes error -match glob -result {*no readable*}
-
 # FREQUENCY ERROR
 test error-sign {a fast ring reads positive and a slow one negative} -body {
     list [format %.3f [ring::error_pct 6.7e8]] [format %.3f [ring::error_pct 6.6e8]]

@@ -4,25 +4,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim_gain.tcl]
 
-# TABLE LOOKUP
-set table {.param trim_gain_code = {process_index < -0.5 ? 21 : process_index > 0.5 ? 9 : 16}}
-
-test table-slow {slow corner reads the first code} -body {
-    trim_gain::table_code $table -1
-} -result 21
-
-test table-fast {fast corner reads the second code} -body {
-    trim_gain::table_code $table 1
-} -result 9
-
-test table-typical {typical corner reads the last code} -body {
-    trim_gain::table_code $table 0
-} -result 16
-
-test table-missing {a table without the gain line fails} -body {
-    trim_gain::table_code {.param trim_ring_code = 32} 0
-} -returnCodes error -match glob -result {no trim_gain_code*}
-
 # FIGURES
 test figure-known {reads the last printed value} -body {
     trim_gain::figure "late_s = 1e-12\nnoise\nlate_s = -5.0e-11\n" late_s
