@@ -115,7 +115,7 @@ Each bank word decodes to a slot from 0 to 29. The sum of an edge's two slots (i
 
 The whole-circuit benches run the logic's netlist on kit cells in Icarus through ngspice's d_cosim, with explicit bridge delays. Kit buffers at transistor level drive hold and ramp_reset, and the phase buffers, detectors and half_delay cells carry the sampler's pin capacitance from Liberty plus a wire estimate. The sampler's flops sample ideally there, so their own timing is measured at transistor level by the sampler bench, with all four banks.
 
-The trim codes for each corner are in `spice/trim_table.spice`, written by `make trim` from the trim searches. The controller applies the code of its corner.
+The trim codes are in `spice/trim_table.spice`, written by `make trim` from the trim searches, and the controller applies the code of its corner. The table holds the three corners and two crossed points, ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, where the ring runs about 5% fast at the code of its process. A deck sees its process and supply but not its temperature, so the table is keyed on process_index and vdd, and within a process each supply has one temperature. The crossed points come from `signoff/crossings.toml`, which adds the crossed corners to the converter's configuration and is not run by CI.
 
 ## Using it
 
@@ -130,7 +130,8 @@ The project needs these tools, all present on the team's machines:
 | `make netlist` | netlists the xschem leaves into `build/netlist` |
 | `make rtl` | synthesises the logic onto kit cells and builds it for d_cosim, with its RTL testbench |
 | `make sim TB=wake CORNER=ss` | runs one bench at one corner and prints its figures |
-| `make trim` | searches the trim codes at every corner and rewrites `spice/trim_table.spice` |
+| `make trim` | searches the trim codes at the three corners and the two crossed points and rewrites `spice/trim_table.spice` |
+| `make crossings` | runs the blocks' shortest benches (bias, core, vtc_sat, half_delay, logic_boundary) at the crossed corners of `signoff/crossings.toml`, once, outside CI; `doc/crossings.md` has the results |
 | `make layout CELL=cro` | draws the Cyc-CRO core with `layout/cro.tcl` in Magic into `build/layout/cro.gds` and renders `doc/cro_layout.png` |
 | `make pex CELL=cro` | extracts the core's capacitance into `build/extracted/cro.spice` and plots each ring node's wiring in `doc/cro_node_caps.png` |
 | `make test` | the Tcl tests, the RTL testbench, and `signoff run` on `signoff/mautik.toml` and on `signoff/cro.toml` (the drawn core) |
