@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building mautik, with its cause and the fix. Figures name the bench, corner and view that showed them. All runs below are on the schematic.
+Each entry is a failure met while building mautik, with its cause and the fix. Figures name the bench, corner and view that showed them. Runs are on the schematic unless a note names the extracted core.
 
 ## Ring free-running 8% fast at the first trim table
 
@@ -298,3 +298,28 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: `bias` at ss with 15 charge balance units gave vtc_settle_ns = 86.25, with vbp_vtc still 2.8 mV off at the first ramp; 12 and 13 units gave -3.1 and -1.1 mV.
 - Cause: at ss the legs sit at about 0.17 V of drain voltage and give back less gate charge at en, so each unit moves the line by about 2 mV there.
 - Fix: 14 units, leaving vbp_vtc within 1 mV of final at the first ramp at tt, ss and ff.
+
+## Extracted ring 13% slow
+
+- Seen: the extracted core, with the ring's headers 1.17 times their schematic width, ran free 13.3% slow at the tt code 33 (scratch copy of the core deck on the extracted netlist).
+- Cause: about 12 fF of drawn wiring on every ring node, three times the estimate the ring was sized for.
+- Fix: ring headers and footers 1.31 times wider (the injected cells keep 0.9 of that, the injectors scale with them). The trim then gives 54, 37 and 41 at ss, tt and ff on the extracted core.
+
+## Injection taps 140 to 180 ps apart on the extracted core
+
+- Seen: `core` at tt on the extracted core, with the delay-chain taps measured at 140 to 180 ps apart against 50 ps, and in a later cut at 100 to 128 ps, where the intervals read 30 to 65 ps but k1_order was 0 because rings 1 and 2 had each slipped by about one slot.
+- Cause: each tap drove its injector gate line, about 30 fF of wire, with 5 fF to hold, 5 fF to the injector source line and 3 fF to the neighbouring tap. One tap also coupled 4.9 fF to its buffer's own inverted output, which adds Miller load.
+- Fix: two-inverter tap buffers drive the gate lines, so a tap sees only local load; the gate line was moved clear of the hold and source lines, and the chain's headers and switches were resized for 50 ps a stage on the drawn taps (49 to 52 ps at tt).
+
+## Shields kept on the coupling wires
+
+- Seen: a drawing without the vss shields between coupling wires extracted at 10.4 to 11.2 fF a node instead of 11.8 to 12.5 fF, but the coupling between ring nodes rose from 2.4 to 3.6 fF.
+- Cause: neighbouring coupling wires of different rings run side by side up the macro column.
+- Fix: none needed; the shields stay, because node-to-node coupling moves the phases and the extra ground capacitance only costs current.
+
+## Layout faults of the resized core
+
+- Seen: an LVS mismatch of six extra header devices in the dummy stages with three-finger headers; five nwell.2a errors with the chain switch at 9.5 um; colliding gate stubs for one order of the injection cell's middle channel.
+- Cause: the three-finger case was not found and the headers went back to two fingers; the 9.5 um switch matched the height of the header fingers, so their wells met at a notch; the run track must stay below the stop track.
+- Fix: two-finger headers, a 9.0 um switch, and the track order fixed in layout/cro.tcl.
+
