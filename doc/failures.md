@@ -342,3 +342,21 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Cause: the trim aims at the mean of the ring's frequency with the clock 30% above and below, and at ff that point is about three codes above the code at which the locked intervals are most even. At tt code 35 was a little better than 37, but at ss code 51 was worse than 54, so no fixed offset serves every corner.
 - Open: the trim's aim is to be checked against the lock range centre at each corner. An LVT pull-up switch for the chain was not possible, because the kit's pfet_01v8_lvt has no model below L=0.35.
 
+## Footer line that lost its tracking with long devices
+
+- Seen: DC checks of the bias block alone at ss and ff with the footer line diode at L=1.4, or its mirror at L=0.7, put the ring's footer current 15 to 21% off the schematic's.
+- Cause: the ring's headers and footers are at L=0.35, and a line device of another length follows the corners differently.
+- Fix: the footer line diode is three L=0.35 devices in series and its mirror two, which gives the area for matching at the footers' length (within 1.5 to 6.5% over the corners).
+
+## Ring lines slowed by a three-device footer mirror
+
+- Seen: `bias` gave a ring start of 8.25 ns at tt, ss and ff instead of 6.75 ns, and `wake` at tt gave bias_settle_ns 9.125 against at most 10, with the footer line mirror as three devices in series.
+- Cause: the stack's gate load on vbp_ring.
+- Fix: two devices in series (6.75 ns in `bias`, 7.625 ns in `wake` at tt), which gives back some of the matching: the free-running spread at tt over five samples is -3.2 to +1.6% instead of -2.4 to +0.3%.
+
+## Wake operating point that does not converge in a mismatch sample
+
+- Seen: `signoff sim signoff/mautik.toml wake --corner tt --samples 5` stopped in sample 3 with "Too many analog/event-driven solution alternations" after the bias block's matching change (samples 2 and 3 with a three-device footer mirror, 1 and 3 with two, 3 alone once the mirror's middle node was held in power-down).
+- Cause: not found. The same samples converged before the change.
+- Open: the sample stays in the mismatch rows of signoff/pending.
+
