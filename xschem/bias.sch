@@ -49,7 +49,7 @@ C {lab_pin.sym} -20 320 0 0 {name=l28 lab=iref}
 C {lab_pin.sym} 20 350 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 20 320 0 1 {name=l30 lab=vss}
 T {REFERENCE} 100 310 0 0 0.2 0.2 {}
-T {40 units of W=0.42 L=6: the gate voltage of 9 units at L=1, so the ring and VTC legs keep their currents, with 27 times the area against Vth mismatch} 100 330 0 0 0.2 0.2 {}
+T {40 units of W=0.42 L=6 set the gate voltage of 9 units at L=1, so the ring and VTC legs keep their currents, with 27 times the area against Vth mismatch} 100 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNRB L=1 W=0.42 nf=1 mult=96 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -244,7 +244,7 @@ C {lab_pin.sym} 1540 0 0 0 {name=l116 lab=vbp_ring}
 C {lab_pin.sym} 1580 30 0 1 {name=l117 lab=xnl1}
 C {lab_pin.sym} 1580 0 0 1 {name=l118 lab=vdda}
 T {FOOTER LINE} 1660 -10 0 0 0.2 0.2 {}
-T {three in series at the headers' L=0.35, so the footers track the headers, with 12 times the area of the single W=4.4 pair against Vth mismatch} 1660 10 0 0 0.2 0.2 {}
+T {three in series at the headers' L=0.35, so the footers track the headers, with 12 times the area of two W=4.4 units against Vth mismatch} 1660 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND0 L=0.35 W=2.5 nf=1 mult=7 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -254,7 +254,7 @@ C {lab_pin.sym} 1540 160 0 0 {name=l120 lab=vbn_ring}
 C {lab_pin.sym} 1580 190 0 1 {name=l121 lab=xnd1}
 C {lab_pin.sym} 1580 160 0 1 {name=l122 lab=vss}
 T {FOOTER LINE DIODE} 1660 160 0 0 0.2 0.2 {}
-T {three in series at the footers' L=0.35, for area against Vth mismatch; a single long device loses the footers' tracking by 15 to 20% at ss and ff. W sets the footer to header balance} 1660 180 0 0 0.2 0.2 {}
+T {three in series at the footers' L=0.35 for area against Vth mismatch. A single long device loses the footers' tracking by 15 to 20% at ss and ff. W sets the footer to header balance} 1660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MNNDS L=0.15 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
