@@ -235,7 +235,7 @@ C {lab_pin.sym} 1020 1120 0 0 {name=l112 lab=en}
 C {lab_pin.sym} 1060 1150 0 1 {name=l113 lab=vbp_ring}
 C {lab_pin.sym} 1060 1120 0 1 {name=l114 lab=vdda}
 T {parks the headers off} 1140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPNL0 L=0.35 W=4.25 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPNL0 L=0.35 W=4.2 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 1540 0 0 0 {name=l116 lab=vbp_ring}
 C {lab_pin.sym} 1580 30 0 1 {name=l117 lab=xnl1}
 C {lab_pin.sym} 1580 0 0 1 {name=l118 lab=vdda}
 T {FOOTER LINE} 1660 -10 0 0 0.2 0.2 {}
-T {three in series at the headers' L=0.35, so the footers track the headers, with 12 times the area of two W=4.4 units against Vth mismatch} 1660 10 0 0 0.2 0.2 {}
+T {two in series at the headers' L=0.35, so the footers track the headers, with 4.8 times the area of two W=4.4 units against Vth mismatch. Three in series had 12 times the area, but their gate load on vbp_ring slowed the ring lines' start by one injection period} 1660 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND0 L=0.35 W=2.5 nf=1 mult=7 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -427,19 +427,11 @@ C {lab_pin.sym} 2620 770 0 1 {name=l199 lab=xnd2}
 C {lab_pin.sym} 2580 800 0 0 {name=l200 lab=vbn_ring}
 C {lab_pin.sym} 2620 830 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 2620 800 0 1 {name=l202 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 960 0 0 {name=MPNL1 L=0.35 W=4.25 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 960 0 0 {name=MPNL1 L=0.35 W=4.2 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2620 930 0 1 {name=l203 lab=xnl1}
 C {lab_pin.sym} 2580 960 0 0 {name=l204 lab=vbp_ring}
-C {lab_pin.sym} 2620 990 0 1 {name=l205 lab=xnl2}
+C {lab_pin.sym} 2620 990 0 1 {name=l205 lab=vbn_ring}
 C {lab_pin.sym} 2620 960 0 1 {name=l206 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1120 0 0 {name=MPNL2 L=0.35 W=4.25 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 1090 0 1 {name=l207 lab=xnl2}
-C {lab_pin.sym} 2580 1120 0 0 {name=l208 lab=vbp_ring}
-C {lab_pin.sym} 2620 1150 0 1 {name=l209 lab=vbn_ring}
-C {lab_pin.sym} 2620 1120 0 1 {name=l210 lab=vdda}
