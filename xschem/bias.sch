@@ -435,3 +435,12 @@ C {lab_pin.sym} 2620 930 0 1 {name=l203 lab=xnl1}
 C {lab_pin.sym} 2580 960 0 0 {name=l204 lab=vbp_ring}
 C {lab_pin.sym} 2620 990 0 1 {name=l205 lab=vbn_ring}
 C {lab_pin.sym} 2620 960 0 1 {name=l206 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1120 0 0 {name=MPNLP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 1090 0 1 {name=l207 lab=vdda}
+C {lab_pin.sym} 2580 1120 0 0 {name=l208 lab=en}
+C {lab_pin.sym} 2620 1150 0 1 {name=l209 lab=xnl1}
+C {lab_pin.sym} 2620 1120 0 1 {name=l210 lab=vdda}
+T {holds the middle of the footer line mirror at vdda in power-down. Left floating between two off devices, it stopped the operating point of some mismatch samples from converging} 2700 1140 0 0 0.2 0.2 {}
