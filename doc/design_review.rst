@@ -97,7 +97,10 @@ built yet name the step that builds it, and stand in ``signoff/pending``.
      - A 1% trim_ring step leaves exactly the 0.5% limit.
      - minor
      - Constant-ratio steps of 0.7% or less, two coarse ratio bits over four fine bits.
-     - Row ``trim_accuracy`` (``trim``); the crossings run in the corner step.
+     - Row ``trim_accuracy`` (``trim``) at the three corners; ``make trim`` also searches the two
+       crossed supply and temperature points, and the ring rows at those points run in CI
+       (``ring_interval_min_fast_low`` and the like); the crossings (``make crossings``) are in
+       the crossings note.
    * - 11
      - A three-edge latency put the first code at 96 ns.
      - minor
