@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 1 {name=p7 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=p8 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=p9 lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=p10 lab=vdda}
-T {0.97/0.5, the ring node load the ring is trimmed for} 100 20 0 0 0.2 0.2 {}
+T {0.97/0.5 so out and outb rise equally late on the ring's slower rising edges} 100 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MPE L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -32,107 +32,89 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNA L=0.15 W=0.5 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 350 0 1 {name=p15 lab=xn}
+C {lab_pin.sym} 20 290 0 1 {name=p15 lab=a}
 C {lab_pin.sym} -20 320 0 0 {name=p16 lab=in}
-C {lab_pin.sym} 20 290 0 1 {name=p17 lab=a}
+C {lab_pin.sym} 20 350 0 1 {name=p17 lab=xn}
 C {lab_pin.sym} 20 320 0 1 {name=p18 lab=vss}
 T {small so the ring node sees under 1.7 um of gate} 100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNE L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNE L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 510 0 1 {name=p19 lab=vss}
+C {lab_pin.sym} 20 450 0 1 {name=p19 lab=xn}
 C {lab_pin.sym} -20 480 0 0 {name=p20 lab=en}
-C {lab_pin.sym} 20 450 0 1 {name=p21 lab=xn}
+C {lab_pin.sym} 20 510 0 1 {name=p21 lab=vss}
 C {lab_pin.sym} 20 480 0 1 {name=p22 lab=vss}
-T {3x MNA so the stack acts like MNA alone} 100 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPI L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {2x MNA so the stack acts like MNA alone} 100 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPC L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 670 0 1 {name=p23 lab=b}
+C {lab_pin.sym} 20 670 0 1 {name=p23 lab=c}
 C {lab_pin.sym} -20 640 0 0 {name=p24 lab=a}
 C {lab_pin.sym} 20 610 0 1 {name=p25 lab=vdda}
 C {lab_pin.sym} 20 640 0 1 {name=p26 lab=vdda}
-T {the only load on a, so a moves fast} 100 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNI L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {c falls as fast as the pass gate passes a} 100 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNC L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 830 0 1 {name=p27 lab=vss}
+C {lab_pin.sym} 20 770 0 1 {name=p27 lab=c}
 C {lab_pin.sym} -20 800 0 0 {name=p28 lab=a}
-C {lab_pin.sym} 20 770 0 1 {name=p29 lab=b}
+C {lab_pin.sym} 20 830 0 1 {name=p29 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=p30 lab=vss}
-T {wide for matching, its pull-down starts the qb path} 100 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MPX L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {c falls as fast as the pass gate passes a} 100 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MTN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 990 0 1 {name=p31 lab=x}
-C {lab_pin.sym} -20 960 0 0 {name=p32 lab=b}
-C {lab_pin.sym} 20 930 0 1 {name=p33 lab=vdda}
-C {lab_pin.sym} 20 960 0 1 {name=p34 lab=vdda}
-T {small, x rises only for the out fall} 100 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNX L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 -30 0 1 {name=p31 lab=d}
+C {lab_pin.sym} 580 0 0 0 {name=p32 lab=vdda}
+C {lab_pin.sym} 620 30 0 1 {name=p33 lab=a}
+C {lab_pin.sym} 620 0 0 1 {name=p34 lab=vss}
+T {pass gate delay matches the c inverter} 700 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MTP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 30 0 1 {name=p35 lab=vss}
-C {lab_pin.sym} 580 0 0 0 {name=p36 lab=b}
-C {lab_pin.sym} 620 -30 0 1 {name=p37 lab=x}
-C {lab_pin.sym} 620 0 0 1 {name=p38 lab=vss}
-T {its pull-down times the out rise} 700 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MTN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 190 0 1 {name=p35 lab=d}
+C {lab_pin.sym} 580 160 0 0 {name=p36 lab=vss}
+C {lab_pin.sym} 620 130 0 1 {name=p37 lab=a}
+C {lab_pin.sym} 620 160 0 1 {name=p38 lab=vdda}
+T {pass gate delay matches the c inverter} 700 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MPO L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 190 0 1 {name=p39 lab=b}
-C {lab_pin.sym} 580 160 0 0 {name=p40 lab=vdda}
-C {lab_pin.sym} 620 130 0 1 {name=p41 lab=d}
-C {lab_pin.sym} 620 160 0 1 {name=p42 lab=vss}
-T {pass gate in place of the x inverter on the qb path} 700 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MTP L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 350 0 1 {name=p39 lab=out}
+C {lab_pin.sym} 580 320 0 0 {name=p40 lab=d}
+C {lab_pin.sym} 620 290 0 1 {name=p41 lab=vdda}
+C {lab_pin.sym} 620 320 0 1 {name=p42 lab=vdda}
+T {drives two D pins and wire} 700 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MNO L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 350 0 1 {name=p43 lab=d}
-C {lab_pin.sym} 580 320 0 0 {name=p44 lab=vss}
-C {lab_pin.sym} 620 290 0 1 {name=p45 lab=b}
-C {lab_pin.sym} 620 320 0 1 {name=p46 lab=vdda}
-T {sized with MPO and MPB for the q and qb timing of the ring path} 700 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPO L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 450 0 1 {name=p43 lab=out}
+C {lab_pin.sym} 580 480 0 0 {name=p44 lab=d}
+C {lab_pin.sym} 620 510 0 1 {name=p45 lab=vss}
+C {lab_pin.sym} 620 480 0 1 {name=p46 lab=vss}
+T {same as the outb stage} 700 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 640 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 510 0 1 {name=p47 lab=out}
-C {lab_pin.sym} 580 480 0 0 {name=p48 lab=x}
-C {lab_pin.sym} 620 450 0 1 {name=p49 lab=vdda}
-C {lab_pin.sym} 620 480 0 1 {name=p50 lab=vdda}
-T {drives two D pins and wire} 700 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MNO L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 670 0 1 {name=p47 lab=outb}
+C {lab_pin.sym} 580 640 0 0 {name=p48 lab=c}
+C {lab_pin.sym} 620 610 0 1 {name=p49 lab=vdda}
+C {lab_pin.sym} 620 640 0 1 {name=p50 lab=vdda}
+T {same as the out stage} 700 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 670 0 1 {name=p51 lab=vss}
-C {lab_pin.sym} 580 640 0 0 {name=p52 lab=x}
-C {lab_pin.sym} 620 610 0 1 {name=p53 lab=out}
-C {lab_pin.sym} 620 640 0 1 {name=p54 lab=vss}
-T {same as the outb stage} 700 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPB L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 830 0 1 {name=p55 lab=outb}
-C {lab_pin.sym} 580 800 0 0 {name=p56 lab=d}
-C {lab_pin.sym} 620 770 0 1 {name=p57 lab=vdda}
-C {lab_pin.sym} 620 800 0 1 {name=p58 lab=vdda}
-T {drives two D pins and wire, wider than MPO to make up for the pass gate} 700 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 960 0 0 {name=MNB L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 990 0 1 {name=p59 lab=vss}
-C {lab_pin.sym} 580 960 0 0 {name=p60 lab=d}
-C {lab_pin.sym} 620 930 0 1 {name=p61 lab=outb}
-C {lab_pin.sym} 620 960 0 1 {name=p62 lab=vss}
-T {same as the out stage} 700 980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 770 0 1 {name=p51 lab=outb}
+C {lab_pin.sym} 580 800 0 0 {name=p52 lab=c}
+C {lab_pin.sym} 620 830 0 1 {name=p53 lab=vss}
+C {lab_pin.sym} 620 800 0 1 {name=p54 lab=vss}
+T {same as the out stage} 700 820 0 0 0.2 0.2 {}
