@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l23 lab=enb}
 C {lab_pin.sym} -20 160 0 0 {name=l24 lab=en}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNREF L=6 W=0.42 nf=1 mult=40 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNREF L=1 W=0.42 nf=1 mult=9 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,7 +49,7 @@ C {lab_pin.sym} -20 320 0 0 {name=l28 lab=iref}
 C {lab_pin.sym} 20 350 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 20 320 0 1 {name=l30 lab=vss}
 T {REFERENCE} 100 310 0 0 0.2 0.2 {}
-T {40 units of W=0.42 L=6 set the gate voltage of 9 units at L=1, so the ring and VTC legs keep their currents, with 27 times the area against Vth mismatch} 100 330 0 0 0.2 0.2 {}
+T {9 units, 1.1 uA a unit from the 10 uA reference} 100 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNRB L=1 W=0.42 nf=1 mult=96 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -235,26 +235,25 @@ C {lab_pin.sym} 1020 1120 0 0 {name=l112 lab=en}
 C {lab_pin.sym} 1060 1150 0 1 {name=l113 lab=vbp_ring}
 C {lab_pin.sym} 1060 1120 0 1 {name=l114 lab=vdda}
 T {parks the headers off} 1140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPNL0 L=0.35 W=4.2 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPNL L=0.35 W=4.4 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 -30 0 1 {name=l115 lab=vdda}
 C {lab_pin.sym} 1540 0 0 0 {name=l116 lab=vbp_ring}
-C {lab_pin.sym} 1580 30 0 1 {name=l117 lab=xnl1}
+C {lab_pin.sym} 1580 30 0 1 {name=l117 lab=vbn_ring}
 C {lab_pin.sym} 1580 0 0 1 {name=l118 lab=vdda}
 T {FOOTER LINE} 1660 -10 0 0 0.2 0.2 {}
-T {two in series at the headers' L=0.35, so the footers track the headers, with 4.8 times the area of two W=4.4 units against Vth mismatch. Three in series had 12 times the area, but their gate load on vbp_ring slowed the ring lines' start by one injection period} 1660 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND0 L=0.35 W=2.5 nf=1 mult=7 model=nfet_01v8 spiceprefix=X
+T {header geometry, so the footers track the headers; two units of W=4.4 halve the line's impedance at the same voltage, so it holds within 1% when the ring starts at ff} 1660 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MNND L=0.35 W=2.6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 130 0 1 {name=l119 lab=xnd}
 C {lab_pin.sym} 1540 160 0 0 {name=l120 lab=vbn_ring}
-C {lab_pin.sym} 1580 190 0 1 {name=l121 lab=xnd1}
+C {lab_pin.sym} 1580 190 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1580 160 0 1 {name=l122 lab=vss}
-T {FOOTER LINE DIODE} 1660 160 0 0 0.2 0.2 {}
-T {three in series at the footers' L=0.35 for area against Vth mismatch. A single long device loses the footers' tracking by 15 to 20% at ss and ff. W sets the footer to header balance} 1660 180 0 0 0.2 0.2 {}
+T {footer geometry, W sets the footer to header balance} 1660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MNNDS L=0.15 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -411,36 +410,3 @@ C {lab_pin.sym} 2620 450 0 1 {name=l191 lab=vdda}
 C {lab_pin.sym} 2580 480 0 0 {name=l192 lab=en}
 C {lab_pin.sym} 2620 510 0 1 {name=l193 lab=vbp_vtc}
 C {lab_pin.sym} 2620 480 0 1 {name=l194 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 640 0 0 {name=MNND1 L=0.35 W=2.5 nf=1 mult=7 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 610 0 1 {name=l195 lab=xnd1}
-C {lab_pin.sym} 2580 640 0 0 {name=l196 lab=vbn_ring}
-C {lab_pin.sym} 2620 670 0 1 {name=l197 lab=xnd2}
-C {lab_pin.sym} 2620 640 0 1 {name=l198 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 800 0 0 {name=MNND2 L=0.35 W=2.5 nf=1 mult=7 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 770 0 1 {name=l199 lab=xnd2}
-C {lab_pin.sym} 2580 800 0 0 {name=l200 lab=vbn_ring}
-C {lab_pin.sym} 2620 830 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 2620 800 0 1 {name=l202 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 960 0 0 {name=MPNL1 L=0.35 W=4.2 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 930 0 1 {name=l203 lab=xnl1}
-C {lab_pin.sym} 2580 960 0 0 {name=l204 lab=vbp_ring}
-C {lab_pin.sym} 2620 990 0 1 {name=l205 lab=vbn_ring}
-C {lab_pin.sym} 2620 960 0 1 {name=l206 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1120 0 0 {name=MPNLP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 1090 0 1 {name=l207 lab=vdda}
-C {lab_pin.sym} 2580 1120 0 0 {name=l208 lab=en}
-C {lab_pin.sym} 2620 1150 0 1 {name=l209 lab=xnl1}
-C {lab_pin.sym} 2620 1120 0 1 {name=l210 lab=vdda}
-T {holds the middle of the footer line mirror at vdda in power-down. Left floating between two off devices, it stopped the operating point of some mismatch samples from converging} 2700 1140 0 0 0.2 0.2 {}
