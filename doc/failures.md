@@ -250,7 +250,7 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Cause: scratch runs of sample 4 with the Vth mismatch of chosen devices removed (a copy of the kit's model with its mismatch term at zero) left the node spread at 14.2 ps with every ring, coupling and injection device ideal, 17.2 ps with ideal line diodes, 13.0 ps with an ideal footer line, 10.2 ps with the whole bias block ideal and 9.4 ps with only the reference mirror ideal (its 9-unit diode and the ring legs at W=0.42, L=1). The mismatch of the reference mirror and the footer line shifts the ring's free-running frequency, and the injection then pulls the ring with distorted intervals, about 8 ps for each 1% of error.
 - Tried: the reference mirror at L=4 cut sample 4's error from -10.7% to -4.6% of nominal and sample 1's from +2.8% to +0.7%, but the ring lines then took 26 ns to start at ff (47 ns at W=1.68, L=4) and the VTC line 86 to 100 ns, because the VTC legs share the reference diode and the charge balance is tuned to the old geometry. It was not kept.
 - Tried next, each with five samples at tt from the trim bench's free-running deck: the reference at 27 units of L=4 with a stacked footer line diode (-2.59 to -1.19%, nominal -0.99%); 40 units at L=6 (-1.78 to -0.48%); a three-device footer mirror (-2.44 to +0.29%, but the ring lines started in 8.25 ns); 53 units at L=8 (sample 4 at -2.01%, but the VTC line started in 44.25 ns at ss). A reference of W=1.26, L=4 kept the gate voltage at tt but moved the footer current by -7% and +10.5% at ss and ff, and a stack of four L=1 units was too weak from body effect.
-- Fix: partial. The reference diode is 40 units of W=0.42 at L=6, the footer line diode three L=0.35 devices in series and its mirror two, which keep V(iref) and the line currents at tt within 1%. The spread at tt is -3.2 to +1.6% instead of -10.0 to +2.5%, and `core` at tt with five samples (on the three-device mirror) kept k=1 in every sample with intervals of 6.4 to 82.9 ps. The rows stay in signoff/pending: of the worst sample's error about 0.7 points come from the ring's own devices, and the phase buffers add their own spread.
+- Fix: partial, on branch bias3 and not yet in the design (see "Transfer regressed with the matching changes"). The reference diode is 40 units of W=0.42 at L=6, the footer line diode three L=0.35 devices in series and its mirror two, which keep V(iref) and the line currents at tt within 1%. The spread at tt is -3.2 to +1.6% instead of -10.0 to +2.5%, and `core` at tt with five samples (on the three-device mirror) kept k=1 in every sample with intervals of 6.4 to 82.9 ps. The rows stay in signoff/pending: of the worst sample's error about 0.7 points come from the ring's own devices, and the phase buffers add their own spread.
 
 ## Phase buffer balanced at half the supply made the ring less even
 
@@ -347,13 +347,13 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 
 - Seen: DC checks of the bias block alone at ss and ff with the footer line diode at L=1.4, or its mirror at L=0.7, put the ring's footer current 15 to 21% off the schematic's.
 - Cause: the ring's headers and footers are at L=0.35, and a line device of another length follows the corners differently.
-- Fix: the footer line diode is three L=0.35 devices in series and its mirror two, which gives the area for matching at the footers' length (within 1.5 to 6.5% over the corners).
+- Fix: on branch bias3, the footer line diode is three L=0.35 devices in series and its mirror two, which gives the area for matching at the footers' length (within 1.5 to 6.5% over the corners). The branch is not in the design (see "Transfer regressed with the matching changes").
 
 ## Ring lines slowed by a three-device footer mirror
 
 - Seen: `bias` gave a ring start of 8.25 ns at tt, ss and ff instead of 6.75 ns, and `wake` at tt gave bias_settle_ns 9.125 against at most 10, with the footer line mirror as three devices in series.
 - Cause: the stack's gate load on vbp_ring.
-- Fix: two devices in series (6.75 ns in `bias`, 7.625 ns in `wake` at tt), which gives back some of the matching: the free-running spread at tt over five samples is -3.2 to +1.6% instead of -2.4 to +0.3%.
+- Fix: on branch bias3, two devices in series (6.75 ns in `bias`, 7.625 ns in `wake` at tt), which gives back some of the matching: the free-running spread at tt over five samples is -3.2 to +1.6% instead of -2.4 to +0.3%.
 
 ## Wake operating point that does not converge in a mismatch sample
 
@@ -366,17 +366,23 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: `half_delay` in CI at 86e9fa0 gave 16.96 to 32.04 ps over its 30 values, 16.96 ps at ss sample 3 against at least 17.
 - Cause: a sweep of each device's gate offset at ss put about 2.3 ps of spread a cell in MP2 (W=3), then MP4, MN3 and MN1; the starved bias adds little (0.45 ps for 10 mV on vbn, 0.94 ps for 10 mV on vbp).
 - Tried: MP2 at 8 with a 16/8 output (spread 3.71 ps at ss but 33.6 ps long); MP3/MN3 at 7/3.5 (tt sat high); footers only (16.8 to 67 ps over the corners, no tracking); six header units (too much load on vbp); MP2 at 12 with four headers (tt sample 4 at 32.16 ps).
-- Fix: MN1 4, MP2 10, MP3 4, MN3 6, MP4 24 and MN4 12 um, four footer and four header units. Scratch runs of the bench's decks with seeds 1 to 5 gave 22.15 to 28.16 ps at ss, 24.48 to 29.51 ps at tt and 20.82 to 24.99 ps at ff.
+- Fix: on branch buf, MN1 4, MP2 10, MP3 4, MN3 6, MP4 24 and MN4 12 um, four footer and four header units, not yet in the design (see "Transfer regressed with the matching changes"). Scratch runs of the bench's decks with seeds 1 to 5 gave 22.15 to 28.16 ps at ss, 24.48 to 29.51 ps at tt and 20.82 to 24.99 ps at ff.
 
 ## Phase buffer spread limited by its input nfet
 
 - Seen: `phase_buf` (5 samples at tt) gave a standard deviation of 10.5 ps over the 15 q paths and 8.2 ps over the qb paths with the old buffer. A new buffer, in which the input stage drives one inverter whose output splits into an inverter for out and a pass gate for outb, cut qb to 3.1 ps but q only to 9.3 ps.
 - Cause: the q path's floor is the 0.5 um input nfet MNA, which stays because the ring is trimmed for its gate. Its threshold sensitivity of about 0.2 ps/mV does not explain all of it; the rest fits the kit's subthreshold offset mismatch at that width. A larger or longer MNE did not help (9.6 to 9.8 ps).
-- Fix: partial. The new buffer stays, and the 25 to 75 ps rows across mismatch need about 3 ps, so a larger input stage with a new trim is the next step.
+- Fix: partial, on branch buf and not yet in the design. The 25 to 75 ps rows across mismatch need about 3 ps, so a larger input stage with a new trim is the next step.
 
 ## Phase buffer that used up the power margin
 
 - Seen: a first resize of the new buffer (MNE 2, outputs 2.5 and 3) gave `power` at tt 4.495 mW against at most 4.5, and moved the q and qb skew 2.7 ps, which took `sampler` at tt to 35.81 to 62.7 ps.
 - Cause: larger output stages at 666.67 MHz on all 15 buffers.
-- Fix: outputs of 2/0.8 and 2.5/0.8, a narrower pass gate and MNE 1.5, for 111.7 uW a buffer at tt instead of 121.6 uW; `power` at tt gave 4.346 mW.
+- Fix: on branch buf, outputs of 2/0.8 and 2.5/0.8, a narrower pass gate and MNE 1.5, for 111.7 uW a buffer at tt instead of 121.6 uW; `power` at tt gave 4.346 mW.
+
+## Transfer regressed with the matching changes
+
+- Seen: with the bias block's matching change (branch bias3) and the new phase buffer and half_delay (branch buf) merged, and the trim table remade (trim_ring 41, 33, 41 and trim_gain 23, 13, 4 at ss, tt, ff), a clean-clone run of `.ci/run` at 756ccbe gave transfer_typical 1.5 LSB, lsb_size 7.52 mV at tt, linearity 1.25 LSB at ss, transfer_alignment 1.00001 LSB, lock_time 63.55 ns at ff with the clock half a period late, and vtc_bias_start 56.25 ns at ss. The same run met lock_time_mismatch (all 15 samples within 44.9 ns) and half_delay_mismatch, and kept k=1 in 14 of 15 mismatch samples. The VTC's own gain at tt was unchanged (`vtc_sat`, 6.35 ps/mV against 6.34), while the transfer's codes at tt ran about one code high in magnitude from 60 mV up on both sides (+96 mV read 13, +72 mV read 10, -72 mV read -10).
+- Cause: not traced. The VTC line now settles more slowly (30.75 ns at tt and 56.25 ns at ss, against 26.25 and 17.25 ns) because its legs share the larger reference diode, and the phase buffer moves every edge the sampler sees, so either can change the codes.
+- Fix: both merges were reverted, so the design is again that of 364f74a with the new trim table. The branches stay for the next step, which must bisect the transfer with each change alone.
 
