@@ -149,13 +149,15 @@ The project needs these tools, all present on the team's machines:
 | `scripts/` | measurement, trim and deck scripts in Tcl, and the README's results table |
 | `tests/` | tcltest cases, the logic testbench, and test inputs in `tests/cases/` |
 | `layout/` | the Magic Tcl script that draws the core, and the scripts that render it and plot its node capacitance |
-| `signoff/` | the configurations (the converter, and the drawn core), the locked limits and the pending list |
-| `doc/` | design review table, design failures, the simulation step study, and the layout and node capacitance plots |
+| `signoff/` | the configurations (the converter, the drawn core, and the crossed corners), the locked limits and the pending list |
+| `doc/` | design review table, design failures, the crossings, the simulation step study, and the layout and node capacitance plots |
 
 ## Status
 
-The ring now locks evenly at every corner without mismatch. Its injection taps are set by their starving devices, so they stay one slot apart as the corner moves, and the whole-circuit wake holds the intervals within 30.8 to 67.0 ps at ss, 37.3 to 61.3 ps at tt and 41.9 to 61.0 ps at ff at all four injection phases. The transfer meets its rows at tt at both alignments of the ramps to the slot grid, with no margin left on transfer_typical, and the gain trim sits at 26, 13 and 4 at ss, tt and ff with at least 7% to spare at each end. half_delay holds 20.3 to 30.8 ps across mismatch.
+The ring locks evenly at every corner without mismatch. Its injection taps are set by their starving devices, so they stay one slot apart as the corner moves, and the whole-circuit wake holds the intervals within 30.8 to 67.0 ps at ss, 37.3 to 61.3 ps at tt and 41.9 to 61.0 ps at ff at all four injection phases. The transfer meets its rows at tt at both alignments of the ramps to the slot grid, with no margin left on transfer_typical, and the gain trim sits at 26, 13 and 4 at ss, tt and ff with at least 7% to spare at each end. The trim table now also holds ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, where the ring ran 5.4% fast at the code of its process, and the ring rows at those two points run in CI. The crossings of supply, temperature and passives (`make crossings`, in the note Crossings) meet every row of the blocks' shortest benches except the full-steering difference with fast devices and high passives (26.45 LSB against 25).
 
-Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed. The lock range is centred 1.17% below the free-running point at tt and 1.56% below it at ff. The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS, but its ring nodes carry 11.6 to 12.3 fF of wiring against the 4 fF the ring was trimmed for, and the extracted ring does not lock at its trim code, so the whole-circuit benches still run the schematic core. The model, the logic's flow, the planted faults, the crossings and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
+Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed, and half_delay misses its mismatch row by 0.04 ps. Two branches hold the next cut: bias3, a bias block whose larger reference diode and stacked footer line cut that spread to -3.2 to +1.6%, and buf, a half_delay inside its row with margin and a phase buffer with less qb spread. Merged together they broke the transfer (1.5 LSB at tt, design failure "Transfer regressed with the matching changes"), so both were reverted and wait for a run of each alone. The lock range is centred 1.17% below the free-running point at tt and 1.56% below it at ff.
+
+The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS. On branch drawn the ring is resized for its 11.8 to 12.5 fF of drawn node wiring, with buffers on the injection taps, and the whole circuit runs on the extracted core; it meets the interval rows at tt and ss there, but the core then takes 2.34 mW and the whole circuit 5.27 mW against 4.5 mW, the ff intervals reach 24.2 to 79.9 ps and the ring lines settle in 18.1 ns. So the whole-circuit benches still run the schematic core, whose 4 fF wire estimate is known to be low. The model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
 CI on this 8-core machine: the clean-clone run of `.ci/run` at commit 86e9fa0, with an empty HOME, took 2726 s of wall time (45 minutes, which `.ci/run` prints) for the netlists, the logic, the tests and the mautik configuration, and stopped there on the unlisted half_delay_mismatch miss. The drawn core's configuration comes after it in `make test`; alone (`signoff run signoff/cro.toml` at commit 63daa22) it took about 4 minutes, 225 s of that in its 15 core runs.
