@@ -26,9 +26,7 @@ A PMOS voltage-to-time converter turns the input into the time between two detec
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit 86e9fa0, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 33 and 44 and trim_gain 26, 13 and 4 at ss, tt and ff. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`.
-
-That run ended SIGNOFF FAIL, because half_delay_mismatch missed by 0.04 ps at ss sample 3 and was not yet listed in `signoff/pending`. Commit 9d92fa9 lists it and changes nothing else that the run judges.
+Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit 1528fcf, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 33 and 44 and trim_gain 26, 13 and 4 at ss, tt and ff, and 36 and 8 at ff, 1.62 V, 100 C and 25 and 17 at tt, 1.98 V, -20 C for the rows at those crossed points. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`. The run ended SIGNOFF OPEN for both configurations; the commits after it change documents only.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
@@ -59,6 +57,15 @@ That run ended SIGNOFF FAIL, because half_delay_mismatch missed by 0.04 ps at ss
 | flow_violations | at most 0 |  |  |  | not measured |
 | flow_setup_slack | at least 0 ns |  |  |  | not measured |
 | flow_hold_slack | at least 0 ns |  |  |  | not measured |
+| logic_boundary | at most 0 | 0 | 0 | 0 | met |
+| sampler_asymmetry | at most 10 ps | 2.2 | 3.57 | 0.85 | met |
+| sampler_skew | at most 5 ps | 0.6 | 0.65 | 0.54 | met |
+| sampler_interval_min | at least 25 ps | 39.28 | 33.73 | 42.59 | met |
+| sampler_interval_max | at most 75 ps | 59.02 | 64.07 | 62.51 | met |
+| order_threshold | at most 75 ps | 32.2 | 54.7 | 21.56 | met |
+| half_delay | 17 to 33 ps | 27.88 to 28.07 | 24.74 to 25 | 27.3 to 27.47 | met |
+| half_delay_mismatch | 17 to 33 ps | 24.09 to 32.04 | 16.96 to 30.4 | 25.12 to 30.83 | missed |
+| lock_range_centre | -1 to 1 % | -1.172 | -0.586 | -1.562 | missed |
 | bias_settling | at most 10 ns | 7.625 | 7.625 | 7.625 | met |
 | transfer_alignment | at most 1 LSB | 1 |  |  | met |
 | overload_positive | at least 15 codes | 15 | 15 | 15 | met |
@@ -71,10 +78,13 @@ That run ended SIGNOFF FAIL, because half_delay_mismatch missed by 0.04 ps at ss
 | ring_interval_min | at least 25 ps | 35.22 | 28.67 | 39.79 | met |
 | ring_interval_max | at most 75 ps | 63.44 | 68.73 | 61.88 | met |
 | ring_order | at least 1 | 1 | 1 | 1 | met |
+| ring_interval_min_fast_low | at least 25 ps |  |  | 38.14 | met |
+| ring_interval_max_fast_low | at most 75 ps |  |  | 57.17 | met |
+| ring_interval_min_typical_high | at least 25 ps | 31.45 |  |  | met |
+| ring_interval_max_typical_high | at most 75 ps | 71.7 |  |  | met |
 | interval_slope | at most 10 ps per % | 7.626 | 7.521 | 7.453 | met |
 | relock_time | at most 30 ns | 2.498 to 9.245 | 4.127 to 13.88 | 2.432 to 8.055 | met |
 | relock_order | at least 1 | 1 | 1 | 1 | met |
-| lock_range_centre | -1 to 1 % | -1.172 | -0.586 | -1.562 | missed |
 | gain_trim_spare_high | at least 5 % | 30.4 | 61.1 | 9.39 | met |
 | gain_trim_spare_low | at least 5 % | 42.1 | 7.14 | 71.4 | met |
 | gain_trim_code | 3 to 28 | 13 | 26 | 4 | met |
@@ -83,14 +93,6 @@ That run ended SIGNOFF FAIL, because half_delay_mismatch missed by 0.04 ps at ss
 | full_steering_min | at least 16 LSB | 22.6 | 21.27 | 23.39 | met |
 | full_steering_max | at most 25 LSB | 22.66 | 21.7 | 23.85 | met |
 | vtc_saturation | at least 0 mV | 199.1 | 175.6 | 134.2 | met |
-| logic_boundary | at most 0 | 0 | 0 | 0 | met |
-| sampler_asymmetry | at most 10 ps | 2.2 | 3.57 | 0.85 | met |
-| sampler_skew | at most 5 ps | 0.6 | 0.65 | 0.54 | met |
-| sampler_interval_min | at least 25 ps | 39.28 | 33.73 | 42.59 | met |
-| sampler_interval_max | at most 75 ps | 59.02 | 64.07 | 62.51 | met |
-| order_threshold | at most 75 ps | 32.2 | 54.7 | 21.56 | met |
-| half_delay | 17 to 33 ps | 27.88 to 28.07 | 24.74 to 25 | 27.3 to 27.47 | met |
-| half_delay_mismatch | 17 to 33 ps | 24.09 to 32.04 | 16.96 to 30.4 | 25.12 to 30.83 | missed |
 
 ## Pins
 
@@ -160,4 +162,4 @@ Across mismatch the converter is not yet good enough. The ring's free-running fr
 
 The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS. On branch drawn the ring is resized for its 11.8 to 12.5 fF of drawn node wiring, with buffers on the injection taps, and the whole circuit runs on the extracted core; it meets the interval rows at tt and ss there, but the core then takes 2.34 mW and the whole circuit 5.27 mW against 4.5 mW, the ff intervals reach 24.2 to 79.9 ps and the ring lines settle in 18.1 ns. So the whole-circuit benches still run the schematic core, whose 4 fF wire estimate is known to be low. The model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
-CI on this 8-core machine: the clean-clone run of `.ci/run` at commit 86e9fa0, with an empty HOME, took 2726 s of wall time (45 minutes, which `.ci/run` prints) for the netlists, the logic, the tests and the mautik configuration, and stopped there on the unlisted half_delay_mismatch miss. The drawn core's configuration comes after it in `make test`; alone (`signoff run signoff/cro.toml` at commit 63daa22) it took about 4 minutes, 225 s of that in its 15 core runs.
+CI on this 8-core machine: the clean-clone run of `.ci/run` at commit 1528fcf, with an empty HOME, took 2265 s of wall time (38 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (2092 s) and the drawn core's configuration (77 s for its spec rows).
