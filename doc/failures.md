@@ -386,3 +386,15 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Cause: not traced. The VTC line now settles more slowly (30.75 ns at tt and 56.25 ns at ss, against 26.25 and 17.25 ns) because its legs share the larger reference diode, and the phase buffer moves every edge the sampler sees, so either can change the codes.
 - Fix: both merges were reverted, so the design is again that of 364f74a with the new trim table. The branches stay for the next step, which must bisect the transfer with each change alone.
 
+
+## Ring 5% fast at the crossed supply and temperature points
+
+- Seen: `core` in the crossings configuration at the code of its process gave 34.30 to 82.07 ps at ff, 1.62 V, 100 C and 28.87 to 105.30 ps at tt, 1.98 V, -20 C (commit 0afe215); the trim bench put the ring 5.4% fast at both points.
+- Cause: the trim table held one code a process, while the ring's frequency at a fixed code follows supply and temperature by several percent.
+- Fix: `make trim` also searches those two points and the table picks them by supply (trim_ring 36 and 25). `make crossings` at 7b0c0c7 then gave 38.14 to 57.17 ps and 31.45 to 71.70 ps, and the four ring rows at those points run in CI.
+
+## Full steering over its limit with fast devices and high passives
+
+- Seen: `vtc_sat` in the crossings configuration at ff devices, 1.98 V, 100 C with high resistors and capacitors gave fullsteer_max_lsb 26.45 against at most 25 (commit 7b0c0c7).
+- Cause: the MIM ramp capacitors run high, so the VTC gives 7.07 ps/mV at the ff gain code, and the table has no key for the passives.
+- Open: listed in signoff/pending; a gain trim that follows the passives, or a full-steering difference centred lower (19.21 LSB is the least at any crossing), is needed.
