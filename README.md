@@ -101,9 +101,9 @@ Every figure below comes from one `signoff run signoff/mautik.toml` (configurati
 | vdda, vddd, vss | supply | analog and logic supplies, 1.62 to 1.98 V, and ground |
 | vfb, vref | in | input pair, vref = 0.6 V |
 | iref | in | 10 uA reference current into the pin |
-| clk_inj_p, clk_inj_n | in | differential injection clock, 666.67 MHz |
+| clk_inj_p, clk_inj_n | in | differential injection clock, 666.67 MHz, as complementary edges from one source; every figure here holds for both pins driven from one source with 30 ps edges behind 50 Ohm and no skew between them |
 | clk | in | conversion clock, 83.33 MHz, clk_inj divided by 8 |
-| en | in | enable, launched on a rising clk edge; low is power-down |
+| en | in | enable, launched on a rising clk edge; low is power-down. Hold en low until vdda and vddd are up |
 | trim_ring[5:0] | in | ring current trim, static, from the trim table |
 | trim_gain[4:0] | in | VTC current trim, static, from the trim table |
 | code[4:0] | out | signed code, two's complement, -15 to +15 |
@@ -158,8 +158,8 @@ The project needs these tools, all present on the team's machines:
 
 The ring locks evenly at every corner without mismatch. Its injection taps are set by their starving devices, so they stay one slot apart as the corner moves, and the whole-circuit wake holds the intervals within 30.8 to 67.0 ps at ss, 37.3 to 61.3 ps at tt and 41.9 to 61.0 ps at ff at all four injection phases. The transfer meets its rows at tt at both alignments of the ramps to the slot grid, with no margin left on transfer_typical, and the gain trim sits at 26, 13 and 4 at ss, tt and ff with at least 7% to spare at each end. The trim table now also holds ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, where the ring ran 5.4% fast at the code of its process, and the ring rows at those two points run in CI. The crossings of supply, temperature and passives (`make crossings`, in the note Crossings) meet every row of the blocks' shortest benches except the full-steering difference with fast devices and high passives (26.45 LSB against 25).
 
-Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed, and half_delay misses its mismatch row by 0.04 ps. Two branches hold the next cut: bias3, a bias block whose larger reference diode and stacked footer line cut that spread to -3.2 to +1.6%, and buf, a half_delay inside its row with margin and a phase buffer with less qb spread. Merged together they broke the transfer (1.5 LSB at tt, design failure "Transfer regressed with the matching changes"), so both were reverted and wait for a run of each alone. The lock range is centred 1.17% below the free-running point at tt and 1.56% below it at ff.
+Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed, and half_delay misses its mismatch row by 0.04 ps. Two changes were merged and reverted (merges e6d9093 and 3c45dcc, reverted by 6f693de and d12cfb3): a bias block whose larger reference diode and stacked footer line cut that spread to -3.2 to +1.6%, and a half_delay inside its row with margin with a phase buffer of less qb spread. Together they broke the transfer (1.5 LSB at tt, design failure "Transfer regressed with the matching changes"), and each waits for a run of its own against the transfer. The lock range is centred 1.17% below the free-running point at tt and 1.56% below it at ff.
 
-The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS. On branch drawn the ring is resized for its 11.8 to 12.5 fF of drawn node wiring, with buffers on the injection taps, and the whole circuit runs on the extracted core; it meets the interval rows at tt and ss there, but the core then takes 2.34 mW and the whole circuit 5.27 mW against 4.5 mW, the ff intervals reach 24.2 to 79.9 ps and the ring lines settle in 18.1 ns. So the whole-circuit benches still run the schematic core, whose 4 fF wire estimate is known to be low. The model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
+The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS. Its ring nodes extract at 11.6 to 12.3 fF of wiring, against the 4 fF that `spice/cro.spice` estimates, and with main's drawn core extracted the ring does not lock at the tabulated codes at any corner. So k1_order, lock_time, the interval rows and the transfer rows fail on the extracted core, and the whole-circuit benches run the schematic core until the ring is resized for its drawn load. The model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
 CI on this 8-core machine: the clean-clone run of `.ci/run` at commit 1528fcf, with an empty HOME, took 2265 s of wall time (38 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (2092 s) and the drawn core's configuration (77 s for its spec rows).

@@ -326,20 +326,20 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 
 ## Drawn core over the power budget
 
-- Seen: `power` at tt with the whole circuit on the extracted, resized core (branch drawn, commit 5da99df) gave 5.27 mW against at most 4.5 mW; the core's own supply rose from 1.15 to 2.34 mW. A scratch copy of the extracted core deck at tt (code 37) with each group's supply on its own source gave 1.22 mW in the ring, 0.49 mW in the delay chain, 0.45 mW in the tap buffers and gate lines, 0.05 mW in the injectors and 0.13 mW in the clock and control gates.
+- Seen: `power` at tt with the whole circuit on the extracted, resized core (a trial that did not land) gave 5.27 mW against at most 4.5 mW; the core's own supply rose from 1.15 to 2.34 mW. A scratch copy of the extracted core deck at tt (code 37) with each group's supply on its own source gave 1.22 mW in the ring, 0.49 mW in the delay chain, 0.45 mW in the tap buffers and gate lines, 0.05 mW in the injectors and 0.13 mW in the clock and control gates.
 - Cause: the drawn wiring of the ring nodes, and gate lines that switch about 69 fF each. The other blocks and the logic take about 2.9 mW, so the core may take about 1.55 mW and the injection cell about 0.33 mW.
 - Tried: two of the eleven header fingers out of every chain stage saved nothing at ff; a chain at a third of the size drew 0.157 mA instead of 0.239 mA but slowed to 88 to 108 ps a stage, because the tap wiring sets its load.
 - Open: the core stays on its branch and the whole circuit on the schematic. It needs shorter tap and gate-line wiring and a lighter chain, and then a power pass over the other blocks.
 
 ## Ring lines slowed by the drawn delay chain
 
-- Seen: `wake` at tt (inj_delay 0) on the extracted, resized core (commit 5da99df) gave bias_settle_ns 18.12 against at most 10; vbn undershot to 0.80 V.
+- Seen: `wake` at tt (inj_delay 0) on the extracted, resized core (the same trial) gave bias_settle_ns 18.12 against at most 10; vbn undershot to 0.80 V.
 - Cause: the chain's headers put 183 um2 of gate on vbp (262 um2 in all against about 93 um2 before).
 - Open: a lighter chain, or a line of its own in the bias block.
 
 ## Intervals at ff set by the trim code on the extracted core
 
-- Seen: `core` at ff on the extracted core (commit 5da99df) gave 24.21 to 79.91 ps at the tabulated code 41. Scratch runs at codes 37, 38 and 39 gave 26.04 to 71.23, 25.55 to 69.38 and 25.07 to 72.51 ps; a wider chain pull-up switch (27.04 to 83.50 ps) or injectors 0.7 or 1.3 times as strong (24.77 to 80.91, 23.98 to 81.07 ps) did not help.
+- Seen: `core` at ff on the extracted core (the same trial) gave 24.21 to 79.91 ps at the tabulated code 41. Scratch runs at codes 37, 38 and 39 gave 26.04 to 71.23, 25.55 to 69.38 and 25.07 to 72.51 ps; a wider chain pull-up switch (27.04 to 83.50 ps) or injectors 0.7 or 1.3 times as strong (24.77 to 80.91, 23.98 to 81.07 ps) did not help.
 - Cause: the trim aims at the mean of the ring's frequency with the clock 30% above and below, and at ff that point is about three codes above the code at which the locked intervals are most even. At tt code 35 was a little better than 37, but at ss code 51 was worse than 54, so no fixed offset serves every corner.
 - Open: the trim's aim is to be checked against the lock range centre at each corner. An LVT pull-up switch for the chain was not possible, because the kit's pfet_01v8_lvt has no model below L=0.35.
 
