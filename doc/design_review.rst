@@ -4,7 +4,7 @@ Design review
 The plan, "mautik architecture", was reviewed before design work, apart from its writing. The
 review worked concrete cases against the specification and the plan, and kept only faults that
 it could show. A second reading of the plan added two cases (S1 and S2), and the review of the
-first cut six more (R1 to R6). Each row names the run that covers it. Rows whose run is not
+first cut six more (R1 to R6), and a later check of the trim one (R7). Each row names the run that covers it. Rows whose run is not
 built yet name the step that builds it, and stand in ``signoff/pending``.
 
 .. list-table::
@@ -148,10 +148,9 @@ built yet name the step that builds it, and stand in ``signoff/pending``.
        weak coupling, about 20 ps of distortion per 1% of frequency error.
      - serious
      - Every ring carries an injector (V(0,0), V(1,3) and V(2,2)), fed from the taps of a
-       starved chain that sets each injector's phase against the clock; the three injected
-       cells run at 0.9 of the plain cell's current, since the running injector speeds its
-       cell by about a tenth. The chain's stages are set by their header and footer, not by
-       their switches, so the taps stay one slot apart at ss and ff (see the design failures).
+       starved chain that sets each injector's phase against the clock. The chain's stages
+       are set by their header and footer, not by their switches, so the taps stay one slot
+       apart at ss and ff (see the design failures).
      - Rows ``ring_interval_min``, ``ring_interval_max`` and ``ring_order`` (``core``),
        ``interval_slope`` (``slope``, at -0.5% and +0.5% detune), ``relock_time`` and
        ``relock_order`` (``relock``); the interval rows of ``wake``.
@@ -159,9 +158,9 @@ built yet name the step that builds it, and stand in ``signoff/pending``.
      - The trim search aimed 1.5% fast, where the lock was one-sided and the distortion
        largest; the lock range was about 2% wide and not centred.
      - serious
-     - The search aims at the frequency of the ring as it runs when locked, with the
-       injectors and clock path in place and the clock detuned so far that it cannot pull,
-       exactly at 666.67 MHz.
+     - The search aims at 666.67 MHz with the ring running free, its injectors in place but
+       disabled, and keeps the neighbouring code that locks most evenly among those within
+       0.5%.
      - Rows ``trim_accuracy`` (``trim``), ``lock_range_centre`` (``lockcentre``) and the
        stretch row ``lock_range_stretch`` (``lockrange`` at -8% and +8%).
    * - R3
@@ -193,3 +192,9 @@ built yet name the step that builds it, and stand in ``signoff/pending``.
      - The transfer is a command bench whose parts, each after its own wake, run as parallel
        ngspice processes; the power-down prefix of the wake decks is 8 ns.
      - CI's wall time, printed by ``.ci/run`` and recorded in the README.
+   * - R7
+     - At the tabulated codes the free ring ran 2.2 to 3.2% slow, since the trim averaged
+       pulled runs and the injected cells were starved harder.
+     - serious
+     - One cell a stage, trimmed with the injectors disabled.
+     - Rows ``trim_accuracy`` and ``trim_free_running`` (``trim``).

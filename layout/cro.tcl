@@ -1,23 +1,15 @@
 # DEVICE SIZES
 # One entry a device: model, W (total), L and fingers. Keep them equal to the xschem leaves and to spice/cro.spice.
 array set size {
-    cell.MPMH      {pfet_01v8_lvt 8.8  0.35 2}
+    cell.MPMH      {pfet_01v8_lvt 8.9  0.35 2}
     cell.MPM       {pfet_01v8     5.75 0.15 1}
     cell.MNM       {nfet_01v8_lvt 2.1  0.15 1}
-    cell.MNMF      {nfet_01v8     4    0.35 2}
-    cell.MPCH      {pfet_01v8_lvt 1.76 0.35 1}
+    cell.MNMF      {nfet_01v8     4.04 0.35 2}
+    cell.MPCH      {pfet_01v8_lvt 1.78 0.35 1}
     cell.MPC       {pfet_01v8     1.15 0.15 1}
     cell.MNC       {nfet_01v8_lvt 0.42 0.15 1}
-    cell.MNCF      {nfet_01v8     0.8  0.35 1}
+    cell.MNCF      {nfet_01v8     0.81 0.35 1}
 
-    cell_inj.MPMH  {pfet_01v8_lvt 7.92  0.35 2}
-    cell_inj.MPM   {pfet_01v8     5.75  0.15 1}
-    cell_inj.MNM   {nfet_01v8_lvt 2.1   0.15 1}
-    cell_inj.MNMF  {nfet_01v8     3.6   0.35 2}
-    cell_inj.MPCH  {pfet_01v8_lvt 1.584 0.35 1}
-    cell_inj.MPC   {pfet_01v8     1.15  0.15 1}
-    cell_inj.MNC   {nfet_01v8_lvt 0.42  0.15 1}
-    cell_inj.MNCF  {nfet_01v8     0.72  0.35 1}
 
     load.HOLD      {nfet_01v8     1.5  0.15 1}
     load.INJP      {pfet_01v8     1.15 0.15 1}
@@ -442,7 +434,7 @@ foreach k {0 1 2} {
 set n_tall 0
 set p_tall 0
 foreach key [array names size] {
-    if {![regexp {^(cell|cell_inj|load)\.} $key]} continue
+    if {![regexp {^(cell|load)\.} $key]} continue
     if {[string match pfet* [lindex $size($key) 0]]} {
         set p_tall [expr {max($p_tall, [finger_w $key])}]
     } else {
@@ -558,7 +550,7 @@ proc tie_gates {row gates strip} {
     }
 }
 
-# kind is cell, cell_inj or dummy; a dummy ties every device to its rail.
+# kind is cell or dummy; a dummy ties every device to its rail.
 proc draw_stage {kind ring hold_real inj_real} {
     global x y size cin_length
     set sizes [expr {$kind eq "dummy" ? "cell" : $kind}]
@@ -847,7 +839,7 @@ proc node_has {list i j} {
 # Devices first, so that the top cell is edited last.
 foreach flip {0 1} {
     foreach key [array names size] {
-        if {[regexp {^(cell|cell_inj|load)\.} $key]} {
+        if {[regexp {^(cell|load)\.} $key]} {
             foreach short {{} source both} {
                 kit_device $key [expr {[string match pfet* [lindex $size($key) 0]] ? "p" : "n"}] $flip $short
             }
@@ -928,8 +920,7 @@ foreach i {0 1 2} {
     }
     foreach j {0 1 2 3 4} {
         place_stage $i [position_of $j]
-        set kind [expr {[node_has $injected $i $j] ? "cell_inj" : "cell"}]
-        draw_stage $kind $i [node_has $held $i $j] [node_has $injected $i $j]
+        draw_stage cell $i [node_has $held $i $j] [node_has $injected $i $j]
     }
 }
 

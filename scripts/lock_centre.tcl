@@ -44,32 +44,11 @@ if {[catch {
 }
 
 # FREE-RUNNING FREQUENCY
-proc ring_frequency {table} {
-    global settle
-    set data [measure::read_table $table]
-    set times [measure::column $data time]
-    set half [lindex [measure::column $data mid] 0]
-    set edges [measure::crossings $times [measure::column $data ph3] $half rise]
-    if {[llength $edges] < 10} {
-        error "only [llength $edges] ring edges in $table"
-    }
-    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
-}
-
-set control "save v(ph3) v(mid)
-set wr_singlescale
-set wr_vecnames
-tran 5p $t_stop $settle
-wrdata free_above.txt v(ph3) v(mid)
-alterparam detune = -0.3
-reset
-tran 5p $t_stop $settle
-wrdata free_below.txt v(ph3) v(mid)"
+# The injectors are in place but disabled, as the trim search measures the ring.
 if {[catch {
     ring::run $run_dir free [ring::deck "free-running Cyc-CRO at trim_ring code $code" $header $netlist \
-        $root $code {detune 0.3 inj_delay 0} $control]
-    set free [ring::free_frequency [ring_frequency [file join $run_dir free_above.txt]] \
-        [ring_frequency [file join $run_dir free_below.txt]]]
+        $root $code {detune 0 inj_delay 0 inj_on 0} [ring::free_control free $t_stop $settle]]
+    set free [ring::table_frequency [file join $run_dir free.txt] $settle]
 } message]} {
     puts stderr "lock_centre: $message"
     exit 1

@@ -8,22 +8,9 @@ set folder $env(SIGNOFF_DIR)
 set deck [file join $folder run.sp]
 set half [expr {[measure::deck_param $deck vdd] / 2}]
 
-# The last 31 sampled edges of a table, from its last two clock periods.
-proc last_edges {data half} {
-    set times [measure::column $data time]
-    set clock [measure::crossings $times [measure::column $data clk_p] $half rise]
-    if {[llength $clock] < 3} {
-        error "fewer than three clock edges in the table"
-    }
-    set period [expr {[lindex $clock end] - [lindex $clock end-1]}]
-    set stop [expr {[lindex $times end] - 0.05e-9}]
-    set edges [measure::sampled_edges $data q qb $half [expr {$stop - 2 * $period}] $stop]
-    return [lrange $edges end-30 end]
-}
-
 switch -- $kind {
     core {
-        set edges [last_edges [measure::read_table [file join $folder core.txt]] $half]
+        set edges [ring::last_edges [measure::read_table [file join $folder core.txt]] $half]
         set order [measure::k1_order $edges]
         measure::figure k1_order $order
         set intervals [measure::intervals $edges]
@@ -35,8 +22,8 @@ switch -- $kind {
     }
     slope {
         # The two runs lie 1% of detune apart.
-        set minus [ring::slot_intervals [last_edges [measure::read_table [file join $folder slope_minus.txt]] $half]]
-        set plus [ring::slot_intervals [last_edges [measure::read_table [file join $folder slope_plus.txt]] $half]]
+        set minus [ring::slot_intervals [ring::last_edges [measure::read_table [file join $folder slope_minus.txt]] $half]]
+        set plus [ring::slot_intervals [ring::last_edges [measure::read_table [file join $folder slope_plus.txt]] $half]]
         puts "intervals at -0.5%: [lmap value $minus {format %.1f $value}]"
         puts "intervals at +0.5%: [lmap value $plus {format %.1f $value}]"
         measure::figure interval_slope_ps [ring::largest_change $minus $plus]
@@ -56,7 +43,7 @@ switch -- $kind {
         } else {
             measure::figure relock_ns [expr {($lock - $release) * 1e9}]
         }
-        measure::figure k1_order [measure::k1_order [last_edges $data $half]]
+        measure::figure k1_order [measure::k1_order [ring::last_edges $data $half]]
     }
     default {
         error "unknown ring bench '$kind'; valid: core slope relock"

@@ -89,15 +89,43 @@ proc ring::bits {code {bits 6}} {
     return $result
 }
 
-# FREE-RUNNING FREQUENCY
-# The mean of the ring frequencies with the clock far above and far below, so first-order pulling cancels.
-proc ring::free_frequency {above below} {
-    foreach freq [list $above $below] {
-        if {![string is double -strict $freq] || $freq <= 0} {
-            error "bad frequency: $freq"
+# RING FREQUENCY
+# From rising edges of one node in time order, skipping those before settle.
+proc ring::frequency {edges {settle 0}} {
+    set kept {}
+    foreach edge $edges {
+        if {![string is double -strict $edge]} {
+            error "edge '$edge' is not a number"
+        }
+        if {$edge >= $settle} {
+            lappend kept $edge
         }
     }
-    return [expr {($above + $below) / 2.0}]
+    if {[llength $kept] < 10} {
+        error "only [llength $kept] ring edges after [expr {$settle * 1e9}] ns"
+    }
+    set span [expr {[lindex $kept end] - [lindex $kept 0]}]
+    if {$span <= 0} {
+        error "ring edges out of time order"
+    }
+    return [expr {([llength $kept] - 1) / $span}]
+}
+
+# Frequency of ph3 in a table written as v(ph3) v(mid).
+proc ring::table_frequency {table settle} {
+    set data [measure::read_table $table]
+    set times [measure::column $data time]
+    set half [lindex [measure::column $data mid] 0]
+    return [frequency [measure::crossings $times [measure::column $data ph3] $half rise] $settle]
+}
+
+# Control lines of a free-running run, with the injectors disabled by the deck's inj_on = 0.
+proc ring::free_control {name t_stop settle} {
+    return "save v(ph3) v(mid)
+set wr_singlescale
+set wr_vecnames
+tran 5p $t_stop $settle
+wrdata $name.txt v(ph3) v(mid)"
 }
 
 # INTERVALS BY SLOT
@@ -132,6 +160,32 @@ proc ring::slot_intervals {edges} {
         lset result $slot [expr {($next - [lindex $edge 0]) * 1e12}]
     }
     return $result
+}
+
+# LOCKED EDGES
+# The last 31 sampled edges of a table with clk_p, q0..q14 and qb0..qb14, from its last two clock periods.
+proc ring::last_edges {data half} {
+    set times [measure::column $data time]
+    set clock [measure::crossings $times [measure::column $data clk_p] $half rise]
+    if {[llength $clock] < 3} {
+        error "fewer than three clock edges in the table"
+    }
+    set period [expr {[lindex $clock end] - [lindex $clock end-1]}]
+    set stop [expr {[lindex $times end] - 0.05e-9}]
+    set edges [measure::sampled_edges $data q qb $half [expr {$stop - 2 * $period}] $stop]
+    return [lrange $edges end-30 end]
+}
+
+# Largest distance of an interval from the 50 ps slot; a ring out of the k=1 order has no slots to judge.
+proc ring::unevenness {edges} {
+    if {![measure::k1_order $edges]} {
+        error "the locked ring is not in the k=1 order"
+    }
+    set worst 0.0
+    foreach interval [measure::intervals $edges] {
+        set worst [expr {max($worst, abs($interval - 50.0))}]
+    }
+    return $worst
 }
 
 # The largest change of any interval between two lists of the same slots.
@@ -175,8 +229,12 @@ proc ring::lock_edge {locked inside outside steps} {
 
 # DECKS OF THE COMMAND BENCHES
 # The ring fixture with the kit header, the cell netlist and the core, at a trim code, with hold
-# falling at 1 ns and the analysis in control.
+# falling at 1 ns and the analysis in control. inj_on = 0 in params holds the core's en low, which
+# stops the clock at the first gate of the injection cell and opens the injectors' header and footer.
 proc ring::deck {title header netlist root code params control} {
+    if {![dict exists $params inj_on]} {
+        dict set params inj_on 1
+    }
     set text "* $title\n\n"
     foreach bit {5 4 3 2 1 0} value [bits $code] {
         append text ".param trim_ring_b$bit = $value\n"
@@ -195,7 +253,7 @@ proc ring::deck {title header netlist root code params control} {
 * CONTROLS
 ven en_src 0 {vdd}
 ren en_src en 1k
-vinj inj_src 0 {vdd}
+vinj inj_src 0 {vdd*inj_on}
 rinj inj_src inj_en 1k
 vhold hold_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 rhold hold_src hold 1k

@@ -2,9 +2,7 @@
 
 * RING CELLS
 * ph(5i+j) is stage j of ring i, fed by stage j-1 of its ring and stage j of ring i-1.
-* The injected nodes are driven by cro_cell_inj, starved 10% harder, because a running injector
-* speeds its cell by about that much. The free-running frequency then matches the evenly locked one.
-xcell00 ph4 ph10 ph0 vbp vbn vdda vss cro_cell_inj
+xcell00 ph4 ph10 ph0 vbp vbn vdda vss cro_cell
 xcell01 ph0 ph11 ph1 vbp vbn vdda vss cro_cell
 xcell02 ph1 ph12 ph2 vbp vbn vdda vss cro_cell
 xcell03 ph2 ph13 ph3 vbp vbn vdda vss cro_cell
@@ -12,11 +10,11 @@ xcell04 ph3 ph14 ph4 vbp vbn vdda vss cro_cell
 xcell10 ph9 ph0 ph5 vbp vbn vdda vss cro_cell
 xcell11 ph5 ph1 ph6 vbp vbn vdda vss cro_cell
 xcell12 ph6 ph2 ph7 vbp vbn vdda vss cro_cell
-xcell13 ph7 ph3 ph8 vbp vbn vdda vss cro_cell_inj
+xcell13 ph7 ph3 ph8 vbp vbn vdda vss cro_cell
 xcell14 ph8 ph4 ph9 vbp vbn vdda vss cro_cell
 xcell20 ph14 ph5 ph10 vbp vbn vdda vss cro_cell
 xcell21 ph10 ph6 ph11 vbp vbn vdda vss cro_cell
-xcell22 ph11 ph7 ph12 vbp vbn vdda vss cro_cell_inj
+xcell22 ph11 ph7 ph12 vbp vbn vdda vss cro_cell
 xcell23 ph12 ph8 ph13 vbp vbn vdda vss cro_cell
 xcell24 ph13 ph9 ph14 vbp vbn vdda vss cro_cell
 

@@ -1,6 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
+source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 source [file join [file dirname [file normalize [info script]]] .. scripts ring_measure.tcl]
 
 set table {* process_index -1 ss, 0 tt, +1 ff
@@ -76,13 +77,32 @@ test search-limit {a search stops at its run count} -body {
     ring::search {fake_ring 540e6} 6 3
 } -returnCodes error -match glob -result {*more than 3 runs*}
 
-# FREE-RUNNING FREQUENCY
-test free-mean {the mean of the two pulled frequencies} -body {
-    list [ring::free_frequency 700e6 660e6] [ring::free_frequency 660e6 700e6]
-} -result {680000000.0 680000000.0}
+# RING FREQUENCY
+test frequency-known {edges 1.5 ns apart give 666.67 MHz, and 3 ns apart half that} -body {
+    set fast {}
+    set slow {}
+    for {set n 0} {$n < 12} {incr n} {
+        lappend fast [expr {1e-9 + 1.5e-9 * $n}]
+        lappend slow [expr {1e-9 + 3e-9 * $n}]
+    }
+    list [format %.2f [expr {[ring::frequency $fast] / 1e6}]] [format %.2f [expr {[ring::frequency $slow] / 1e6}]]
+} -result {666.67 333.33}
 
-test free-bad {a zero or garbled frequency fails} -body {
-    list [catch {ring::free_frequency 700e6 0}] [catch {ring::free_frequency abc 660e6}]
+test frequency-settle {edges before settle are left out} -body {
+    set edges {0.1e-9 0.3e-9}
+    for {set n 0} {$n < 10} {incr n} {
+        lappend edges [expr {2e-9 + 2e-9 * $n}]
+    }
+    format %.1f [expr {[ring::frequency $edges 1e-9] / 1e6}]
+} -result 500.0
+
+test frequency-few {fewer than ten edges after settle fail} -body {
+    ring::frequency {1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9 11e-9} 2.5e-9
+} -returnCodes error -match glob -result {only 9 ring edges*}
+
+test frequency-garbled {a garbled edge or edges out of order fail} -body {
+    list [catch {ring::frequency {1e-9 x 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9}}] \
+        [catch {ring::frequency {10e-9 9e-9 8e-9 7e-9 6e-9 5e-9 4e-9 3e-9 2e-9 1e-9}}]
 } -result {1 1}
 
 # INTERVALS BY SLOT
@@ -125,6 +145,19 @@ test slot-swapped {two edges out of the k=1 order fail} -body {
         [list [lindex $edges 5 0] {*}[lrange [lindex $edges 4] 1 2]]]
     ring::slot_intervals $swapped
 } -returnCodes error -match glob -result {*not the k=1 edge*}
+
+# UNEVENNESS
+test uneven-known {the worst interval off 50 ps, long or short, in either order of the shifts} -body {
+    list [format %.1f [ring::unevenness [k1_edges]]] [format %.1f [ring::unevenness [k1_edges {12 10 20 -4}]]] \
+        [format %.1f [ring::unevenness [k1_edges {20 -4 12 10}]]] [format %.1f [ring::unevenness [k1_edges {12 -20}]]]
+} -result {0.0 10.0 10.0 20.0}
+
+test uneven-order {a ring out of the k=1 order fails} -body {
+    set edges [k1_edges]
+    set swapped [lreplace $edges 4 5 [list [lindex $edges 4 0] {*}[lrange [lindex $edges 5] 1 2]] \
+        [list [lindex $edges 5 0] {*}[lrange [lindex $edges 4] 1 2]]]
+    ring::unevenness $swapped
+} -returnCodes error -match glob -result {*not in the k=1 order*}
 
 test slot-short {fewer than 31 edges fail} -body {
     ring::slot_intervals [lrange [k1_edges] 0 19]

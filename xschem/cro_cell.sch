@@ -11,7 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=vbp}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPMH L=0.35 W=8.8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPMH L=0.35 W=8.9 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=p8 lab=vdda}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=p10 lab=vpm}
 C {lab_pin.sym} 20 0 0 1 {name=p11 lab=vdda}
-T {main header, L=0.35 as the line diode it copies} 100 20 0 0 0.2 0.2 {}
+T {main header, L=0.35 as the line diode it copies; W=8.9 keeps the ss code at 47, below the coarse trim step at 48 where the header line settles slowest} 100 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MPM L=0.15 W=5.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,7 +38,7 @@ C {lab_pin.sym} -20 320 0 0 {name=p17 lab=in}
 C {lab_pin.sym} 20 350 0 1 {name=p18 lab=vnm}
 C {lab_pin.sym} 20 320 0 1 {name=p19 lab=vss}
 T {main pull-down, LVT so the footer sets the delay at ss} 100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNMF L=0.35 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNMF L=0.35 W=4.04 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,7 +47,7 @@ C {lab_pin.sym} -20 480 0 0 {name=p21 lab=vbn}
 C {lab_pin.sym} 20 510 0 1 {name=p22 lab=vss}
 C {lab_pin.sym} 20 480 0 1 {name=p23 lab=vss}
 T {main footer, 5x coupling footer} 100 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MPCH L=0.35 W=1.76 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MPCH L=0.35 W=1.78 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +74,7 @@ C {lab_pin.sym} -20 960 0 0 {name=p33 lab=cin}
 C {lab_pin.sym} 20 990 0 1 {name=p34 lab=vnc}
 C {lab_pin.sym} 20 960 0 1 {name=p35 lab=vss}
 T {minimum coupling device, LVT as the main} 100 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MNCF L=0.35 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MNCF L=0.35 W=0.81 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

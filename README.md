@@ -117,7 +117,7 @@ Each bank word decodes to a slot from 0 to 29. The sum of an edge's two slots (i
 
 The whole-circuit benches run the logic's netlist on kit cells in Icarus through ngspice's d_cosim, with explicit bridge delays. Kit buffers at transistor level drive hold and ramp_reset, and the phase buffers, detectors and half_delay cells carry the sampler's pin capacitance from Liberty plus a wire estimate. The sampler's flops sample ideally there, so their own timing is measured at transistor level by the sampler bench, with all four banks.
 
-The trim codes are in `spice/trim_table.spice`, written by `make trim` from the trim searches, and the controller applies the code of its corner. The table holds the three corners and two crossed points, ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, where the ring runs about 5% fast at the code of its process. A deck sees its process and supply but not its temperature, so the table is keyed on process_index and vdd, and within a process each supply has one temperature. The crossed points come from `signoff/crossings.toml`, which adds the crossed corners to the converter's configuration and is not run by CI.
+The trim codes are in `spice/trim_table.spice`, written by `make trim` from the trim searches, and the controller applies the code of its corner. The ring's search measures the ring running free, with its injectors in place but disabled, and aims at 666.67 MHz. Of the codes next to that point whose frequency lies within 0.5%, it keeps the one at which the locked intervals are most even. The table holds the three corners and two crossed points, ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, where the ring runs about 5% fast at the code of its process. A deck sees its process and supply but not its temperature, so the table is keyed on process_index and vdd, and within a process each supply has one temperature. The crossed points come from `signoff/crossings.toml`, which adds the crossed corners to the converter's configuration and is not run by CI.
 
 ## Using it
 
@@ -144,7 +144,7 @@ The project needs these tools, all present on the team's machines:
 
 | folder | contents |
 |---|---|
-| `xschem/` | analog leaves: cro_cell, cro_cell_inj, inj_cell, phase_buf, half_delay, vtc, bias |
+| `xschem/` | analog leaves: cro_cell, inj_cell, phase_buf, half_delay, vtc, bias |
 | `spice/` | hand-written levels above them (cro, the logic boundary, the top) and the trim table |
 | `rtl/` | conversion logic, sampler and the d_cosim wrapper |
 | `benches/` | ngspice testbenches, one question each |

@@ -398,3 +398,15 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: `vtc_sat` in the crossings configuration at ff devices, 1.98 V, 100 C with high resistors and capacitors gave fullsteer_max_lsb 26.45 against at most 25 (commit 7b0c0c7).
 - Cause: the MIM ramp capacitors run high, so the VTC gives 7.07 ps/mV at the ff gain code, and the table has no key for the passives.
 - Open: listed in signoff/pending; a gain trim that follows the passives, or a full-steering difference centred lower (19.21 LSB is the least at any crossing), is needed.
+
+## Free-running ring 2.2 to 3.2% slow at the tabulated codes
+
+- Seen: the trim bench with the injectors disabled (the core's en low) gave -2.82%, -3.14% and -2.22% at tt, ss and ff at the codes of the table, while the trim_accuracy row read -0.35%, -0.15% and -0.08% (signoff sim at 3e0ac1b).
+- Cause: the trim search took the mean of two runs with the clock 30% above and 30% below 666.67 MHz as the free-running frequency, and a running injector still pulls the ring up by about 2.6% at that detune. The three injected cells (cro_cell_inj) were starved 10% harder to make up for it, so the ring without injection ran slow by the same amount.
+- Fix: one cell for all 15 stages, and the trim measures the ring with its injectors disabled. Of the codes next to the free-running target whose frequency lies within 0.5%, the search keeps the one with the most even locked intervals. With the plain cells trimmed this way, `core` gave 34.8 to 64.8 ps at tt, 27.5 to 67.8 ps at ss and 38.7 to 62.1 ps at ff, about as even as before.
+
+## Ring line start at the bottom of a coarse trim step
+
+- Seen: with the plain cells the ss code became 48 or 49, and `wake` at ss gave bias_settle_ns 10.63 against at most 10 at both codes, where code 47 gave 7.63 ns.
+- Cause: codes 48 and 49 have the fewest fine legs in the top coarse step, so the header line slews from its power-down level on the least current of any code near ss.
+- Fix: the ring cells' headers and footers are 1.1% wider (main header W=8.9), which moves every code down by about two, to 47 at ss. `wake` then gave 7.63 ns at tt, ss and ff.
