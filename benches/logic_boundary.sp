@@ -91,11 +91,13 @@ rphb14 phb14_src phb14 500
 * LOGIC
 xlogic clk en clk_a clk_b clk_a_late clk_b_late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 + phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 phb8 phb9 phb10 phb11 phb12 phb13 phb14
-+ hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss mautik_logic
++ win hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss mautik_logic
 
 * Analog blocks behind hold and ramp_reset: one kit input each and a wire estimate
 chold_load hold 0 10f
 cramp_load ramp_reset 0 10f
+* The window line: the 15 phase buffers' window gates (two 4/0.15 nfets and two 0.42/0.15 pfets each) and 20f of wire
+cwin_load win 0 280f
 
 .control
 set num_threads=1
@@ -106,11 +108,16 @@ meas tran ramp_fall when v(ramp_reset)=$&half fall=1
 meas tran valid_rise when v(valid)=$&half rise=1
 meas tran valid_fall when v(valid)=$&half fall=1
 meas tran valid_rise2 when v(valid)=$&half rise=2
+* The window opens at edge 4, at least 10 ns ahead of the ramp release, and closes at edge 6, after the banks are read.
+meas tran win_rise when v(win)=$&half rise=1
+meas tran win_fall when v(win)=$&half fall=1
 let hold_release_ns = (hold_fall - 12n) * 1e9
 let ramp_release_ns = (ramp_fall - 12n) * 1e9
 let first_code_ns = (valid_rise - 12n) * 1e9
 let valid_width_ns = (valid_fall - valid_rise) * 1e9
 let frame_ns = (valid_rise2 - valid_rise) * 1e9
+let win_open_ns = (win_rise - 12n) * 1e9
+let win_close_ns = (win_fall - 12n) * 1e9
 let at_code = valid_rise + 1n
 meas tran c4 find v(code4) at=at_code
 meas tran c3 find v(code3) at=at_code
@@ -120,12 +127,14 @@ meas tran c0 find v(code0) at=at_code
 meas tran hold_early find v(hold) at=23.5n
 meas tran ramp_early find v(ramp_reset) at=59.5n
 let code = -16 * (c4 gt $&half) + 8 * (c3 gt $&half) + 4 * (c2 gt $&half) + 2 * (c1 gt $&half) + (c0 gt $&half)
-let failures = (abs(code - 7) gt 0) + (hold_early lt $&half) + (ramp_early lt $&half) + (abs(first_code_ns - 72) gt 1) + (abs(valid_width_ns - 12) gt 0.2) + (abs(frame_ns - 96) gt 0.2)
+let failures = (abs(code - 7) gt 0) + (hold_early lt $&half) + (ramp_early lt $&half) + (abs(first_code_ns - 72) gt 1) + (abs(valid_width_ns - 12) gt 0.2) + (abs(frame_ns - 96) gt 0.2) + (win_open_ns lt 47) + (win_open_ns gt 50) + (win_close_ns lt 72) + (win_close_ns gt 75)
 echo "hold_release_ns = $&hold_release_ns"
 echo "ramp_release_ns = $&ramp_release_ns"
 echo "first_code_ns = $&first_code_ns"
 echo "valid_width_ns = $&valid_width_ns"
 echo "frame_ns = $&frame_ns"
+echo "win_open_ns = $&win_open_ns"
+echo "win_close_ns = $&win_close_ns"
 echo "code = $&code"
 echo "failures = $&failures"
 .endc

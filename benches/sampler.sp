@@ -63,49 +63,50 @@ xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 
 * PHASE BUFFERS AND SAMPLER BANKS
 * Each output carries four dfxtp_1 D pins, one in each bank, at their Liberty capacitance and 5f of wire.
 * The 120 bank flops would cost several times the rest of this run, and their decisions come from the flop runs.
-xbuf0 ph0 en q0 qn0 vdd_buf 0 phase_buf
+* The buffers' window is held open, as it is while the banks sample.
+xbuf0 ph0 en en q0 qn0 vdd_buf 0 phase_buf
 cq0 q0 0 11.71f
 cqn0 qn0 0 11.71f
-xbuf1 ph1 en q1 qn1 vdd_buf 0 phase_buf
+xbuf1 ph1 en en q1 qn1 vdd_buf 0 phase_buf
 cq1 q1 0 11.71f
 cqn1 qn1 0 11.71f
-xbuf2 ph2 en q2 qn2 vdd_buf 0 phase_buf
+xbuf2 ph2 en en q2 qn2 vdd_buf 0 phase_buf
 cq2 q2 0 11.71f
 cqn2 qn2 0 11.71f
-xbuf3 ph3 en q3 qn3 vdd_buf 0 phase_buf
+xbuf3 ph3 en en q3 qn3 vdd_buf 0 phase_buf
 cq3 q3 0 11.71f
 cqn3 qn3 0 11.71f
-xbuf4 ph4 en q4 qn4 vdd_buf 0 phase_buf
+xbuf4 ph4 en en q4 qn4 vdd_buf 0 phase_buf
 cq4 q4 0 11.71f
 cqn4 qn4 0 11.71f
-xbuf5 ph5 en q5 qn5 vdd_buf 0 phase_buf
+xbuf5 ph5 en en q5 qn5 vdd_buf 0 phase_buf
 cq5 q5 0 11.71f
 cqn5 qn5 0 11.71f
-xbuf6 ph6 en q6 qn6 vdd_buf 0 phase_buf
+xbuf6 ph6 en en q6 qn6 vdd_buf 0 phase_buf
 cq6 q6 0 11.71f
 cqn6 qn6 0 11.71f
-xbuf7 ph7 en q7 qn7 vdd_buf 0 phase_buf
+xbuf7 ph7 en en q7 qn7 vdd_buf 0 phase_buf
 cq7 q7 0 11.71f
 cqn7 qn7 0 11.71f
-xbuf8 ph8 en q8 qn8 vdd_buf 0 phase_buf
+xbuf8 ph8 en en q8 qn8 vdd_buf 0 phase_buf
 cq8 q8 0 11.71f
 cqn8 qn8 0 11.71f
-xbuf9 ph9 en q9 qn9 vdd_buf 0 phase_buf
+xbuf9 ph9 en en q9 qn9 vdd_buf 0 phase_buf
 cq9 q9 0 11.71f
 cqn9 qn9 0 11.71f
-xbuf10 ph10 en q10 qn10 vdd_buf 0 phase_buf
+xbuf10 ph10 en en q10 qn10 vdd_buf 0 phase_buf
 cq10 q10 0 11.71f
 cqn10 qn10 0 11.71f
-xbuf11 ph11 en q11 qn11 vdd_buf 0 phase_buf
+xbuf11 ph11 en en q11 qn11 vdd_buf 0 phase_buf
 cq11 q11 0 11.71f
 cqn11 qn11 0 11.71f
-xbuf12 ph12 en q12 qn12 vdd_buf 0 phase_buf
+xbuf12 ph12 en en q12 qn12 vdd_buf 0 phase_buf
 cq12 q12 0 11.71f
 cqn12 qn12 0 11.71f
-xbuf13 ph13 en q13 qn13 vdd_buf 0 phase_buf
+xbuf13 ph13 en en q13 qn13 vdd_buf 0 phase_buf
 cq13 q13 0 11.71f
 cqn13 qn13 0 11.71f
-xbuf14 ph14 en q14 qn14 vdd_buf 0 phase_buf
+xbuf14 ph14 en en q14 qn14 vdd_buf 0 phase_buf
 cq14 q14 0 11.71f
 cqn14 qn14 0 11.71f
 

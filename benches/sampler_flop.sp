@@ -71,7 +71,7 @@ xring14 0 0 ring14 vbp vbn vdda 0 cro_cell
 * PHASE PATHS
 vin_at in_at_src 0 pwl(0 0 {t_test+x_at} 0 {t_test+x_at+node_edge} {vdd})
 rin_at in_at_src in_at 1k
-xbuf_at in_at vdda d_at db_at vdda 0 phase_buf
+xbuf_at in_at vdda vdda d_at db_at vdda 0 phase_buf
 xfa_at clk_a d_at 0 0 vddd vddd qa_at sky130_fd_sc_hd__dfxtp_1
 xfan_at clk_a db_at 0 0 vddd vddd qan_at sky130_fd_sc_hd__dfxtp_1
 xfb_at clk_b d_at 0 0 vddd vddd qb_at sky130_fd_sc_hd__dfxtp_1
@@ -84,7 +84,7 @@ cw_at d_at 0 5f
 cwb_at db_at 0 5f
 vin_ac in_ac_src 0 pwl(0 {vdd} {t_test+x_ac} {vdd} {t_test+x_ac+node_edge} 0)
 rin_ac in_ac_src in_ac 1k
-xbuf_ac in_ac vdda d_ac db_ac vdda 0 phase_buf
+xbuf_ac in_ac vdda vdda d_ac db_ac vdda 0 phase_buf
 xfa_ac clk_a d_ac 0 0 vddd vddd qa_ac sky130_fd_sc_hd__dfxtp_1
 xfan_ac clk_a db_ac 0 0 vddd vddd qan_ac sky130_fd_sc_hd__dfxtp_1
 xfb_ac clk_b d_ac 0 0 vddd vddd qb_ac sky130_fd_sc_hd__dfxtp_1
@@ -97,7 +97,7 @@ cw_ac d_ac 0 5f
 cwb_ac db_ac 0 5f
 vin_bt in_bt_src 0 pwl(0 0 {t_test+y+x_bt} 0 {t_test+y+x_bt+node_edge} {vdd})
 rin_bt in_bt_src in_bt 1k
-xbuf_bt in_bt vdda d_bt db_bt vdda 0 phase_buf
+xbuf_bt in_bt vdda vdda d_bt db_bt vdda 0 phase_buf
 xfa_bt clk_a d_bt 0 0 vddd vddd qa_bt sky130_fd_sc_hd__dfxtp_1
 xfan_bt clk_a db_bt 0 0 vddd vddd qan_bt sky130_fd_sc_hd__dfxtp_1
 xfb_bt clk_b d_bt 0 0 vddd vddd qb_bt sky130_fd_sc_hd__dfxtp_1
@@ -110,7 +110,7 @@ cw_bt d_bt 0 5f
 cwb_bt db_bt 0 5f
 vin_bc in_bc_src 0 pwl(0 {vdd} {t_test+y+x_bc} {vdd} {t_test+y+x_bc+node_edge} 0)
 rin_bc in_bc_src in_bc 1k
-xbuf_bc in_bc vdda d_bc db_bc vdda 0 phase_buf
+xbuf_bc in_bc vdda vdda d_bc db_bc vdda 0 phase_buf
 xfa_bc clk_a d_bc 0 0 vddd vddd qa_bc sky130_fd_sc_hd__dfxtp_1
 xfan_bc clk_a db_bc 0 0 vddd vddd qan_bc sky130_fd_sc_hd__dfxtp_1
 xfb_bc clk_b d_bc 0 0 vddd vddd qb_bc sky130_fd_sc_hd__dfxtp_1
@@ -123,7 +123,7 @@ cw_bc d_bc 0 5f
 cwb_bc db_bc 0 5f
 vin_alt in_alt_src 0 pwl(0 0 {t_test+x_alt} 0 {t_test+x_alt+node_edge} {vdd})
 rin_alt in_alt_src in_alt 1k
-xbuf_alt in_alt vdda d_alt db_alt vdda 0 phase_buf
+xbuf_alt in_alt vdda vdda d_alt db_alt vdda 0 phase_buf
 xfa_alt clk_a d_alt 0 0 vddd vddd qa_alt sky130_fd_sc_hd__dfxtp_1
 xfan_alt clk_a db_alt 0 0 vddd vddd qan_alt sky130_fd_sc_hd__dfxtp_1
 xfb_alt clk_b d_alt 0 0 vddd vddd qb_alt sky130_fd_sc_hd__dfxtp_1
@@ -136,7 +136,7 @@ cw_alt d_alt 0 5f
 cwb_alt db_alt 0 5f
 vin_alc in_alc_src 0 pwl(0 {vdd} {t_test+x_alc} {vdd} {t_test+x_alc+node_edge} 0)
 rin_alc in_alc_src in_alc 1k
-xbuf_alc in_alc vdda d_alc db_alc vdda 0 phase_buf
+xbuf_alc in_alc vdda vdda d_alc db_alc vdda 0 phase_buf
 xfa_alc clk_a d_alc 0 0 vddd vddd qa_alc sky130_fd_sc_hd__dfxtp_1
 xfan_alc clk_a db_alc 0 0 vddd vddd qan_alc sky130_fd_sc_hd__dfxtp_1
 xfb_alc clk_b d_alc 0 0 vddd vddd qb_alc sky130_fd_sc_hd__dfxtp_1
@@ -149,7 +149,7 @@ cw_alc d_alc 0 5f
 cwb_alc db_alc 0 5f
 vin_blt in_blt_src 0 pwl(0 0 {t_test+y+x_blt} 0 {t_test+y+x_blt+node_edge} {vdd})
 rin_blt in_blt_src in_blt 1k
-xbuf_blt in_blt vdda d_blt db_blt vdda 0 phase_buf
+xbuf_blt in_blt vdda vdda d_blt db_blt vdda 0 phase_buf
 xfa_blt clk_a d_blt 0 0 vddd vddd qa_blt sky130_fd_sc_hd__dfxtp_1
 xfan_blt clk_a db_blt 0 0 vddd vddd qan_blt sky130_fd_sc_hd__dfxtp_1
 xfb_blt clk_b d_blt 0 0 vddd vddd qb_blt sky130_fd_sc_hd__dfxtp_1
@@ -162,7 +162,7 @@ cw_blt d_blt 0 5f
 cwb_blt db_blt 0 5f
 vin_blc in_blc_src 0 pwl(0 {vdd} {t_test+y+x_blc} {vdd} {t_test+y+x_blc+node_edge} 0)
 rin_blc in_blc_src in_blc 1k
-xbuf_blc in_blc vdda d_blc db_blc vdda 0 phase_buf
+xbuf_blc in_blc vdda vdda d_blc db_blc vdda 0 phase_buf
 xfa_blc clk_a d_blc 0 0 vddd vddd qa_blc sky130_fd_sc_hd__dfxtp_1
 xfan_blc clk_a db_blc 0 0 vddd vddd qan_blc sky130_fd_sc_hd__dfxtp_1
 xfb_blc clk_b d_blc 0 0 vddd vddd qb_blc sky130_fd_sc_hd__dfxtp_1

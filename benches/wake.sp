@@ -21,7 +21,7 @@ save en clk_inj_p valid code4 code3 code2 code1 code0
 + xdut.pb0 xdut.pb1 xdut.pb2 xdut.pb3 xdut.pb4 xdut.pb5 xdut.pb6 xdut.pb7
 + xdut.pb8 xdut.pb9 xdut.pb10 xdut.pb11 xdut.pb12 xdut.pb13 xdut.pb14
 + xdut.pbn0 xdut.pbn1 xdut.pbn2 xdut.pbn3 xdut.pbn4 xdut.pbn5 xdut.pbn6 xdut.pbn7
-+ xdut.pbn8 xdut.pbn9 xdut.pbn10 xdut.pbn11 xdut.pbn12 xdut.pbn13 xdut.pbn14 xdut.vbn_ring xdut.vbp_ring
++ xdut.pbn8 xdut.pbn9 xdut.pbn10 xdut.pbn11 xdut.pbn12 xdut.pbn13 xdut.pbn14 xdut.win xdut.ph0 xdut.vbn_ring xdut.vbp_ring
 run
 rusage tranpoints trantime
 let pb0 = v(xdut.pb0)
@@ -54,10 +54,12 @@ let pbn11 = v(xdut.pbn11)
 let pbn12 = v(xdut.pbn12)
 let pbn13 = v(xdut.pbn13)
 let pbn14 = v(xdut.pbn14)
+let win = v(xdut.win)
+let ph0 = v(xdut.ph0)
 let vbn_ring = v(xdut.vbn_ring)
 let vbp_ring = v(xdut.vbp_ring)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt en clk_inj_p valid code4 code3 code2 code1 code0 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 pbn6 pbn7 pbn8 pbn9 pbn10 pbn11 pbn12 pbn13 pbn14 vbn_ring vbp_ring
+wrdata wake.txt en clk_inj_p win ph0 valid code4 code3 code2 code1 code0 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 pbn6 pbn7 pbn8 pbn9 pbn10 pbn11 pbn12 pbn13 pbn14 vbn_ring vbp_ring
 .endc
 .end

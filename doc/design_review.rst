@@ -3,9 +3,10 @@ Design review
 
 The plan, "mautik architecture", was reviewed before design work, apart from its writing. The
 review worked concrete cases against the specification and the plan, and kept only faults that
-it could show. A second reading of the plan added two cases (S1 and S2), and the review of the
-first cut six more (R1 to R6), and a later check of the trim one (R7). Each row names the run that covers it. Rows whose run is not
-built yet name the step that builds it, and stand in ``signoff/pending``.
+it could show. A second reading of the plan added two cases (S1 and S2), the review of the first
+cut six more (R1 to R6), and later checks two more (R7 and R8). Each row names the run that
+covers it. Rows whose run is not built yet name the step that builds it, and stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +199,9 @@ built yet name the step that builds it, and stand in ``signoff/pending``.
      - serious
      - One cell a stage, trimmed with the injectors disabled.
      - Rows ``trim_accuracy`` and ``trim_free_running`` (``trim``).
+   * - R8
+     - The bank flops' masters followed their D with the clock low for 88% of a frame, 1.29 mW
+       on transistors where Liberty counted 0.46 mW.
+     - serious
+     - The phase buffers' outputs run only inside a window from the logic.
+     - Rows ``active_power`` and ``sampler_logic_power`` (``power``).

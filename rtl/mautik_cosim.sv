@@ -6,7 +6,7 @@
 module mautik_cosim (
   input  wire [20:0] pins_in,   // clk, en, clk_a, clk_b, clk_a_late, clk_b_late, ph[14:0]
   input  wire [14:0] phb,       // complement phases
-  output wire [7:0]  pins_out   // hold, ramp_reset, code[4:0], valid
+  output wire [8:0]  pins_out   // win, hold, ramp_reset, code[4:0], valid
 );
 
   wire        clk = pins_in[20];
@@ -18,7 +18,7 @@ module mautik_cosim (
   wire [14:0] ph = pins_in[14:0];
 
   wire [14:0] qa, qan, qb, qbn, qa_late, qan_late, qb_late, qbn_late;
-  wire        order, valid, hold, ramp_reset;
+  wire        order, valid, hold, ramp_reset, win;
   wire [4:0]  code;
 
   mautik_sampler sampler (
@@ -27,9 +27,9 @@ module mautik_cosim (
   );
   mautik_ctrl ctrl (
     .clk, .en, .qa, .qan, .qb, .qbn, .qa_late, .qan_late, .qb_late, .qbn_late, .order,
-    .code, .valid, .hold, .ramp_reset
+    .code, .valid, .hold, .ramp_reset, .win
   );
 
-  assign pins_out = {hold, ramp_reset, code, valid};
+  assign pins_out = {win, hold, ramp_reset, code, valid};
 
 endmodule

@@ -20,7 +20,8 @@ module mautik_ctrl #(
   output logic [4:0]  code,
   output logic        valid,
   output logic        hold,
-  output logic        ramp_reset
+  output logic        ramp_reset,
+  output logic        win          // phase buffer outputs on
 );
 
   // SLOT DECODE
@@ -79,6 +80,8 @@ module mautik_ctrl #(
   sky130_fd_sc_hd__or2b_1 clock_root (.A(clk), .B_N(en), .X(logic_clk));
 
   // SEQUENCE
+  // The phase buffers' outputs run only from the clk edge before a ramp release until the banks are read,
+  // so the bank flops' D pins stay still for the rest of the frame.
   localparam int EDGE_BITS = $clog2(RAMP_RELEASE + 1);
   localparam int PHASE_BITS = $clog2(FRAME);
 
@@ -93,6 +96,7 @@ module mautik_ctrl #(
       running <= 1'b0;
       hold <= 1'b1;
       ramp_reset <= 1'b1;
+      win <= 1'b0;
       code <= '0;
       valid <= 1'b0;
     end else begin
@@ -100,6 +104,7 @@ module mautik_ctrl #(
       if (!running) begin
         wake_edges <= wake_edges + 1'b1;
         if (wake_edges + 1 == HOLD_RELEASE) hold <= 1'b0;
+        if (wake_edges + 2 == RAMP_RELEASE) win <= 1'b1;
         if (wake_edges + 1 == RAMP_RELEASE) begin
           ramp_reset <= 1'b0;
           running <= 1'b1;
@@ -112,7 +117,9 @@ module mautik_ctrl #(
                           half_slot_of(slot_of(qb, qbn), slot_of(qb_late, qbn_late)), order);
           valid <= 1'b1;
           ramp_reset <= 1'b1;
+          win <= 1'b0;
         end
+        if (phase == PHASE_BITS'(FRAME - 2)) win <= 1'b1;
         if (phase == PHASE_BITS'(FRAME - 1)) ramp_reset <= 1'b0;
       end
     end

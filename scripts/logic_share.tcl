@@ -6,6 +6,7 @@ namespace eval logic_share {
     # clk_a_late, clk_b_late, ph[14:0]). A clock put on any other pin makes OpenSTA charge that
     # pin's flops at the clock's rate even where the VCD holds them still.
     variable clock_pin {pins_in[20]}
+    variable bank_flops 120
 }
 
 # VCD WINDOW
@@ -91,10 +92,12 @@ proc logic_share::vcd_window {source target start stop} {
 }
 
 # POWER OF ONE WINDOW
-# OpenSTA reads the synthesised logic and the window's VCD; the total of report_power is in W.
+# OpenSTA reads the synthesised logic and the window's VCD. Returns the total of report_power and the part
+# of it in the sampler's bank flops, both in W.
 proc logic_share::power {netlist vcd folder} {
     variable liberty
     variable clock_pin
+    variable bank_flops
     set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib $liberty]
     set script [file join $folder [file rootname [file tail $vcd]].sta]
     set channel [open $script w]
@@ -105,6 +108,7 @@ proc logic_share::power {netlist vcd folder} {
     puts $channel "read_vcd -scope mautik_cosim/gates $vcd"
     puts $channel "report_activity_annotation"
     puts $channel "report_power"
+    puts $channel "report_power -instances \[get_cells -hierarchical *bank*flop_*\]"
     close $channel
     set output [exec sta -no_init -exit $script 2>@1]
     if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $output -> internal switching leakage total]} {
@@ -116,7 +120,28 @@ proc logic_share::power {netlist vcd folder} {
     if {![regexp -line {^unannotated\s+([0-9]+)$} $output -> left] || $left > 0} {
         error "OpenSTA left pins without activity from $vcd"
     }
-    return $total
+    return [list $total [bank_power $output $bank_flops]]
+}
+
+# Sum of the Total column over the bank flops' rows of report_power -instances; count rows must be there.
+proc logic_share::bank_power {output count} {
+    set sum 0.0
+    set rows 0
+    foreach line [split $output \n] {
+        if {![string match {*sampler/bank*.flop_*} $line]} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+$} $line -> internal switching leakage total]
+                || ![string is double -strict $total]} {
+            error "unread bank flop row '$line'"
+        }
+        set sum [expr {$sum + $total}]
+        incr rows
+    }
+    if {$rows != $count} {
+        error "report_power gave $rows bank flop rows, not $count"
+    }
+    return $sum
 }
 
 # FIGURES
@@ -129,7 +154,8 @@ proc logic_share::figures {folder deck netlist} {
     set down [file join $folder logic_down.vcd]
     vcd_window $vcd $active [measure::deck_param $deck active_start] [measure::deck_param $deck active_stop]
     vcd_window $vcd $down [measure::deck_param $deck down_start] [measure::deck_param $deck down_stop]
-    set active_w [power $netlist $active $folder]
-    set down_w [power $netlist $down $folder]
-    return [dict create active_mw [expr {$active_w * 1e3}] powerdown_ua [expr {$down_w / $vdd * 1e6}]]
+    lassign [power $netlist $active $folder] active_w active_banks_w
+    lassign [power $netlist $down $folder] down_w down_banks_w
+    return [dict create active_mw [expr {$active_w * 1e3}] powerdown_ua [expr {$down_w / $vdd * 1e6}] \
+        banks_active_mw [expr {$active_banks_w * 1e3}] banks_powerdown_ua [expr {$down_banks_w / $vdd * 1e6}]]
 }

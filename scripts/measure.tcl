@@ -111,6 +111,16 @@ proc measure::sampled_edges {data true complement level start stop} {
     return [lsort -real -index 0 $edges]
 }
 
+# End of the last window in which the phase buffers ran: the last fall of win, less a margin, since the
+# outputs park high once it falls.
+proc measure::window_end {times win level {margin 0.2e-9}} {
+    set falls [crossings $times $win $level fall]
+    if {![llength $falls]} {
+        error "the window never closes in the table"
+    }
+    return [expr {[lindex $falls end] - $margin}]
+}
+
 # 1 when the first 30 edges follow the slot table from wherever they start.
 proc measure::k1_order {edges} {
     variable slots

@@ -25,8 +25,9 @@ foreach line {vbn_ring vbp_ring} {
 measure::figure bias_settle_ns [expr {($settled - $t_en) * 1e9}]
 
 # LOCK
+# Taken on the ring node V(0,0) itself, since the phase buffers' outputs run only inside the window.
 set reference [measure::crossings $times [measure::column $data clk_inj_p] $half rise]
-set ring [measure::crossings $times [measure::column $data pb0] $half rise]
+set ring [measure::crossings $times [measure::column $data ph0] $half rise]
 set ring [lmap edge $ring {expr {$edge > $t_en ? $edge : [continue]}}]
 set lock [measure::lock_time $ring $reference $period 5e-12]
 if {$lock eq {}} {
@@ -36,8 +37,9 @@ if {$lock eq {}} {
     measure::figure lock_ns [expr {($lock - $t_en) * 1e9}]
 }
 
-# ORDER AND INTERVALS OVER THE LAST PERIOD
-set stop [expr {[lindex $times end] - 0.05e-9}]
+# ORDER AND INTERVALS
+# Over the last two periods of the last window, as the banks see them.
+set stop [measure::window_end $times [measure::column $data win] $half]
 set edges [measure::sampled_edges $data pb pbn $half [expr {$stop - 2 * $period}] $stop]
 set edges [lrange $edges end-30 end]
 measure::figure k1_order [measure::k1_order $edges]

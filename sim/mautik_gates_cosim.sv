@@ -4,7 +4,7 @@
 module mautik_cosim (
   input  wire [20:0] pins_in,   // clk, en, clk_a, clk_b, clk_a_late, clk_b_late, ph[14:0]
   input  wire [14:0] phb,       // complement phases
-  output wire [7:0]  pins_out   // hold, ramp_reset, code[4:0], valid
+  output wire [8:0]  pins_out   // win, hold, ramp_reset, code[4:0], valid
 );
 
   mautik_gates gates (.pins_in, .phb, .pins_out);

@@ -1,5 +1,5 @@
 .subckt mautik_logic clk en clk_a clk_b clk_a_late clk_b_late pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14
-+ pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 pbn6 pbn7 pbn8 pbn9 pbn10 pbn11 pbn12 pbn13 pbn14 hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss
++ pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 pbn6 pbn7 pbn8 pbn9 pbn10 pbn11 pbn12 pbn13 pbn14 win hold ramp_reset code4 code3 code2 code1 code0 valid vddd vss
 
 * INPUT BRIDGES
 * Every input crosses at half the supply with the same delay, so the sampler keeps the analog edge order.
@@ -15,17 +15,19 @@ ain [%vd(clk vss) %vd(en vss) %vd(clk_a vss) %vd(clk_b vss) %vd(clk_a_late vss) 
 * The RTL has no delays of its own, so the output delay stands for a kit flop's clock to output.
 alogic [clk_d en_d clk_a_d clk_b_d clk_a_late_d clk_b_late_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d
 + phb14_d phb13_d phb12_d phb11_d phb10_d phb9_d phb8_d phb7_d phb6_d phb5_d phb4_d phb3_d phb2_d phb1_d phb0_d]
-+ [hold_d ramp_reset_d code4_d code3_d code2_d code1_d code0_d valid_d] logic_rtl
++ [win_d hold_d ramp_reset_d code4_d code3_d code2_d code1_d code0_d valid_d] logic_rtl
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mautik_gates.vvp" "+vcd"] delay=300p queue_size=512
 
 * OUTPUT BRIDGES
-aout [hold_d ramp_reset_d code4_d code3_d code2_d code1_d code0_d valid_d]
-+ [%vd(hold_q vss) %vd(ramp_reset_q vss) %vd(code4 vss) %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss) %vd(valid vss)] logic_out
+aout [win_d hold_d ramp_reset_d code4_d code3_d code2_d code1_d code0_d valid_d]
++ [%vd(win_q vss) %vd(hold_q vss) %vd(ramp_reset_q vss) %vd(code4 vss) %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss) %vd(valid vss)] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p input_load=1f
 
 * BUFFERS TO THE ANALOG BLOCKS
+* The window line drives the gates of all 15 phase buffers, so it takes a buf_4.
 xhold hold_q vss vss vddd vddd hold sky130_fd_sc_hd__buf_2
 xramp_reset ramp_reset_q vss vss vddd vddd ramp_reset sky130_fd_sc_hd__buf_2
+xwin win_q vss vss vddd vddd win sky130_fd_sc_hd__buf_4
 
 * PIN LOADS
 * Liberty pin capacitance at tt plus an estimated wire load on each pin.

@@ -48,6 +48,27 @@ test window-6 {a missing file fails} -body {
 } -returnCodes error -match glob -result {no VCD at *}
 
 removeDirectory logic_share_work
+# BANK FLOPS
+# Rows as report_power -instances prints them; the order flop and the control's flops are not bank flops.
+set rows {   Internal  Switching    Leakage      Total
+   3.68e-06   1.40e-08   8.59e-12   3.70e-06 sampler/bank\[3\].flop_b_late
+   1.00e-06   2.00e-08   8.59e-12   1.00e-05 sampler/bank\[12\].flop_an
+   5.00e-06   1.00e-08   8.59e-12   9.00e-06 sampler/flop_order
+   2.00e-06   1.00e-08   8.59e-12   2.00e-06 ctrl/_123_}
+
+test banks-known {the Total column of the bank rows alone, in either order} -body {
+    set swapped [join [lreverse [split $rows \n]] \n]
+    list [format %.3e [logic_share::bank_power $rows 2]] [format %.3e [logic_share::bank_power $swapped 2]]
+} -result {1.370e-05 1.370e-05}
+
+test banks-count {a report short of the bank rows fails} -body {
+    logic_share::bank_power $rows 120
+} -returnCodes error -match glob -result {*2 bank flop rows, not 120*}
+
+test banks-garbled {a garbled bank row fails} -body {
+    logic_share::bank_power "   3.68e-06   1.40e-08   x   sampler/bank\\\[3\\\].flop_b" 1
+} -returnCodes error -match glob -result {*unread bank flop row*}
+
 # CLOCK PIN
 # The clock of the power run must be the bit that the d_cosim wrapper names clk.
 test clock-pin {the clock pin is the wrapper's clk bit} -body {

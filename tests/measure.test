@@ -287,4 +287,14 @@ test number-2 {an expression is no number} -body {
     measure::number {{8*inj_period}}
 } -returnCodes error -match glob -result {*is no number}
 
+test window-end-1 {the last fall of the window, less the margin, of two windows} -body {
+    set times {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9}
+    set win {0 1.8 1.8 0 0 1.8 1.8 0}
+    list [format %.3g [measure::window_end $times $win 0.9]] [format %.3g [measure::window_end $times $win 0.9 0]]
+} -result {6.3e-09 6.5e-09}
+
+test window-end-2 {a window that never closes fails} -body {
+    measure::window_end {0 1e-9 2e-9} {0 1.8 1.8} 0.9
+} -returnCodes error -match glob -result {*never closes*}
+
 cleanupTests

@@ -3,9 +3,10 @@ namespace import ::tcltest::*
 
 set script [file join [file dirname [file normalize [info script]]] .. scripts wake.tcl]
 
-# A wake table: en rises at 2 ns, the ring lines settle with a 2 ns time constant, and the 30
-# buffered phases run in the k=1 order, 50 ps a slot, locked to the injection clock from the
-# start. ring_period detunes the ring; shifts moves single slots in ps; code is read at 30 ns.
+# A wake table: en rises at 2 ns, the ring lines settle with a 2 ns time constant, and the ring runs
+# in the k=1 order, 50 ps a slot, locked to the injection clock from the start. The 30 buffered
+# phases follow it inside the window, from 10 ns to 31.5 ns, and are parked high outside it.
+# ring_period detunes the ring; shifts moves single slots in ps; code is read at 30 ns.
 proc level {time edge period} {
     set w [expr {fmod($time - $edge, $period)}]
     if {$w < 0} {set w [expr {$w + $period}]}
@@ -18,7 +19,7 @@ proc level {time edge period} {
 proc write_wake {folder {ring_period 1.5e-9} {shifts {}} {code 3}} {
     set period 1.5e-9
     set t_en 2e-9
-    set names {en vbn_ring vbp_ring clk_inj_p}
+    set names {en vbn_ring vbp_ring clk_inj_p win ph0}
     set edges {}
     for {set k 0} {$k < 15} {incr k} {
         set i [expr {$k / 5}]
@@ -43,9 +44,11 @@ proc write_wake {folder {ring_period 1.5e-9} {shifts {}} {code 3}} {
         set after [expr {max(0.0, $time - $t_en)}]
         set en [expr {$time < $t_en ? 0.0 : 1.8}]
         set settle [expr {exp(-$after / 2e-9)}]
-        set row [list $time $en [expr {0.6 - 0.6 * $settle}] [expr {1.2 + 0.6 * $settle}] [level $time 0.1e-9 $period]]
+        set open [expr {$time >= 10e-9 && $time < 31.5e-9}]
+        set row [list $time $en [expr {0.6 - 0.6 * $settle}] [expr {1.2 + 0.6 * $settle}] [level $time 0.1e-9 $period] \
+            [expr {$open ? 1.8 : 0.0}] [expr {$time < $t_en ? 0.0 : [level $time 0.3e-9 $ring_period]}]]
         foreach edge $edges {
-            lappend row [expr {$time < $t_en ? 0.0 : [level $time $edge $ring_period]}]
+            lappend row [expr {$open ? [level $time $edge $ring_period] : 1.8}]
         }
         set valid [expr {$time >= 30e-9 && $time < 31e-9 ? 1.8 : 0.0}]
         lappend row $valid {*}$bits

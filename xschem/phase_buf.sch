@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=en}
+C {ipin.sym} -400 60 0 0 {name=p2w lab=win}
 C {opin.sym} -400 80 0 0 {name=p3 lab=out}
 C {opin.sym} -400 120 0 0 {name=p4 lab=outb}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdda}
@@ -97,7 +98,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 450 0 1 {name=p43 lab=out}
 C {lab_pin.sym} 580 480 0 0 {name=p44 lab=d}
-C {lab_pin.sym} 620 510 0 1 {name=p45 lab=vss}
+C {lab_pin.sym} 620 510 0 1 {name=p45 lab=xo}
 C {lab_pin.sym} 620 480 0 1 {name=p46 lab=vss}
 T {same as the outb stage} 700 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 640 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -115,6 +116,42 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 770 0 1 {name=p51 lab=outb}
 C {lab_pin.sym} 580 800 0 0 {name=p52 lab=c}
-C {lab_pin.sym} 620 830 0 1 {name=p53 lab=vss}
+C {lab_pin.sym} 620 830 0 1 {name=p53 lab=xb}
 C {lab_pin.sym} 620 800 0 1 {name=p54 lab=vss}
 T {same as the out stage} 700 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNOW L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -30 0 1 {name=MNOWd lab=xo}
+C {lab_pin.sym} 980 0 0 0 {name=MNOWg lab=win}
+C {lab_pin.sym} 1020 30 0 1 {name=MNOWs lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=MNOWb lab=vss}
+T {window foot of the out stage, 4x MNO so the stack acts like MNO alone} 1100 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=MNBW L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 130 0 1 {name=MNBWd lab=xb}
+C {lab_pin.sym} 980 160 0 0 {name=MNBWg lab=win}
+C {lab_pin.sym} 1020 190 0 1 {name=MNBWs lab=vss}
+C {lab_pin.sym} 1020 160 0 1 {name=MNBWb lab=vss}
+T {as MNOW} 1100 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MPOW L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 290 0 1 {name=MPOWd lab=vdda}
+C {lab_pin.sym} 980 320 0 0 {name=MPOWg lab=win}
+C {lab_pin.sym} 1020 350 0 1 {name=MPOWs lab=out}
+C {lab_pin.sym} 1020 320 0 1 {name=MPOWb lab=vdda}
+T {minimum, parks out high outside the window} 1100 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 480 0 0 {name=MPBW L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 450 0 1 {name=MPBWd lab=vdda}
+C {lab_pin.sym} 980 480 0 0 {name=MPBWg lab=win}
+C {lab_pin.sym} 1020 510 0 1 {name=MPBWs lab=outb}
+C {lab_pin.sym} 1020 480 0 1 {name=MPBWb lab=vdda}
+T {as MPOW} 1100 500 0 0 0.2 0.2 {}

@@ -12,8 +12,9 @@ module mautik_tb;
   logic en;                     // starts unknown, so the first reset is a real one
   logic clk_a = 1'b0, clk_b = 1'b0, clk_a_late = 1'b0, clk_b_late = 1'b0;
   logic [14:0] ph, phb;
-  wire [7:0] pins_out;
+  wire [8:0] pins_out;
 
+  wire win = pins_out[8];
   wire hold = pins_out[7];
   wire ramp_reset = pins_out[6];
   wire [4:0] code = pins_out[5:1];
@@ -23,15 +24,20 @@ module mautik_tb;
   int checks = 0;
   int unknown_outputs = 0;
 
-  mautik_cosim dut (.pins_in({clk, en, clk_a, clk_b, clk_a_late, clk_b_late, ph}), .phb, .pins_out(pins_out));
+  // The phase buffers park their outputs high while the window is closed, so a sample taken outside it reads all ones.
+  wire [14:0] ph_seen = win ? ph : '1;
+  wire [14:0] phb_seen = win ? phb : '1;
+
+  mautik_cosim dut (.pins_in({clk, en, clk_a, clk_b, clk_a_late, clk_b_late, ph_seen}), .phb(phb_seen), .pins_out(pins_out));
 
   // Stretch wake counts on the same banks
   wire [4:0] stretch_code;
-  wire stretch_valid, stretch_hold, stretch_ramp_reset;
+  wire stretch_valid, stretch_hold, stretch_ramp_reset, stretch_win;
   mautik_ctrl #(.HOLD_RELEASE(1), .RAMP_RELEASE(3)) stretch (
     .clk, .en, .qa(dut.qa), .qan(dut.qan), .qb(dut.qb), .qbn(dut.qbn),
     .qa_late(dut.qa_late), .qan_late(dut.qan_late), .qb_late(dut.qb_late), .qbn_late(dut.qbn_late), .order(dut.order),
-    .code(stretch_code), .valid(stretch_valid), .hold(stretch_hold), .ramp_reset(stretch_ramp_reset)
+    .code(stretch_code), .valid(stretch_valid), .hold(stretch_hold), .ramp_reset(stretch_ramp_reset),
+    .win(stretch_win)
   );
 
   always #(CLK_PERIOD / 2) clk = ~clk;
@@ -131,7 +137,7 @@ module mautik_tb;
 
   // Unknown outputs are counted from the first reset onwards
   always @(negedge clk)
-    if ($realtime > 1.0 && ($isunknown(pins_out) || $isunknown({stretch_code, stretch_valid, stretch_hold, stretch_ramp_reset})))
+    if ($realtime > 1.0 && ($isunknown(pins_out) || $isunknown({stretch_code, stretch_valid, stretch_hold, stretch_ramp_reset, stretch_win})))
       unknown_outputs++;
 
   // One conversion: fire at frame edge 0 and read the code at frame edge 1
@@ -140,6 +146,7 @@ module mautik_tb;
     int want;
     @(negedge ramp_reset);
     start = $realtime;
+    check(win === 1'b1, $sformatf("%s: window open at frame edge 0", what));
     fire(start, position_a, position_b, lead);
     want = expected(fired_a, fired_b);
     @(posedge valid);
@@ -148,14 +155,15 @@ module mautik_tb;
 
     // The code is read 0.1 ns after valid, since the kit flop models of a gate netlist can update it later in the same time step
     #0.1;
+    check(win === 1'b0, $sformatf("%s: window closed with the code", what));
     check(($signed(code) - want) * ($signed(code) - want) <= tolerance * tolerance,
           $sformatf("%s: slots %0.3f and %0.3f, lead %0d, code %0d, expected %0d",
                     what, position_a, position_b, lead, $signed(code), want));
   endtask
 
   task automatic check_reset(string what);
-    check(pins_out === 8'b1100_0000, $sformatf("%s: outputs %b in reset", what, pins_out));
-    check({stretch_hold, stretch_ramp_reset, stretch_code, stretch_valid} === 8'b1100_0000,
+    check(pins_out === 9'b0_1100_0000, $sformatf("%s: outputs %b in reset", what, pins_out));
+    check({stretch_win, stretch_hold, stretch_ramp_reset, stretch_code, stretch_valid} === 9'b0_1100_0000,
           $sformatf("%s: stretch outputs in reset", what));
   endtask
 
@@ -171,9 +179,13 @@ module mautik_tb;
     #0.2;
     check(hold === 1'b0, $sformatf("%s: hold after edge 2", what));
 
+    #(4 * CLK_PERIOD - ($realtime - edge0) - 0.1);
+    check(win === 1'b0, $sformatf("%s: window closed before edge 4", what));
     wait (stretch_valid === 1'b1);
     check($realtime - edge0 > 4 * CLK_PERIOD - 0.01 && $realtime - edge0 < 4 * CLK_PERIOD + 0.01,
           $sformatf("%s: stretch code at %0.3f ns", what, $realtime - edge0));
+    #0.1;
+    check(win === 1'b1, $sformatf("%s: window open after edge 4", what));
 
     #(5 * CLK_PERIOD - ($realtime - edge0) - 0.1);
     check(ramp_reset === 1'b1, $sformatf("%s: ramp_reset before edge 5", what));

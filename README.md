@@ -111,11 +111,11 @@ Every figure below comes from one `signoff run signoff/mautik.toml` (configurati
 
 ## Operation
 
-A frame is 8 clk cycles. The ramps are released at frame edge 0, both detectors fire within about 3 ns, and edge 1 reads the banks and registers code and valid. The ramps are reset from edge 1 to the next edge 0. en low resets the logic asynchronously, sets hold and ramp_reset, stops the logic clock at its root and parks the ring, the phase buffers and the ramps, while both clocks keep running. After en rises, hold is released at edge 2 (24 ns), the first ramp at edge 5 (60 ns) and the first code is registered at edge 6 (72 ns).
+A frame is 8 clk cycles. The ramps are released at frame edge 0, both detectors fire within about 3 ns, and edge 1 reads the banks and registers code and valid. The ramps are reset from edge 1 to the next edge 0. The phase buffers' outputs run only inside a window from edge 7 to edge 1 and are parked high outside it, so the bank flops' D pins stay still for three quarters of the frame, while the buffers' input stages keep running and the ring's load never changes. en low resets the logic asynchronously, sets hold and ramp_reset, closes the window, stops the logic clock at its root and parks the ring, the phase buffers and the ramps, while both clocks keep running. After en rises, hold is released at edge 2 (24 ns), the window opens at edge 4, the first ramp is released at edge 5 (60 ns) and the first code is registered at edge 6 (72 ns).
 
 Each bank word decodes to a slot from 0 to 29. The sum of an edge's two slots (its bank and its late bank) quantizes that edge to 25 ps, and the code is half the difference of the two sums, rounded half up and folded. Differences of 6 half-slots (3 LSB) or less are taken as they are. Beyond that the order flop, which records which detector fired first, confirms the sign or saturates the code at +15 or -15.
 
-The whole-circuit benches run the logic's netlist on kit cells in Icarus through ngspice's d_cosim, with explicit bridge delays. Kit buffers at transistor level drive hold and ramp_reset, and the phase buffers, detectors and half_delay cells carry the sampler's pin capacitance from Liberty plus a wire estimate. The sampler's flops sample ideally there, so their own timing is measured at transistor level by the sampler bench, with all four banks.
+The whole-circuit benches run the logic's netlist on kit cells in Icarus through ngspice's d_cosim, with explicit bridge delays. Kit buffers at transistor level drive hold, ramp_reset and the window line, and the phase buffers, detectors and half_delay cells carry the sampler's pin capacitance from Liberty plus a wire estimate. The sampler's flops sample ideally there, so their own timing is measured at transistor level by the sampler bench, with all four banks. For the same reason the power bench puts the eight kit flops that phase 0 feeds on transistors and counts the 120 bank flops as 15 times their power; the rest of the logic is added from the kit's Liberty with the run's activity.
 
 The trim codes are in `spice/trim_table.spice`, written by `make trim` from the trim searches, and the controller applies the code of its corner. The ring's search measures the ring running free, with its injectors in place but disabled, and aims at 666.67 MHz. Of the codes next to that point whose frequency lies within 0.5%, it keeps the one at which the locked intervals are most even. The table holds the three corners and two crossed points, ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, where the ring runs about 5% fast at the code of its process. A deck sees its process and supply but not its temperature, so the table is keyed on process_index and vdd, and within a process each supply has one temperature. The crossed points come from `signoff/crossings.toml`, which adds the crossed corners to the converter's configuration and is not run by CI.
 

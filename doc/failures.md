@@ -410,3 +410,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: with the plain cells the ss code became 48 or 49, and `wake` at ss gave bias_settle_ns 10.63 against at most 10 at both codes, where code 47 gave 7.63 ns.
 - Cause: codes 48 and 49 have the fewest fine legs in the top coarse step, so the header line slews from its power-down level on the least current of any code near ss.
 - Fix: the ring cells' headers and footers are 1.1% wider (main header W=8.9), which moves every code down by about two, to 47 at ss. `wake` then gave 7.63 ns at tt, ss and ff.
+
+## Sampler flops drawing three times their Liberty power
+
+- Seen: the power bench at tt with eight kit dfxtp_1 flops on transistors on phase 0's buffer outputs, and the window held open, gave sampler_active_mw 1.286 for the 120 bank flops (15 times the eight) against 0.463 mW for the same flops from Liberty, and active_mw 4.932 against at most 4.5 (signoff sim in a copy with the window line tied high).
+- Cause: the bank clocks stay low from the ramp reset to the next detector edge, about 88% of a frame, and every master latch then follows its D at 666.67 MHz. Liberty gives a D pin one energy a cycle whatever the clock does, and the power bench took the logic's share from Liberty alone.
+- Fix: the phase buffers' output stages take a window from the logic (win, from the clk edge before each ramp release until the banks are read) through a series nfet and a park pfet, and stay parked high outside it, while their input stages keep running. The power bench counts the bank flops on transistors. At tt it then gave active_mw 3.135 (sampler flops 0.236, the rest of the logic 0.089), and the sampler bench at ss kept its rows (32.47 to 63.03 ps).
