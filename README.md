@@ -26,29 +26,29 @@ A PMOS voltage-to-time converter turns the input into the time between two detec
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit 1528fcf, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 33 and 44 and trim_gain 26, 13 and 4 at ss, tt and ff, and 36 and 8 at ff, 1.62 V, 100 C and 25 and 17 at tt, 1.98 V, -20 C for the rows at those crossed points. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`. The run ended SIGNOFF OPEN for both configurations; the commits after it change documents only.
+Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit 442ebdf, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 32 and 42 and trim_gain 26, 13 and 4 at ss, tt and ff, and 35 and 8 at ff, 1.62 V, 100 C and 23 and 17 at tt, 1.98 V, -20 C for the rows at those crossed points. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`. The run ended SIGNOFF OPEN for both configurations.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
 | k1_order | at least 1 | 1 | 1 | 1 | met |
 | k1_order_mismatch | at least 1 | 0 to 1 | 0 to 1 | 0 to 1 | missed |
-| lock_time | at most 60 ns | 31.01 to 36.63 | 28.52 to 38.28 | 36.93 to 38.06 | met |
-| lock_time_mismatch | at most 60 ns | 29.86 to 75.97 | 26.99 to 51.21 | 37.28 to 75.97 | missed |
+| lock_time | at most 60 ns | 29.64 to 34.9 | 26.69 to 36.44 | 30.74 to 35.99 | met |
+| lock_time_mismatch | at most 60 ns | 29.63 to 64.26 | 26.68 to 32.81 | 35.61 to 64.23 | missed |
 | wake_time | at most 100 ns | 72.24 | 72.24 | 72.24 | met |
 | wake_time_stretch | at most 50 ns | 72.24 | 72.24 | 72.24 | stretch, missed |
-| interval_min | at least 25 ps | 37.33 to 37.36 | 30.8 to 30.86 | 41.86 to 41.87 | met |
-| interval_max | at most 75 ps | 61.28 to 61.3 | 66.93 to 66.97 | 61 to 61.01 | met |
-| interval_min_mismatch | at least 25 ps | 10.16 to 25.58 | 0.1044 to 15.72 | 8.073 to 33.85 | missed |
-| interval_max_mismatch | at most 75 ps | 76.81 to 96.13 | 86.07 to 110.4 | 71.88 to 99.27 | missed |
-| transfer_typical | at most 1 LSB | 1 |  |  | met |
-| lsb_size | 7.6 to 8.4 mV | 7.91 | 7.961 | 7.71 | met |
+| interval_min | at least 25 ps | 36.7 | 29.6 to 29.61 | 41.32 to 41.33 | met |
+| interval_max | at most 75 ps | 62.69 to 62.7 | 65.98 | 59.79 to 59.8 | met |
+| interval_min_mismatch | at least 25 ps | 8.438 to 20.89 | 3.452 to 11.86 | 6.447 to 24.77 | missed |
+| interval_max_mismatch | at most 75 ps | 83.74 to 102.3 | 98.68 to 117.7 | 74.66 to 98.77 | missed |
+| transfer_typical | at most 1 LSB | 0.5 |  |  | met |
+| lsb_size | 7.6 to 8.4 mV | 7.935 | 7.747 | 7.686 | met |
 | monotonic | at least 1 | 1 | 1 | 1 | met |
-| linearity | at most 1 LSB | 0.6961 | 0.6103 | 0.6274 | met |
+| linearity | at most 1 LSB | 0.6152 | 0.6863 | 0.6667 | met |
 | offset | -12 to 12 mV | -5.713 to 8.35 |  |  | met |
-| trim_accuracy | -0.5 to 0.5 % | -0.3534 | -0.1495 | -0.0838 | met |
-| lock_range_stretch | at least 1 | 1 | 1 | 1 | stretch, met |
-| active_power | at most 4.5 mW | 4.049 |  |  | met |
-| powerdown_current | at most 2 uA | 0.2633 |  |  | met |
+| trim_accuracy | -0.5 to 0.5 % | -0.1823 | -0.0953 | -0.0866 | met |
+| lock_range_stretch | at least 1 | 0 to 1 | 0 to 1 | 1 | stretch, missed |
+| active_power | at most 4.5 mW | 3.135 |  |  | met |
+| powerdown_current | at most 2 uA | 0.2915 |  |  | met |
 | model_agreement | at most 1 codes |  |  |  | not measured |
 | model_inl | at most 1 LSB |  |  |  | stretch, not measured |
 | model_dnl | at most 0.9 LSB |  |  |  | stretch, not measured |
@@ -58,32 +58,34 @@ Every figure below comes from one `signoff run signoff/mautik.toml` (configurati
 | flow_setup_slack | at least 0 ns |  |  |  | not measured |
 | flow_hold_slack | at least 0 ns |  |  |  | not measured |
 | logic_boundary | at most 0 | 0 | 0 | 0 | met |
-| sampler_asymmetry | at most 10 ps | 2.2 | 3.57 | 0.85 | met |
-| sampler_skew | at most 5 ps | 0.6 | 0.65 | 0.54 | met |
-| sampler_interval_min | at least 25 ps | 39.28 | 33.73 | 42.59 | met |
-| sampler_interval_max | at most 75 ps | 59.02 | 64.07 | 62.51 | met |
+| sampler_asymmetry | at most 10 ps | 2.14 | 3.49 | 1.45 | met |
+| sampler_skew | at most 5 ps | 1.21 | 0.66 | 0.56 | met |
+| sampler_interval_min | at least 25 ps | 38.6 | 32.47 | 42.47 | met |
+| sampler_interval_max | at most 75 ps | 60.29 | 63.03 | 58.23 | met |
 | order_threshold | at most 75 ps | 32.2 | 54.7 | 21.56 | met |
-| half_delay | 17 to 33 ps | 27.88 to 28.07 | 24.74 to 25 | 27.3 to 27.47 | met |
-| half_delay_mismatch | 17 to 33 ps | 24.09 to 32.04 | 16.96 to 30.4 | 25.12 to 30.83 | missed |
-| lock_range_centre | -1 to 1 % | -1.172 | -0.586 | -1.562 | missed |
+| half_delay | 17 to 33 ps | 28.19 to 28.38 | 24.74 to 25.01 | 27.84 to 28.01 | met |
+| half_delay_mismatch | 17 to 33 ps | 24.19 to 32.72 | 19.73 to 33.63 | 24.37 to 31.87 | missed |
+| lock_range_centre | -1 to 1 % | 1.367 | 2.344 | 0.977 | missed |
 | bias_settling | at most 10 ns | 7.625 | 7.625 | 7.625 | met |
 | transfer_alignment | at most 1 LSB | 1 |  |  | met |
 | overload_positive | at least 15 codes | 15 | 15 | 15 | met |
 | overload_negative | at most -15 codes | -15 | -15 | -15 | met |
+| sampler_logic_power | at most 0.5 mW | 0.3246 |  |  | met |
 | second_wake_order | at least 1 | 1 |  |  | met |
 | second_wake_time | at most 100 ns | 72.24 |  |  | met |
-| bias_start | at most 10 ns | 6.753 | 6.753 | 6.752 | met |
-| vtc_bias_start | at most 50 ns | 26.25 | 17.25 | 8.252 | met |
-| bias_powerdown | at most 300 nA | 0.2088 | 0.1657 | 3.315 | met |
-| ring_interval_min | at least 25 ps | 35.22 | 28.67 | 39.79 | met |
-| ring_interval_max | at most 75 ps | 63.44 | 68.73 | 61.88 | met |
+| bias_start | at most 10 ns | 6.75 | 6.751 | 6.75 | met |
+| vtc_bias_start | at most 50 ns | 26.25 | 17.25 | 8.25 | met |
+| bias_powerdown | at most 300 nA | 0.2078 | 0.165 | 3.313 | met |
+| trim_free_running | -0.5 to 0.5 % | -0.1823 | -0.0953 | -0.0866 | met |
+| ring_interval_min | at least 25 ps | 34.52 | 27.45 | 38.85 | met |
+| ring_interval_max | at most 75 ps | 65.16 | 68.09 | 62.03 | met |
 | ring_order | at least 1 | 1 | 1 | 1 | met |
-| ring_interval_min_fast_low | at least 25 ps |  |  | 38.14 | met |
-| ring_interval_max_fast_low | at most 75 ps |  |  | 57.17 | met |
-| ring_interval_min_typical_high | at least 25 ps | 31.45 |  |  | met |
-| ring_interval_max_typical_high | at most 75 ps | 71.7 |  |  | met |
-| interval_slope | at most 10 ps per % | 7.626 | 7.521 | 7.453 | met |
-| relock_time | at most 30 ns | 2.498 to 9.245 | 4.127 to 13.88 | 2.432 to 8.055 | met |
+| ring_interval_min_fast_low | at least 25 ps |  |  | 37.7 | met |
+| ring_interval_max_fast_low | at most 75 ps |  |  | 59.32 | met |
+| ring_interval_min_typical_high | at least 25 ps | 30.52 |  |  | met |
+| ring_interval_max_typical_high | at most 75 ps | 73.47 |  |  | met |
+| interval_slope | at most 10 ps per % | 8.173 | 8.057 | 8.42 | met |
+| relock_time | at most 30 ns | 2.474 to 13.72 | 4.094 to 12.35 | 3.911 to 10.65 | met |
 | relock_order | at least 1 | 1 | 1 | 1 | met |
 | gain_trim_spare_high | at least 5 % | 30.4 | 61.1 | 9.39 | met |
 | gain_trim_spare_low | at least 5 % | 42.1 | 7.14 | 71.4 | met |
@@ -156,10 +158,10 @@ The project needs these tools, all present on the team's machines:
 
 ## Status
 
-The ring locks evenly at every corner without mismatch. Its injection taps are set by their starving devices, so they stay one slot apart as the corner moves, and the whole-circuit wake holds the intervals within 30.8 to 67.0 ps at ss, 37.3 to 61.3 ps at tt and 41.9 to 61.0 ps at ff at all four injection phases. The transfer meets its rows at tt at both alignments of the ramps to the slot grid, with no margin left on transfer_typical, and the gain trim sits at 26, 13 and 4 at ss, tt and ff with at least 7% to spare at each end. The trim table now also holds ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, where the ring ran 5.4% fast at the code of its process, and the ring rows at those two points run in CI. The crossings of supply, temperature and passives (`make crossings`, in the note Crossings) meet every row of the blocks' shortest benches except the full-steering difference with fast devices and high passives (26.45 LSB against 25).
+The ring locks evenly at every corner without mismatch. All 15 stages are one cell, and the ring is trimmed as it runs free, with its injectors in place but disabled, to within 0.19% of 666.67 MHz at tt, ss and ff. Its injection taps are set by their starving devices, so they stay one slot apart as the corner moves, and the whole-circuit wake holds the intervals within 29.6 to 66.0 ps at ss, 36.7 to 62.7 ps at tt and 41.3 to 59.8 ps at ff at all four injection phases. The transfer meets its rows at tt at both alignments of the ramps to the slot grid (0.5 LSB, and 1 LSB with the injection clock a quarter period late), and the gain trim sits at 26, 13 and 4 at ss, tt and ff. The phase buffers' outputs run only inside the conversion window, which brings the active power at tt to 3.135 mW with the bank flops counted on transistors. The trim table also holds ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, and the ring rows at those two points run in CI, but it has no code yet for the other crossings of supply and temperature. The crossings of supply, temperature and passives (`make crossings`, in the note Crossings, run at 7b0c0c7 on the earlier ring) met every row of the blocks' shortest benches except the full-steering difference with fast devices and high passives (26.45 LSB against 25).
 
-Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed, and half_delay misses its mismatch row by 0.04 ps. Two changes were merged and reverted (merges e6d9093 and 3c45dcc, reverted by 6f693de and d12cfb3): a bias block whose larger reference diode and stacked footer line cut that spread to -3.2 to +1.6%, and a half_delay inside its row with margin with a phase buffer of less qb spread. Together they broke the transfer (1.5 LSB at tt, design failure "Transfer regressed with the matching changes"), and each waits for a run of its own against the transfer. The lock range is centred 1.17% below the free-running point at tt and 1.56% below it at ff.
+Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt at 4b84670), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed, and half_delay misses its mismatch row by 0.63 ps at ss. Two changes were merged and reverted (merges e6d9093 and 3c45dcc, reverted by 6f693de and d12cfb3): a bias block whose larger reference diode and stacked footer line cut that spread to -3.2 to +1.6%, and a half_delay inside its row with margin with a phase buffer of less qb spread. Together they broke the transfer (1.5 LSB at tt, design failure "Transfer regressed with the matching changes"), and each waits for a run of its own against the transfer. Measured against the ring running free, the lock range is centred 1.37% above it at tt, 2.34% at ss and 0.98% at ff, so the stretch lock range of 8% is missed on the slow side at tt and ss.
 
 The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS. Its ring nodes extract at 11.6 to 12.3 fF of wiring, against the 4 fF that `spice/cro.spice` estimates, and with main's drawn core extracted the ring does not lock at the tabulated codes at any corner. So k1_order, lock_time, the interval rows and the transfer rows fail on the extracted core, and the whole-circuit benches run the schematic core until the ring is resized for its drawn load. The model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
-CI on this 8-core machine: the clean-clone run of `.ci/run` at commit 1528fcf, with an empty HOME, took 2265 s of wall time (38 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (2092 s) and the drawn core's configuration (77 s for its spec rows).
+CI on this 8-core machine: the clean-clone run of `.ci/run` at commit 442ebdf, with an empty HOME, took 3734 s of wall time (62 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (3529 s for its spec rows) and the drawn core's configuration (130 s for its spec rows). It is longer than the 38 minutes at 1528fcf. The bench times of the two runs were not compared; in this run the folders' time stamps put each trim search, which now also locks the ring at its candidate codes, at 800 to 1100 s and the power run, which now carries eight transistor flops, at about 1600 s.

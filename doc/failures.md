@@ -416,3 +416,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: the power bench at tt with eight kit dfxtp_1 flops on transistors on phase 0's buffer outputs, and the window held open, gave sampler_active_mw 1.286 for the 120 bank flops (15 times the eight) against 0.463 mW for the same flops from Liberty, and active_mw 4.932 against at most 4.5 (signoff sim in a copy with the window line tied high).
 - Cause: the bank clocks stay low from the ramp reset to the next detector edge, about 88% of a frame, and every master latch then follows its D at 666.67 MHz. Liberty gives a D pin one energy a cycle whatever the clock does, and the power bench took the logic's share from Liberty alone.
 - Fix: the phase buffers' output stages take a window from the logic (win, from the clk edge before each ramp release until the banks are read) through a series nfet and a park pfet, and stay parked high outside it, while their input stages keep running. The power bench counts the bank flops on transistors. At tt it then gave active_mw 3.135 (sampler flops 0.236, the rest of the logic 0.089), and the sampler bench at ss kept its rows (32.47 to 63.03 ps).
+
+## Lock range off centre against the ring running free
+
+- Seen: `lockcentre` in CI at 442ebdf, which now takes the ring with its injectors disabled as the free-running point, gave lock ranges of -7.42 to +10.16% at tt, -5.47 to +10.16% at ss and -8.98 to +10.94% at ff, centres +1.37%, +2.34% and +0.98%, and the stretch lock range missed -8% at tt and ss. Against the earlier pulled mean the centre had read -1.17% at tt.
+- Cause: not traced. The injection pulls the ring further up than down, so the asymmetry that the earlier estimate hid now shows on the other side.
+- Open: lock_range_centre stays in signoff/pending.
