@@ -37,23 +37,25 @@ vclk clk_s 0 pulse(0 {vdd} {t_en-0.1n} 30p 30p {4*inj_period-30p} {8*inj_period}
 rclk clk_s clk 50
 
 * TRIM PINS
-vtr5 tr5 0 {trim_ring_b5*vdd}
-vtr4 tr4 0 {trim_ring_b4*vdd}
-vtr3 tr3 0 {trim_ring_b3*vdd}
-vtr2 tr2 0 {trim_ring_b2*vdd}
-vtr1 tr1 0 {trim_ring_b1*vdd}
-vtr0 tr0 0 {trim_ring_b0*vdd}
+* The trim pins carry the bits that the table gives for the deck's process, supply and temperature, as the
+* controller applies them.
+btr5 tr5 0 v = {vdd} * trim_ring_b5()
+btr4 tr4 0 v = {vdd} * trim_ring_b4()
+btr3 tr3 0 v = {vdd} * trim_ring_b3()
+btr2 tr2 0 v = {vdd} * trim_ring_b2()
+btr1 tr1 0 v = {vdd} * trim_ring_b1()
+btr0 tr0 0 v = {vdd} * trim_ring_b0()
 rtr5 tr5 trim_ring5 1k
 rtr4 tr4 trim_ring4 1k
 rtr3 tr3 trim_ring3 1k
 rtr2 tr2 trim_ring2 1k
 rtr1 tr1 trim_ring1 1k
 rtr0 tr0 trim_ring0 1k
-vtg4 tg4 0 {trim_gain_b4*vdd}
-vtg3 tg3 0 {trim_gain_b3*vdd}
-vtg2 tg2 0 {trim_gain_b2*vdd}
-vtg1 tg1 0 {trim_gain_b1*vdd}
-vtg0 tg0 0 {trim_gain_b0*vdd}
+btg4 tg4 0 v = {vdd} * trim_gain_b4()
+btg3 tg3 0 v = {vdd} * trim_gain_b3()
+btg2 tg2 0 v = {vdd} * trim_gain_b2()
+btg1 tg1 0 v = {vdd} * trim_gain_b1()
+btg0 tg0 0 v = {vdd} * trim_gain_b0()
 rtg4 tg4 trim_gain4 1k
 rtg3 tg3 trim_gain3 1k
 rtg2 tg2 trim_gain2 1k

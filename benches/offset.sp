@@ -13,22 +13,24 @@ vss vss 0 0
 iref 0 iref 10u
 ven en_s 0 {vdd}
 ren en_s en 1k
-vgain4 g4_s 0 {vdd*trim_gain_b4}
-vgain3 g3_s 0 {vdd*trim_gain_b3}
-vgain2 g2_s 0 {vdd*trim_gain_b2}
-vgain1 g1_s 0 {vdd*trim_gain_b1}
-vgain0 g0_s 0 {vdd*trim_gain_b0}
+* The trim pins carry the bits that the table gives for the deck's process, supply and temperature, as the
+* controller applies them.
+bgain4 g4_s 0 v = {vdd} * trim_gain_b4()
+bgain3 g3_s 0 v = {vdd} * trim_gain_b3()
+bgain2 g2_s 0 v = {vdd} * trim_gain_b2()
+bgain1 g1_s 0 v = {vdd} * trim_gain_b1()
+bgain0 g0_s 0 v = {vdd} * trim_gain_b0()
 rgain4 g4_s g4 1k
 rgain3 g3_s g3 1k
 rgain2 g2_s g2 1k
 rgain1 g1_s g1 1k
 rgain0 g0_s g0 1k
-vring5 r5_s 0 {vdd*trim_ring_b5}
-vring4 r4_s 0 {vdd*trim_ring_b4}
-vring3 r3_s 0 {vdd*trim_ring_b3}
-vring2 r2_s 0 {vdd*trim_ring_b2}
-vring1 r1_s 0 {vdd*trim_ring_b1}
-vring0 r0_s 0 {vdd*trim_ring_b0}
+bring5 r5_s 0 v = {vdd} * trim_ring_b5()
+bring4 r4_s 0 v = {vdd} * trim_ring_b4()
+bring3 r3_s 0 v = {vdd} * trim_ring_b3()
+bring2 r2_s 0 v = {vdd} * trim_ring_b2()
+bring1 r1_s 0 v = {vdd} * trim_ring_b1()
+bring0 r0_s 0 v = {vdd} * trim_ring_b0()
 rring5 r5_s r5 1k
 rring4 r4_s r4 1k
 rring3 r3_s r3 1k

@@ -27,27 +27,29 @@ vdda vdda 0 {vdd}
 vref_sup ref_sup 0 {vdd}
 iref ref_sup iref 10u
 cref iref 0 1p
-vr5 r5 0 {vdd*trim_ring_b5}
+* The trim pins carry the bits that the table gives for the deck's process, supply and temperature, as the
+* controller applies them.
+br5 r5 0 v = {vdd} * trim_ring_b5()
 rr5 r5 trim_ring5 1k
-vr4 r4 0 {vdd*trim_ring_b4}
+br4 r4 0 v = {vdd} * trim_ring_b4()
 rr4 r4 trim_ring4 1k
-vr3 r3 0 {vdd*trim_ring_b3}
+br3 r3 0 v = {vdd} * trim_ring_b3()
 rr3 r3 trim_ring3 1k
-vr2 r2 0 {vdd*trim_ring_b2}
+br2 r2 0 v = {vdd} * trim_ring_b2()
 rr2 r2 trim_ring2 1k
-vr1 r1 0 {vdd*trim_ring_b1}
+br1 r1 0 v = {vdd} * trim_ring_b1()
 rr1 r1 trim_ring1 1k
-vr0 r0 0 {vdd*trim_ring_b0}
+br0 r0 0 v = {vdd} * trim_ring_b0()
 rr0 r0 trim_ring0 1k
-vg4 g4 0 {vdd*trim_gain_b4}
+bg4 g4 0 v = {vdd} * trim_gain_b4()
 rg4 g4 trim_gain4 1k
-vg3 g3 0 {vdd*trim_gain_b3}
+bg3 g3 0 v = {vdd} * trim_gain_b3()
 rg3 g3 trim_gain3 1k
-vg2 g2 0 {vdd*trim_gain_b2}
+bg2 g2 0 v = {vdd} * trim_gain_b2()
 rg2 g2 trim_gain2 1k
-vg1 g1 0 {vdd*trim_gain_b1}
+bg1 g1 0 v = {vdd} * trim_gain_b1()
 rg1 g1 trim_gain1 1k
-vg0 g0 0 {vdd*trim_gain_b0}
+bg0 g0 0 v = {vdd} * trim_gain_b0()
 rg0 g0 trim_gain0 1k
 xbias iref vdda trim_ring5 trim_ring4 trim_ring3 trim_ring2 trim_ring1 trim_ring0 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 vbp vbn vbp_vtc vdda 0 bias
 xvtcload 0 vbp_vtc vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

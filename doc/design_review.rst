@@ -98,10 +98,8 @@ covers it. Rows whose run is not built yet name the step that builds it, and sta
      - A 1% trim_ring step leaves exactly the 0.5% limit.
      - minor
      - Constant-ratio steps of 0.7% or less, two coarse ratio bits over four fine bits.
-     - Row ``trim_accuracy`` (``trim``) at the three corners; ``make trim`` also searches the two
-       crossed supply and temperature points, and the ring rows at those points run in CI
-       (``ring_interval_min_fast_low`` and the like); the crossings (``make crossings``) are in
-       the crossings note.
+     - Row ``trim_accuracy`` (``trim``) at the three corners; the crossings of supply and
+       temperature are row R9.
    * - 11
      - A three-edge latency put the first code at 96 ns.
      - minor
@@ -205,3 +203,9 @@ covers it. Rows whose run is not built yet name the step that builds it, and sta
      - serious
      - The phase buffers' outputs run only inside a window from the logic.
      - Rows ``active_power`` and ``sampler_logic_power`` (``power``).
+   * - R9
+     - One code a process and supply: at ff, 1.98 V, -20 C the ring ran 12.7% fast and lost
+       lock.
+     - serious
+     - A code for each process at three supplies and three temperatures.
+     - Rows ``ring_*_crossed`` (``core``) at each crossing.

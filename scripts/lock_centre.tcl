@@ -25,6 +25,7 @@ set netlist [need SIGNOFF_NETLIST]
 set run_dir [need SIGNOFF_DIR]
 set process_index [need SIGNOFF_PROCESS_INDEX]
 set vdd [need SIGNOFF_VDD]
+set temp [need SIGNOFF_TEMP]
 foreach file [list $header $netlist] {
     if {![file readable $file]} {
         puts stderr "lock_centre: cannot read $file"
@@ -37,7 +38,7 @@ if {[catch {
     set in [open [file join $root spice trim_table.spice]]
     set table [read $in]
     close $in
-    set code [trim_code::lookup $table trim_ring_code $process_index $vdd]
+    set code [trim_code::lookup $table trim_ring_code $process_index $vdd $temp]
 } message]} {
     puts stderr "lock_centre: $message"
     exit 2

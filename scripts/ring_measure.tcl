@@ -237,10 +237,10 @@ proc ring::deck {title header netlist root code params control} {
     }
     set text "* $title\n\n"
     foreach bit {5 4 3 2 1 0} value [bits $code] {
-        append text ".param trim_ring_b$bit = $value\n"
+        append text ".func trim_ring_b${bit}() {$value}\n"
     }
     foreach bit {4 3 2 1 0} value {1 0 0 0 0} {
-        append text ".param trim_gain_b$bit = $value\n"
+        append text ".func trim_gain_b${bit}() {$value}\n"
     }
     dict for {name value} $params {
         append text ".param $name = $value\n"

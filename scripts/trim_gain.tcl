@@ -154,7 +154,8 @@ proc trim_gain::main {} {
     global env
     set root [file dirname [file dirname [file normalize [info script]]]]
     set table [open [file join $root spice trim_table.spice]]
-    set code [trim_code::lookup [read $table] trim_gain_code $env(SIGNOFF_PROCESS_INDEX) $env(SIGNOFF_VDD)]
+    set code [trim_code::lookup [read $table] trim_gain_code $env(SIGNOFF_PROCESS_INDEX) $env(SIGNOFF_VDD) \
+        $env(SIGNOFF_TEMP)]
     close $table
     set gains [sweep trim_gain::measure]
     puts "gain_ps_per_mv = [format %.4g [dict get $gains $code]]"

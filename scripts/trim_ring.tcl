@@ -23,6 +23,7 @@ set netlist [need SIGNOFF_NETLIST]
 set run_dir [need SIGNOFF_DIR]
 set process_index [need SIGNOFF_PROCESS_INDEX]
 set vdd [need SIGNOFF_VDD]
+set temp [need SIGNOFF_TEMP]
 foreach file [list $header $netlist] {
     if {![file readable $file]} {
         puts stderr "trim_ring: cannot read $file"
@@ -59,7 +60,7 @@ if {[catch {
     set in [open $table_file]
     set table [read $in]
     close $in
-    set table_code [trim_code::lookup $table trim_ring_code $process_index $vdd]
+    set table_code [trim_code::lookup $table trim_ring_code $process_index $vdd $temp]
 } message]} {
     puts stderr "trim_ring: $message"
     exit 2

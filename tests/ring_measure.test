@@ -4,10 +4,22 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 source [file join [file dirname [file normalize [info script]]] .. scripts ring_measure.tcl]
 
-set table {* process_index -1 ss, 0 tt, +1 ff
-.param trim_ring_code = {process_index < -0.5 ? 41 : process_index > 0.5 ? 17 : 30}
-.param trim_ring_b5 = {process_index < -0.5 ? 1 : process_index > 0.5 ? 0 : 0}
-}
+# DECK
+# The ring fixture drives its trim pins from the functions trim_ring_bN() and trim_gain_bN(), so a search's deck
+# defines them for its code.
+test deck-code {a search deck sets its code's bits as the fixture's trim functions} -body {
+    set text [ring::deck title header.spice cells.spice /root 37 {detune 0} "tran 5p 1n"]
+    lmap bit {5 4 3 2 1 0} {
+        set value none
+        regexp -line "^\\.func trim_ring_b${bit}\\(\\) \\{(\[01\])\\}$" $text -> value
+        set value
+    }
+} -result {1 0 0 1 0 1}
+
+test deck-gain {a search deck sets a gain code for the bias's VTC lines} -body {
+    set text [ring::deck title header.spice cells.spice /root 37 {detune 0} "tran 5p 1n"]
+    llength [regexp -all -line -inline {^\.func trim_gain_b[0-4]\(\) \{[01]\}$} $text]
+} -result 5
 
 # FIGURES
 test figure-known {the value after the name} -body {

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set script [file join [file dirname [file normalize [info script]]] .. scripts trim_ring.tcl]
 
 proc run_script {settings} {
-    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS_INDEX SIGNOFF_VDD}
+    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS_INDEX SIGNOFF_VDD SIGNOFF_TEMP}
     set saved [array get ::env SIGNOFF_*]
     foreach name $names {
         unset -nocomplain ::env($name)
@@ -27,7 +27,7 @@ test trim-no-environment {a run without the signoff settings fails} -body {
 test trim-missing-header {a missing header file fails} -setup {
     set dir [makeDirectory trim_run]
 } -body {
-    lassign [run_script [list SIGNOFF_HEADER $dir/none.spice SIGNOFF_NETLIST $dir/none.spice SIGNOFF_DIR $dir SIGNOFF_PROCESS_INDEX 0 SIGNOFF_VDD 1.8]] code output
+    lassign [run_script [list SIGNOFF_HEADER $dir/none.spice SIGNOFF_NETLIST $dir/none.spice SIGNOFF_DIR $dir SIGNOFF_PROCESS_INDEX 0 SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27]] code output
     list $code [string match {*cannot read*} $output]
 } -cleanup {
     removeDirectory trim_run
@@ -40,6 +40,15 @@ test trim-no-supply {a run without the supply fails} -setup {
     list $code [string match *SIGNOFF_VDD* $output]
 } -cleanup {
     removeDirectory trim_supply
+} -result {1 1}
+
+test trim-no-temperature {a run without the temperature fails, since the table keys on it} -setup {
+    set dir [makeDirectory trim_temperature]
+} -body {
+    lassign [run_script [list SIGNOFF_HEADER $dir/none.spice SIGNOFF_NETLIST $dir/none.spice SIGNOFF_DIR $dir SIGNOFF_PROCESS_INDEX 0 SIGNOFF_VDD 1.8]] code output
+    list $code [string match *SIGNOFF_TEMP* $output]
+} -cleanup {
+    removeDirectory trim_temperature
 } -result {1 1}
 
 cleanupTests

@@ -119,7 +119,7 @@ Each bank word decodes to a slot from 0 to 29. The sum of an edge's two slots (i
 
 The whole-circuit benches run the logic's netlist on kit cells in Icarus through ngspice's d_cosim, with explicit bridge delays. Kit buffers at transistor level drive hold, ramp_reset and the window line, and the phase buffers, detectors and half_delay cells carry the sampler's pin capacitance from Liberty plus a wire estimate. The sampler's flops sample ideally there, so their own timing is measured at transistor level by the sampler bench, with all four banks. For the same reason the power bench puts the eight kit flops that phase 0 feeds on transistors and counts the 120 bank flops as 15 times their power; the rest of the logic is added from the kit's Liberty with the run's activity.
 
-The trim codes are in `spice/trim_table.spice`, written by `make trim` from the trim searches, and the controller applies the code of its corner. The ring's search measures the ring running free, with its injectors in place but disabled, and aims at 666.67 MHz. Of the codes next to that point whose frequency lies within 0.5%, it keeps the one at which the locked intervals are most even. The table holds the three corners and two crossed points, ff at 1.62 V and 100 C and tt at 1.98 V and -20 C, where the ring runs about 5% fast at the code of its process. A deck sees its process and supply but not its temperature, so the table is keyed on process_index and vdd, and within a process each supply has one temperature. The crossed points come from `signoff/crossings.toml`, which adds the crossed corners to the converter's configuration and is not run by CI.
+The trim codes are in `spice/trim_table.spice`, written by `make trim` from the trim searches. The table is keyed on process, supply and temperature: each process (process_index -1 for ss, 0 for tt, +1 for ff) has a trim_ring and a trim_gain code at each of 1.62, 1.8 and 1.98 V and -20, 27 and 100 C, 27 points in all. Each point is searched with typical resistors and capacitors, at the corner of `signoff/crossings.toml` that has its process's devices, with its supply and temperature set; only the gain codes at the slow and fast corners of the specification (ss at 1.62 V and -20 C, ff at 1.98 V and 100 C) are searched with the passives of those corners, on which the transfer rows are judged. Between points the nearest one applies, split halfway at 1.71 and 1.89 V and at 3.5 and 63.5 C; only the points themselves were run. The table's functions read process_index, vdd and temper, and every deck drives each trim pin from a B source through 1 kOhm at vdd times the bit that they give, as the controller applies the code. The ring's search measures the ring running free, with its injectors in place but disabled, and aims at 666.67 MHz. Of the codes next to that point whose frequency lies within 0.5%, it keeps the one at which the locked intervals are most even. The table has no key for the resistors and capacitors.
 
 ## Using it
 
@@ -134,7 +134,7 @@ The project needs these tools, all present on the team's machines:
 | `make netlist` | netlists the xschem leaves into `build/netlist` |
 | `make rtl` | synthesises the logic onto kit cells and builds it for d_cosim, with its RTL testbench |
 | `make sim TB=wake CORNER=ss` | runs one bench at one corner and prints its figures |
-| `make trim` | searches the trim codes at the three corners and the two crossed points and rewrites `spice/trim_table.spice` |
+| `make trim` | searches both trim codes at each process (tt, ss, ff) at 1.62, 1.8 and 1.98 V and -20, 27 and 100 C, and rewrites `spice/trim_table.spice` |
 | `make crossings` | runs the blocks' shortest benches (bias, core, vtc_sat, half_delay, logic_boundary) at the crossed corners of `signoff/crossings.toml`, once, outside CI; `doc/crossings.md` has the results |
 | `make layout CELL=cro` | draws the Cyc-CRO core with `layout/cro.tcl` in Magic into `build/layout/cro.gds` and renders `doc/cro_layout.png` |
 | `make pex CELL=cro` | extracts the core's capacitance into `build/extracted/cro.spice` and plots each ring node's wiring in `doc/cro_node_caps.png` |
