@@ -10,16 +10,16 @@ The three corners of the specification put slow devices with low supply and cold
 | ss_passive_low | ss | 1.62 V | -20 C | low |
 | ff_passive_high | ff | 1.98 V | 100 C | high |
 
-The controller applies the trim code of its process, supply and temperature. The trim table therefore holds ff at 1.62 V and 100 C and tt at 1.98 V and -20 C as points of their own, searched by `make trim` in the crossings configuration. With the codes of their process alone the ring ran about 5% fast there. The passive corners take the code of their process, because the table has no key for the passives.
+The controller applies the trim code of its process, supply and temperature. The trim table holds each process at 1.62, 1.8 and 1.98 V and -20, 27 and 100 C, searched by `make trim` with typical passives at ss_cold_low, tt_cold_high and ff_hot_low with the supply and temperature of each point set, so every crossed corner here runs at a point of its own. The passive corners take the code of their transistors' point, because the table has no key for the passives.
 
 ## Results
 
-All figures below are from `make crossings` at commit 7b0c0c7, on the schematic, with the trim table of that commit (trim_ring 36 and trim_gain 8 at ff_hot_low, 25 and 17 at tt_cold_high). Each bench ran as `signoff sim signoff/crossings.toml BENCH --corner ss_cold_low,ff_hot_low,tt_cold_high,ss_passive_low,ff_passive_high --samples 0`.
+All figures below are from `make crossings` on the tree of commit a0b5d5a, on the schematic, with the trim table of that commit (trim_ring 47, 35 and 23 and trim_gain 26, 8 and 17 at ss_cold_low, ff_hot_low and tt_cold_high; 47 and 26 at ss_passive_low; 42 and 4 at ff_passive_high). Each bench ran as `signoff sim signoff/crossings.toml BENCH --corner ss_cold_low,ff_hot_low,tt_cold_high,ss_passive_low,ff_passive_high --samples 0`.
 
 | bench | figure | ss_cold_low | ff_hot_low | tt_cold_high | ss_passive_low | ff_passive_high | limit |
 |---|---|---|---|---|---|---|---|
-| core | interval_min_ps | 28.67 | 38.14 | 31.45 | 28.67 | 39.79 | 25 or more |
-| core | interval_max_ps | 68.73 | 57.17 | 71.70 | 68.73 | 61.89 | 75 or less |
+| core | interval_min_ps | 27.45 | 37.70 | 30.52 | 27.45 | 38.85 | 25 or more |
+| core | interval_max_ps | 68.09 | 59.32 | 73.47 | 68.09 | 62.03 | 75 or less |
 | core | k1_order | 1 | 1 | 1 | 1 | 1 | 1 |
 | bias | bias_settle_ns | 6.75 | 6.75 | 5.25 | 6.75 | 6.75 | 10 or less |
 | bias | vtc_settle_ns | 17.25 | 30.75 | 12.75 | 17.25 | 8.25 | 50 or less |
@@ -28,15 +28,34 @@ All figures below are from `make crossings` at commit 7b0c0c7, on the schematic,
 | vtc_sat | fullsteer_max_lsb | 20.60 | 23.95 | 20.99 | 19.59 | **26.45** | 25 or less |
 | vtc_sat | vtc_sat_margin_mv | 175.3 | 78.8 | 248.3 | 175.0 | 142.2 | 0 or more |
 | vtc_sat | gain_ps_per_mv | 6.06 | 6.34 | 6.33 | 5.77 | 7.07 | |
-| half_delay | half_delay_ps | 24.74 to 25.00 | 30.16 to 30.36 | 27.49 to 27.66 | 24.74 to 25.00 | 27.30 to 27.47 | 17 to 33 |
+| half_delay | half_delay_ps | 24.74 to 25.00 | 30.44 to 30.63 | 28.08 to 28.25 | 24.74 to 25.00 | 27.84 to 28.01 | 17 to 33 |
 | logic_boundary | failures | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The crossings configuration also prints the project rows that carry their own supply and temperature (the ring rows at the crossed points). `signoff sim` with named corners runs them at every named corner, so those lines are not results and are left out here. The same points run in CI as the rows `ring_interval_min_fast_low`, `ring_interval_max_fast_low`, `ring_interval_min_typical_high` and `ring_interval_max_typical_high`, at ff and tt alone. The bias and core benches hold no resistor or capacitor of the kit, so ss_cold_low and ss_passive_low give the same figures.
+The crossings configuration also prints the project rows that carry their own supply and temperature (the ring rows at the crossings below). `signoff sim` with named corners runs them at every named corner, so those lines are not results and are left out here. The bias and core benches hold no resistor or capacitor of the kit, so ss_cold_low and ss_passive_low give the same figures.
 
-Before the crossed points were in the trim table, the ring ran at the code of its process there: `core` gave 34.30 to 82.07 ps at ff_hot_low and 28.87 to 105.30 ps at tt_cold_high (commit 0afe215), and the trim bench put the ring 5.4% fast at both points.
+## Ring at every crossing of supply and temperature
+
+The rows `ring_order_crossed`, `ring_interval_min_crossed` and `ring_interval_max_crossed` run `core` in CI at each crossing of 1.62 and 1.98 V with -20 and 100 C, at tt, ss and ff, each at the code that the table gives there. Figures from `signoff sim signoff/mautik.toml core --corner tt,ss,ff --samples 0` on the tree of commit a0b5d5a; the ss and ff corners carry high and low passives, which the ring does not hold.
+
+| devices | supply | temperature | trim_ring | k1_order | interval_min_ps | interval_max_ps |
+|---|---|---|---|---|---|---|
+| tt | 1.62 V | -20 C | 37 | 1 | 27.36 | 71.15 |
+| tt | 1.98 V | -20 C | 23 | 1 | 30.52 | 73.47 |
+| tt | 1.62 V | 100 C | 44 | 1 | 26.58 | 68.01 |
+| tt | 1.98 V | 100 C | 41 | 1 | 42.90 | 56.83 |
+| ss | 1.62 V | -20 C | 47 | 1 | 27.45 | 68.09 |
+| ss | 1.98 V | -20 C | 23 | 1 | 29.58 | 70.60 |
+| ss | 1.62 V | 100 C | 52 | 1 | **18.51** | **76.48** |
+| ss | 1.98 V | 100 C | 40 | 1 | 39.24 | 56.65 |
+| ff | 1.62 V | -20 C | 25 | 1 | **24.39** | **76.76** |
+| ff | 1.98 V | -20 C | 20 | 1 | **21.99** | **81.26** |
+| ff | 1.62 V | 100 C | 35 | 1 | 37.70 | 59.32 |
+| ff | 1.98 V | 100 C | 42 | 1 | 38.85 | 62.03 |
+
+Before the table had a temperature key, the same rows lost the k=1 order at tt with 100 C at both supplies and read 1.05 to 139.0 ps (commit fd4f29e). `make trim` puts the free-running ring within -0.47 to +0.46% of 666.67 MHz at all 27 points of the table, those at 1.8 V included; the rows above do not run at 1.8 V or at 27 C away from tt.
 
 ## Misses
 
 - With fast devices and high passives the full-steering difference reaches 26.45 LSB against at most 25, because the MIM ramp capacitors run high and the gain trim code of the ff corner leaves the VTC at 7.07 ps/mV. It is listed in `signoff/pending`. The fix is a gain trim that follows the passives, or a full-steering difference centred lower in its range (19.21 LSB is the least at any crossing).
-- The ring holds its rows at every crossing, with the least margin at ss (28.67 ps against 25) and at tt, 1.98 V and -20 C (71.70 ps against 75).
+- The ring keeps the k=1 order at every crossing, but its intervals leave 25 to 75 ps at ss, 1.62 V, 100 C and at ff, -20 C at both supplies. At those points both codes next to the free-running target lock unevenly in the trim bench (26.8 to 32.6 ps from 50 ps), and the complement outputs rise 7 to 29 ps late (ff, 1.98 V, -20 C) or 2 to 20 ps early (ss, 1.62 V, 100 C) against half a period after their true outputs, where tt reads 0 to 12 ps late. The two rows are listed in `signoff/pending`, and the design failures note "Ring unlocked at crossings of supply and temperature" has the rest.
 - A merged bias block change for matching (since reverted) gave vtc_settle_ns of 56.25 ns at ss_cold_low in the same bench at commit 756ccbe; the design failures note "Transfer regressed with the matching changes" has the rest.

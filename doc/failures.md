@@ -425,7 +425,7 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 
 ## Ring unlocked at crossings of supply and temperature
 
-- Seen: with the codes of the table, the ring ran free 12.7% fast at ff, 1.98 V, -20 C and 13.0% slow at tt, 1.98 V, 100 C. The new crossed rows in `core` (signoff sim at fd4f29e) lost the k=1 order at tt with 100 C at both supplies and read 1.05 to 139.0 ps over the twelve crossings of 1.62 and 1.98 V with -20 and 100 C.
-- Cause: the table was keyed on process and supply, since a `.param` line cannot read the temperature, so each supply of a process had one code searched at one temperature. At a fixed code the ring's frequency moves by about 15% between -20 and 100 C at ff, 1.98 V.
-- Fix: `make trim` searches both codes at 1.62, 1.8 and 1.98 V and -20, 27 and 100 C for each process, with typical passives except for the gain codes at the slow and fast corners, and the table's functions of process_index, vdd and temper drive the trim pins through B sources. The codes at the three corners came out as before (trim_ring 47, 32 and 42, trim_gain 26, 13 and 4). `core` then kept the k=1 order at all twelve crossings, with intervals inside 25 to 75 ps at nine.
-- Open: at ss, 1.62 V, 100 C (18.5 to 76.5 ps) and at ff, -20 C (24.4 to 76.8 ps at 1.62 V, 22.0 to 81.3 ps at 1.98 V) both codes next to the free-running target lock unevenly (26.8 to 32.6 ps from 50 ps in the trim bench). In those `core` runs every complement output rises 8 to 30 ps later than half a period after its true output at ff, -20 C, 1.98 V and 4 to 22 ps earlier at ss, 1.62 V, 100 C, against 0 to 12 ps later at tt, so the intervals alternate long and short. Whether the ring's rise and fall or the phase buffers carry that offset was not separated. The two rows stay in signoff/pending.
+- Seen: at the codes of the table of fd4f29e, the trim bench (the first `make trim` of the repair) read the ring running free 15.2% fast at ff, 1.98 V, -20 C and 11.0% slow at tt, 1.98 V, 100 C. The new crossed rows in `core` (signoff sim at fd4f29e) lost the k=1 order at tt with 100 C at both supplies and read 1.05 to 139.0 ps over the twelve crossings of 1.62 and 1.98 V with -20 and 100 C.
+- Cause: the table was keyed on process and supply, since a `.param` line cannot read the temperature, so each supply of a process had one code searched at one temperature. At code 42 the ring ran free at 767.8 MHz at ff, 1.98 V, -20 C and at 666.1 MHz at 100 C in the same runs.
+- Fix: `make trim` searches both codes at 1.62, 1.8 and 1.98 V and -20, 27 and 100 C for each process, with typical passives except for the gain codes at the slow and fast corners, and the table's functions of process_index, vdd and temper drive the trim pins through B sources. The codes at the three corners came out as before (trim_ring 47, 32 and 42, trim_gain 26, 13 and 4). `core` on the tree of a0b5d5a then kept the k=1 order at all twelve crossings, with intervals inside 25 to 75 ps at nine.
+- Open: at ss, 1.62 V, 100 C (18.5 to 76.5 ps) and at ff, -20 C (24.4 to 76.8 ps at 1.62 V, 22.0 to 81.3 ps at 1.98 V) both codes next to the free-running target lock unevenly (26.8 to 32.6 ps from 50 ps in the trim bench). In the `core` runs on the tree of a0b5d5a, read at half the supply, every complement output rises 7 to 29 ps later than half a period after its true output at ff, -20 C, 1.98 V and 2 to 20 ps earlier at ss, 1.62 V, 100 C, against 0 to 12 ps later at tt; at ff and -20 C the intervals alternate long and short. Whether the ring's rise and fall or the phase buffers carry that offset was not separated. The two rows stay in signoff/pending.
