@@ -26,7 +26,7 @@ A PMOS voltage-to-time converter turns the input into the time between two detec
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit 442ebdf, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 32 and 42 and trim_gain 26, 13 and 4 at ss, tt and ff, and 35 and 8 at ff, 1.62 V, 100 C and 23 and 17 at tt, 1.98 V, -20 C for the rows at those crossed points. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`. The run ended SIGNOFF OPEN for both configurations.
+Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit cfd49c6, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 32 and 42 and trim_gain 26, 13 and 4 at ss, tt and ff. The rows named crossed run each process at the four crossings of 1.62 and 1.98 V with -20 and 100 C, at the table's code for each (trim_ring 20 to 52), and their cells give the range over the four. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`. The run ended SIGNOFF OPEN for both configurations.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
@@ -80,10 +80,9 @@ Every figure below comes from one `signoff run signoff/mautik.toml` (configurati
 | ring_interval_min | at least 25 ps | 34.52 | 27.45 | 38.85 | met |
 | ring_interval_max | at most 75 ps | 65.16 | 68.09 | 62.03 | met |
 | ring_order | at least 1 | 1 | 1 | 1 | met |
-| ring_interval_min_fast_low | at least 25 ps |  |  | 37.7 | met |
-| ring_interval_max_fast_low | at most 75 ps |  |  | 59.32 | met |
-| ring_interval_min_typical_high | at least 25 ps | 30.52 |  |  | met |
-| ring_interval_max_typical_high | at most 75 ps | 73.47 |  |  | met |
+| ring_order_crossed | at least 1 | 1 | 1 | 1 | met |
+| ring_interval_min_crossed | at least 25 ps | 26.58 to 42.9 | 18.51 to 39.24 | 21.99 to 38.85 | missed |
+| ring_interval_max_crossed | at most 75 ps | 56.83 to 73.47 | 56.65 to 76.48 | 59.32 to 81.26 | missed |
 | interval_slope | at most 10 ps per % | 8.173 | 8.057 | 8.42 | met |
 | relock_time | at most 30 ns | 2.474 to 13.72 | 4.094 to 12.35 | 3.911 to 10.65 | met |
 | relock_order | at least 1 | 1 | 1 | 1 | met |
@@ -164,4 +163,4 @@ Across mismatch the converter is not yet good enough. The ring's free-running fr
 
 The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS. Its ring nodes extract at 11.6 to 12.3 fF of wiring, against the 4 fF that `spice/cro.spice` estimates, and with main's drawn core extracted the ring does not lock at the tabulated codes at any corner. So k1_order, lock_time, the interval rows and the transfer rows fail on the extracted core, and the whole-circuit benches run the schematic core until the ring is resized for its drawn load. The model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
-CI on this 8-core machine: the clean-clone run of `.ci/run` at commit 442ebdf, with an empty HOME, took 3734 s of wall time (62 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (3529 s for its spec rows) and the drawn core's configuration (130 s for its spec rows). It is longer than the 38 minutes at 1528fcf. The bench times of the two runs were not compared; in this run the folders' time stamps put each trim search, which now also locks the ring at its candidate codes, at 800 to 1100 s and the power run, which now carries eight transistor flops, at about 1600 s.
+CI on this 8-core machine: the clean-clone run of `.ci/run` at commit cfd49c6, with an empty HOME, took 3985 s of wall time (66 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (3747 s for its spec rows) and the drawn core's configuration (131 s for its spec rows). That is 251 s more than at 442ebdf, where the mautik spec rows took 3529 s; the twelve crossed core runs were added since, and the bench times of the two runs were not compared.
