@@ -4,8 +4,8 @@
 # Each process at the low, typical and high supply and temperature of the specification's range. The table has no
 # key for the resistors and capacitors, so a point is searched with typical ones, at a corner of the crossings
 # configuration that has the process's devices and typical passives, with its supply and temperature set. Only the
-# gain code at the three corners of the specification comes from the converter's configuration, with the passives
-# of that corner, since its transfer rows are judged there. The decks read the table through functions of
+# gain codes at the slow and fast corners of the specification, whose passives are not typical, come from the
+# converter's configuration with the passives of that corner, since its transfer rows are judged there. The decks read the table through functions of
 # process_index, vdd and temper, which is how the controller applies it.
 # process, process_index, corner with typical passives, corner of the specification with other passives (- where
 # they are typical) and its supply and temperature
