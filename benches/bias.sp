@@ -77,53 +77,53 @@ cdet_a det_a 0 65.61f
 cdet_b det_b 0 65.5f
 
 * PHASE BUFFERS
-* Each output carries two flop D pins and 5f of wire, as in the top level.
+* Each output carries four flop D pins, one in each bank, and 5 fF of wire: 11.71 fF, as on the top level's phase lines.
 * Their window is held open, as it is while the banks sample.
 xbuf0 ph0 en en q0 qb0 vdd_buf 0 phase_buf
-cq0 q0 0 8.36f
-cqb0 qb0 0 8.36f
+cq0 q0 0 11.71f
+cqb0 qb0 0 11.71f
 xbuf1 ph1 en en q1 qb1 vdd_buf 0 phase_buf
-cq1 q1 0 8.36f
-cqb1 qb1 0 8.36f
+cq1 q1 0 11.71f
+cqb1 qb1 0 11.71f
 xbuf2 ph2 en en q2 qb2 vdd_buf 0 phase_buf
-cq2 q2 0 8.36f
-cqb2 qb2 0 8.36f
+cq2 q2 0 11.71f
+cqb2 qb2 0 11.71f
 xbuf3 ph3 en en q3 qb3 vdd_buf 0 phase_buf
-cq3 q3 0 8.36f
-cqb3 qb3 0 8.36f
+cq3 q3 0 11.71f
+cqb3 qb3 0 11.71f
 xbuf4 ph4 en en q4 qb4 vdd_buf 0 phase_buf
-cq4 q4 0 8.36f
-cqb4 qb4 0 8.36f
+cq4 q4 0 11.71f
+cqb4 qb4 0 11.71f
 xbuf5 ph5 en en q5 qb5 vdd_buf 0 phase_buf
-cq5 q5 0 8.36f
-cqb5 qb5 0 8.36f
+cq5 q5 0 11.71f
+cqb5 qb5 0 11.71f
 xbuf6 ph6 en en q6 qb6 vdd_buf 0 phase_buf
-cq6 q6 0 8.36f
-cqb6 qb6 0 8.36f
+cq6 q6 0 11.71f
+cqb6 qb6 0 11.71f
 xbuf7 ph7 en en q7 qb7 vdd_buf 0 phase_buf
-cq7 q7 0 8.36f
-cqb7 qb7 0 8.36f
+cq7 q7 0 11.71f
+cqb7 qb7 0 11.71f
 xbuf8 ph8 en en q8 qb8 vdd_buf 0 phase_buf
-cq8 q8 0 8.36f
-cqb8 qb8 0 8.36f
+cq8 q8 0 11.71f
+cqb8 qb8 0 11.71f
 xbuf9 ph9 en en q9 qb9 vdd_buf 0 phase_buf
-cq9 q9 0 8.36f
-cqb9 qb9 0 8.36f
+cq9 q9 0 11.71f
+cqb9 qb9 0 11.71f
 xbuf10 ph10 en en q10 qb10 vdd_buf 0 phase_buf
-cq10 q10 0 8.36f
-cqb10 qb10 0 8.36f
+cq10 q10 0 11.71f
+cqb10 qb10 0 11.71f
 xbuf11 ph11 en en q11 qb11 vdd_buf 0 phase_buf
-cq11 q11 0 8.36f
-cqb11 qb11 0 8.36f
+cq11 q11 0 11.71f
+cqb11 qb11 0 11.71f
 xbuf12 ph12 en en q12 qb12 vdd_buf 0 phase_buf
-cq12 q12 0 8.36f
-cqb12 qb12 0 8.36f
+cq12 q12 0 11.71f
+cqb12 qb12 0 11.71f
 xbuf13 ph13 en en q13 qb13 vdd_buf 0 phase_buf
-cq13 q13 0 8.36f
-cqb13 qb13 0 8.36f
+cq13 q13 0 11.71f
+cqb13 qb13 0 11.71f
 xbuf14 ph14 en en q14 qb14 vdd_buf 0 phase_buf
-cq14 q14 0 8.36f
-cqb14 qb14 0 8.36f
+cq14 q14 0 11.71f
+cqb14 qb14 0 11.71f
 
 .tran 5p 200n 0 5p
 

@@ -53,49 +53,49 @@ xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 vbp vbn cl
 xvtcload 0 vbp_vtc vdd_vtc vdd_vtc sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE BUFFERS
-* Each output carries two flop D pins and 5 fF of wire, as in the top level.
+* Each output carries four flop D pins, one in each bank, and 5 fF of wire: 11.71 fF, as on the top level's phase lines.
 xbuf0 ph0 en en q0 qb0 vdd_buf 0 phase_buf
-cwq0 q0 0 8.36f
-cwqb0 qb0 0 8.36f
+cwq0 q0 0 11.71f
+cwqb0 qb0 0 11.71f
 xbuf1 ph1 en en q1 qb1 vdd_buf 0 phase_buf
-cwq1 q1 0 8.36f
-cwqb1 qb1 0 8.36f
+cwq1 q1 0 11.71f
+cwqb1 qb1 0 11.71f
 xbuf2 ph2 en en q2 qb2 vdd_buf 0 phase_buf
-cwq2 q2 0 8.36f
-cwqb2 qb2 0 8.36f
+cwq2 q2 0 11.71f
+cwqb2 qb2 0 11.71f
 xbuf3 ph3 en en q3 qb3 vdd_buf 0 phase_buf
-cwq3 q3 0 8.36f
-cwqb3 qb3 0 8.36f
+cwq3 q3 0 11.71f
+cwqb3 qb3 0 11.71f
 xbuf4 ph4 en en q4 qb4 vdd_buf 0 phase_buf
-cwq4 q4 0 8.36f
-cwqb4 qb4 0 8.36f
+cwq4 q4 0 11.71f
+cwqb4 qb4 0 11.71f
 xbuf5 ph5 en en q5 qb5 vdd_buf 0 phase_buf
-cwq5 q5 0 8.36f
-cwqb5 qb5 0 8.36f
+cwq5 q5 0 11.71f
+cwqb5 qb5 0 11.71f
 xbuf6 ph6 en en q6 qb6 vdd_buf 0 phase_buf
-cwq6 q6 0 8.36f
-cwqb6 qb6 0 8.36f
+cwq6 q6 0 11.71f
+cwqb6 qb6 0 11.71f
 xbuf7 ph7 en en q7 qb7 vdd_buf 0 phase_buf
-cwq7 q7 0 8.36f
-cwqb7 qb7 0 8.36f
+cwq7 q7 0 11.71f
+cwqb7 qb7 0 11.71f
 xbuf8 ph8 en en q8 qb8 vdd_buf 0 phase_buf
-cwq8 q8 0 8.36f
-cwqb8 qb8 0 8.36f
+cwq8 q8 0 11.71f
+cwqb8 qb8 0 11.71f
 xbuf9 ph9 en en q9 qb9 vdd_buf 0 phase_buf
-cwq9 q9 0 8.36f
-cwqb9 qb9 0 8.36f
+cwq9 q9 0 11.71f
+cwqb9 qb9 0 11.71f
 xbuf10 ph10 en en q10 qb10 vdd_buf 0 phase_buf
-cwq10 q10 0 8.36f
-cwqb10 qb10 0 8.36f
+cwq10 q10 0 11.71f
+cwqb10 qb10 0 11.71f
 xbuf11 ph11 en en q11 qb11 vdd_buf 0 phase_buf
-cwq11 q11 0 8.36f
-cwqb11 qb11 0 8.36f
+cwq11 q11 0 11.71f
+cwqb11 qb11 0 11.71f
 xbuf12 ph12 en en q12 qb12 vdd_buf 0 phase_buf
-cwq12 q12 0 8.36f
-cwqb12 qb12 0 8.36f
+cwq12 q12 0 11.71f
+cwqb12 qb12 0 11.71f
 xbuf13 ph13 en en q13 qb13 vdd_buf 0 phase_buf
-cwq13 q13 0 8.36f
-cwqb13 qb13 0 8.36f
+cwq13 q13 0 11.71f
+cwqb13 qb13 0 11.71f
 xbuf14 ph14 en en q14 qb14 vdd_buf 0 phase_buf
-cwq14 q14 0 8.36f
-cwqb14 qb14 0 8.36f
+cwq14 q14 0 11.71f
+cwqb14 qb14 0 11.71f

@@ -91,7 +91,7 @@ C {lab_pin.sym} 620 350 0 1 {name=p39 lab=out}
 C {lab_pin.sym} 580 320 0 0 {name=p40 lab=d}
 C {lab_pin.sym} 620 290 0 1 {name=p41 lab=vdda}
 C {lab_pin.sym} 620 320 0 1 {name=p42 lab=vdda}
-T {drives two D pins and wire} 700 340 0 0 0.2 0.2 {}
+T {drives four D pins and wire} 700 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MNO L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
