@@ -209,3 +209,9 @@ covers it. Rows whose run is not built yet name the step that builds it, and sta
      - serious
      - A code for each process at three supplies and three temperatures.
      - Rows ``ring_*_crossed`` (``core``) at each crossing.
+   * - R10
+     - Complement outputs 11 to 17 ps off half a period at four crossings: the ring falls early when
+       cold, and the buffers' complement path drifts with temperature.
+     - minor
+     - Open; three buffer resizings failed.
+     - Rows ``ring_interval_*_crossed`` (``core``).

@@ -157,7 +157,7 @@ The project needs these tools, all present on the team's machines:
 
 ## Status
 
-The ring locks evenly at tt, ss and ff without mismatch. All 15 stages are one cell, and the ring is trimmed as it runs free, with its injectors in place but disabled, to within 0.19% of 666.67 MHz at tt, ss and ff. Its injection taps are set by their starving devices, so they stay one slot apart as the corner moves, and the whole-circuit wake holds the intervals within 29.6 to 66.0 ps at ss, 36.7 to 62.7 ps at tt and 41.3 to 59.8 ps at ff at all four injection phases. The transfer meets its rows at tt at both alignments of the ramps to the slot grid (0.5 LSB, and 1 LSB with the injection clock a quarter period late), and the gain trim sits at 26, 13 and 4 at ss, tt and ff. The phase buffers' outputs run only inside the conversion window, which brings the active power at tt to 3.135 mW with the bank flops counted on transistors. The trim table holds both codes for each process at 1.62, 1.8 and 1.98 V and -20, 27 and 100 C, and the ring runs free within 0.47% of 666.67 MHz at all 27 points (`make trim` on the tree of a0b5d5a). At the twelve crossings of 1.62 and 1.98 V with -20 and 100 C, which CI runs for each process, the locked ring keeps the k=1 order everywhere and its intervals within 25 to 75 ps at nine (`core` on the same tree). At ss, 1.62 V, 100 C (18.51 to 76.48 ps) and at ff with -20 C (24.39 to 76.76 ps at 1.62 V, 21.99 to 81.26 ps at 1.98 V) they are missed, with the complement outputs 7 to 29 ps late or 2 to 20 ps early against half a period after the true ones (design failure "Ring unlocked at crossings of supply and temperature"). The crossings of supply, temperature and passives (`make crossings` on the same tree, in the note Crossings) met every row of the blocks' shortest benches except the full-steering difference with fast devices and high passives (26.45 LSB against 25).
+The ring locks evenly at tt, ss and ff without mismatch. All 15 stages are one cell, and the ring is trimmed as it runs free, with its injectors in place but disabled, to within 0.19% of 666.67 MHz at tt, ss and ff. Its injection taps are set by their starving devices, so they stay one slot apart as the corner moves, and the whole-circuit wake holds the intervals within 29.6 to 66.0 ps at ss, 36.7 to 62.7 ps at tt and 41.3 to 59.8 ps at ff at all four injection phases. The transfer meets its rows at tt at both alignments of the ramps to the slot grid (0.5 LSB, and 1 LSB with the injection clock a quarter period late), and the gain trim sits at 26, 13 and 4 at ss, tt and ff. The phase buffers' outputs run only inside the conversion window, which brings the active power at tt to 3.135 mW with the bank flops counted on transistors. The trim table holds both codes for each process at 1.62, 1.8 and 1.98 V and -20, 27 and 100 C, and the ring runs free within 0.47% of 666.67 MHz at all 27 points (`make trim` on the tree of a0b5d5a). At the twelve crossings of 1.62 and 1.98 V with -20 and 100 C, which CI runs for each process with each buffer output carrying the top level's 11.71 fF, the locked ring keeps the k=1 order everywhere and its intervals within 25 to 75 ps at eight (`core` on the tree of c0827fd). At ss, 1.62 V, 100 C (15.26 to 79.72 ps), at tt, 1.62 V, 100 C (23.70 to 70.89 ps) and at ff with -20 C (25.99 to 75.17 ps at 1.62 V, 23.47 to 79.86 ps at 1.98 V) they are missed. There the complement outputs rise on average 11 to 17 ps off half a period after the true ones, late when cold and early when hot, from the ring's falling edges and the phase buffers' complement path together, and three attempts at resizing the buffer did not mend it (design failure "Complement outputs off half a period at the crossings"). The crossings of supply, temperature and passives (`make crossings` on the tree of c0827fd, in the note Crossings) met every row of the blocks' shortest benches except the full-steering difference with fast devices and high passives (26.45 LSB against 25).
 
 Across mismatch the converter is not yet good enough. The ring's free-running frequency at the tabulated code moves by several percent with the mismatch of the bias chain (+3.2% to -10.4% over the first five samples at tt at 4b84670), mostly from the reference mirror and the footer line, and the injection then pulls the ring unevenly, so the interval, k=1 order and lock time rows across mismatch are missed, and half_delay misses its mismatch row by 0.63 ps at ss. Two changes were merged and reverted (merges e6d9093 and 3c45dcc, reverted by 6f693de and d12cfb3): a bias block whose larger reference diode and stacked footer line cut that spread to -3.2 to +1.6%, and a half_delay inside its row with margin with a phase buffer of less qb spread. Together they broke the transfer (1.5 LSB at tt, design failure "Transfer regressed with the matching changes"), and each waits for a run of its own against the transfer. Measured against the ring running free, the lock range is centred 1.37% above it at tt, 2.34% at ss and 0.98% at ff, so the stretch lock range of 8% is missed on the slow side at tt and ss.
 

@@ -14,12 +14,12 @@ The controller applies the trim code of its process, supply and temperature. The
 
 ## Results
 
-All figures below are from `make crossings` on the tree of commit a0b5d5a, on the schematic, with the trim table of that commit (trim_ring 47, 35 and 23 and trim_gain 26, 8 and 17 at ss_cold_low, ff_hot_low and tt_cold_high; 47 and 26 at ss_passive_low; 42 and 4 at ff_passive_high). Each bench ran as `signoff sim signoff/crossings.toml BENCH --corner ss_cold_low,ff_hot_low,tt_cold_high,ss_passive_low,ff_passive_high --samples 0`.
+All figures below are from `make crossings` on the tree of commit c0827fd, on the schematic, with each phase buffer output carrying 11.71 fF and with the trim table of commit a0b5d5a (trim_ring 47, 35 and 23 and trim_gain 26, 8 and 17 at ss_cold_low, ff_hot_low and tt_cold_high; 47 and 26 at ss_passive_low; 42 and 4 at ff_passive_high). Each bench ran as `signoff sim signoff/crossings.toml BENCH --corner ss_cold_low,ff_hot_low,tt_cold_high,ss_passive_low,ff_passive_high --samples 0`.
 
 | bench | figure | ss_cold_low | ff_hot_low | tt_cold_high | ss_passive_low | ff_passive_high | limit |
 |---|---|---|---|---|---|---|---|
-| core | interval_min_ps | 27.45 | 37.70 | 30.52 | 27.45 | 38.85 | 25 or more |
-| core | interval_max_ps | 68.09 | 59.32 | 73.47 | 68.09 | 62.03 | 75 or less |
+| core | interval_min_ps | 29.41 | 35.04 | 32.11 | 29.41 | 41.03 | 25 or more |
+| core | interval_max_ps | 66.12 | 61.98 | 71.95 | 66.12 | 59.96 | 75 or less |
 | core | k1_order | 1 | 1 | 1 | 1 | 1 | 1 |
 | bias | bias_settle_ns | 6.75 | 6.75 | 5.25 | 6.75 | 6.75 | 10 or less |
 | bias | vtc_settle_ns | 17.25 | 30.75 | 12.75 | 17.25 | 8.25 | 50 or less |
@@ -35,27 +35,27 @@ The crossings configuration also prints the project rows that carry their own su
 
 ## Ring at every crossing of supply and temperature
 
-The rows `ring_order_crossed`, `ring_interval_min_crossed` and `ring_interval_max_crossed` run `core` in CI at each crossing of 1.62 and 1.98 V with -20 and 100 C, at tt, ss and ff, each at the code that the table gives there. Figures from `signoff sim signoff/mautik.toml core --corner tt,ss,ff --samples 0` on the tree of commit a0b5d5a; the ss and ff corners carry high and low passives, which the ring does not hold.
+The rows `ring_order_crossed`, `ring_interval_min_crossed` and `ring_interval_max_crossed` run `core` in CI at each crossing of 1.62 and 1.98 V with -20 and 100 C, at tt, ss and ff, each at the code that the table gives there. Each phase buffer output carries the top level's load, 11.71 fF (four flop D pins, one in each bank, and 5 fF of wire). Figures from `signoff sim signoff/mautik.toml core --corner tt,ss,ff --samples 0 --at vdd=1.62,1.98 --at temp=-20,100` on the tree of commit c0827fd.
 
 | devices | supply | temperature | trim_ring | k1_order | interval_min_ps | interval_max_ps |
 |---|---|---|---|---|---|---|
-| tt | 1.62 V | -20 C | 37 | 1 | 27.36 | 71.15 |
-| tt | 1.98 V | -20 C | 23 | 1 | 30.52 | 73.47 |
-| tt | 1.62 V | 100 C | 44 | 1 | 26.58 | 68.01 |
-| tt | 1.98 V | 100 C | 41 | 1 | 42.90 | 56.83 |
-| ss | 1.62 V | -20 C | 47 | 1 | 27.45 | 68.09 |
-| ss | 1.98 V | -20 C | 23 | 1 | 29.58 | 70.60 |
-| ss | 1.62 V | 100 C | 52 | 1 | **18.51** | **76.48** |
-| ss | 1.98 V | 100 C | 40 | 1 | 39.24 | 56.65 |
-| ff | 1.62 V | -20 C | 25 | 1 | **24.39** | **76.76** |
-| ff | 1.98 V | -20 C | 20 | 1 | **21.99** | **81.26** |
-| ff | 1.62 V | 100 C | 35 | 1 | 37.70 | 59.32 |
-| ff | 1.98 V | 100 C | 42 | 1 | 38.85 | 62.03 |
+| tt | 1.62 V | -20 C | 37 | 1 | 29.11 | 69.41 |
+| tt | 1.98 V | -20 C | 23 | 1 | 32.11 | 71.95 |
+| tt | 1.62 V | 100 C | 44 | 1 | **23.70** | 70.89 |
+| tt | 1.98 V | 100 C | 41 | 1 | 42.69 | 56.42 |
+| ss | 1.62 V | -20 C | 47 | 1 | 29.41 | 66.12 |
+| ss | 1.98 V | -20 C | 23 | 1 | 31.32 | 68.91 |
+| ss | 1.62 V | 100 C | 52 | 1 | **15.26** | **79.72** |
+| ss | 1.98 V | 100 C | 40 | 1 | 36.66 | 59.23 |
+| ff | 1.62 V | -20 C | 25 | 1 | 25.99 | **75.17** |
+| ff | 1.98 V | -20 C | 20 | 1 | **23.47** | **79.86** |
+| ff | 1.62 V | 100 C | 35 | 1 | 35.04 | 61.98 |
+| ff | 1.98 V | 100 C | 42 | 1 | 41.03 | 59.96 |
 
-Before the table had a temperature key, the same rows lost the k=1 order at tt with 100 C at both supplies and read 1.05 to 139.0 ps (commit fd4f29e). `make trim` puts the free-running ring within -0.47 to +0.46% of 666.67 MHz at all 27 points of the table, those at 1.8 V included; the rows above do not run at 1.8 V or at 27 C away from tt.
+Before the table had a temperature key, the same rows lost the k=1 order at tt with 100 C at both supplies and read 1.05 to 139.0 ps (commit fd4f29e). `make trim` puts the free-running ring within -0.47 to +0.46% of 666.67 MHz at all 27 points of the table, those at 1.8 V included (on the tree of a0b5d5a, before the buffer outputs carried 11.71 fF; the free-running search does not depend on that load, while its choice between two codes by the locked intervals was not rerun). The rows above do not run at 1.8 V or at 27 C away from tt.
 
 ## Misses
 
 - With fast devices and high passives the full-steering difference reaches 26.45 LSB against at most 25, because the MIM ramp capacitors run high and the gain trim code of the ff corner leaves the VTC at 7.07 ps/mV. It is listed in `signoff/pending`. The fix is a gain trim that follows the passives, or a full-steering difference centred lower in its range (19.21 LSB is the least at any crossing).
-- The ring keeps the k=1 order at every crossing, but its intervals leave 25 to 75 ps at ss, 1.62 V, 100 C and at ff, -20 C at both supplies. At those points both codes next to the free-running target lock unevenly in the trim bench (26.8 to 32.6 ps from 50 ps), and the complement outputs rise 7 to 29 ps late (ff, 1.98 V, -20 C) or 2 to 20 ps early (ss, 1.62 V, 100 C) against half a period after their true outputs, where tt reads 0 to 12 ps late. The two rows are listed in `signoff/pending`, and the design failures note "Ring unlocked at crossings of supply and temperature" has the rest.
+- The ring keeps the k=1 order at every crossing, but its intervals leave 25 to 75 ps at four: ss, 1.62 V, 100 C; tt, 1.62 V, 100 C; and ff, -20 C at both supplies. Every complement output rises late against half a period after its true output at -20 C and early at 100 C. Read at half the supply, in reruns of the same decks with the ring nodes saved as well, the ring's own falling edges come 11.5 to 23.5 ps early against half a period at -20 C and between 1.3 ps early and 8.9 ps late at 100 C, and the phase buffers' complement path runs 25.9 to 30.2 ps slower than their true path at -20 C and 4.6 to 15.8 ps faster at 100 C. Averaged over the 15 nodes, the complement outputs then rise 3.4 to 16.9 ps late at -20 C and between 17.1 ps early and 4.3 ps late at 100 C, and within one run the nodes' offsets spread over up to 21 ps. Three resizings of the phase buffer did not mend it without worsening the sampled intervals, so the buffer is unchanged. The two rows are listed in `signoff/pending`, and the design failures note "Complement outputs off half a period at the crossings" has the attempts.
 - A merged bias block change for matching (since reverted) gave vtc_settle_ns of 56.25 ns at ss_cold_low in the same bench at commit 756ccbe; the design failures note "Transfer regressed with the matching changes" has the rest.

@@ -428,4 +428,13 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: at the codes of the table of fd4f29e, the trim bench (the first `make trim` of the repair) read the ring running free 15.2% fast at ff, 1.98 V, -20 C and 11.0% slow at tt, 1.98 V, 100 C. The new crossed rows in `core` (signoff sim at fd4f29e) lost the k=1 order at tt with 100 C at both supplies and read 1.05 to 139.0 ps over the twelve crossings of 1.62 and 1.98 V with -20 and 100 C.
 - Cause: the table was keyed on process and supply, since a `.param` line cannot read the temperature, so each supply of a process had one code searched at one temperature. At code 42 the ring ran free at 767.8 MHz at ff, 1.98 V, -20 C and at 666.1 MHz at 100 C in the same runs.
 - Fix: `make trim` searches both codes at 1.62, 1.8 and 1.98 V and -20, 27 and 100 C for each process, with typical passives except for the gain codes at the slow and fast corners, and the table's functions of process_index, vdd and temper drive the trim pins through B sources. The codes at the three corners came out as before (trim_ring 47, 32 and 42, trim_gain 26, 13 and 4). `core` on the tree of a0b5d5a then kept the k=1 order at all twelve crossings, with intervals inside 25 to 75 ps at nine.
-- Open: at ss, 1.62 V, 100 C (18.5 to 76.5 ps) and at ff, -20 C (24.4 to 76.8 ps at 1.62 V, 22.0 to 81.3 ps at 1.98 V) both codes next to the free-running target lock unevenly (26.8 to 32.6 ps from 50 ps in the trim bench). In the `core` runs on the tree of a0b5d5a, read at half the supply, every complement output rises 7 to 29 ps later than half a period after its true output at ff, -20 C, 1.98 V and 2 to 20 ps earlier at ss, 1.62 V, 100 C, against 0 to 12 ps later at tt; at ff and -20 C the intervals alternate long and short. Whether the ring's rise and fall or the phase buffers carry that offset was not separated. The two rows stay in signoff/pending.
+- Open: at ss, 1.62 V, 100 C (18.5 to 76.5 ps) and at ff, -20 C (24.4 to 76.8 ps at 1.62 V, 22.0 to 81.3 ps at 1.98 V) both codes next to the free-running target lock unevenly (26.8 to 32.6 ps from 50 ps in the trim bench). The note "Complement outputs off half a period at the crossings" follows it up.
+
+## Complement outputs off half a period at the crossings
+
+- Seen: the ring benches loaded each phase buffer output with 8.36 fF, commented as two flop D pins, where the top level has four (11.71 fF). With 11.71 fF, `core` on the tree of c0827fd missed 25 to 75 ps at four of the twelve crossings of 1.62/1.98 V with -20/100 C: ss, 1.62 V, 100 C (15.26 to 79.72 ps), ff, 1.98 V, -20 C (23.47 to 79.86 ps), tt, 1.62 V, 100 C (23.70 to 70.89 ps) and ff, 1.62 V, -20 C (25.99 to 75.17 ps).
+- Cause: reruns of those `core` decks with the ring nodes saved, at half the supply. The ring's falling edges come 11.5 to 23.5 ps early against half a period at -20 C and between 1.3 ps early and 8.9 ps late at 100 C. The buffer's complement path (a rises through MPA, c falls, outb rises) runs 25.9 to 30.2 ps slower than its true path (a falls through MNA and MNE, the pass gate, out rises) at -20 C and 4.6 to 15.8 ps faster at 100 C. The sum leaves the complement outputs 3.4 to 16.9 ps late at -20 C and between 17.1 ps early and 4.3 ps late at 100 C, and the nodes of one run spread over up to 21 ps more (at ss, 1.62 V, 100 C every interval from a true output of ring 2 to the next complement output, of ring 1, read 22.0 to 27.2 ps in attempt 1). The buffer's swing is mostly its input stage: a standalone buffer driven by each crossing's own ring node waveform took 25 ps longer over a's rise than over its fall at tt, 1.62 V, -20 C and 20 ps less at 100 C, and a DC sweep moved that stage's switching point from 0.779 to 0.851 V. A first rerun outside signoff read different intervals, because ngspice ran without signoff's start-up settings (`ngbehavior=hsa` and one thread); every figure here is from reruns with them.
+- Attempt 1: MNE 4.5 um instead of 1.0 and MPO 1.3 um instead of 2. `core` (reruns, all twelve crossings and the three corners) met at eleven crossings and read 21.99 to 73.01 ps at ss, 1.62 V, 100 C.
+- Attempt 2: attempt 1 with MNE lvt and MPC 1.09 um, and MTP 1.09 or 1.19 um. `signoff sim core` read 25.12 to 43.08 ps and 56.12 to 75.10 ps over the crossings (1.19 um), so only the maximum at ff, 1.98 V, -20 C stayed over 75 ps. But `signoff sim sampler` at tt, ss and ff read a true against complement flop asymmetry of 16.59 ps at ss (limit 10 ps, 3.49 ps with the present buffer) and sampled intervals down to 22.31 ps (limit 25 ps, 32.47 ps now): the slower rise of out moves the true flops' decisions, so what half the supply gained the flops lost. Left out, with attempt 1, which has the same output stage.
+- Attempt 3: both output stages kept equal, so the flops see equal edges. A search over the widths of MNE, MTP, MTN, MNC and MPC, the lengths of the pass gate and the c inverter, and lvt or hvt for each of them, judged on the standalone buffer against the ring's offsets, found no sizes whose worst average offset over the crossings beat the present 17.1 ps: started from the present sizes it moved nowhere, and started from MNE 4.5 um lvt it ended at 19.1 ps. Wider MNE halves the offsets' spread over temperature, but then the complement outputs sit about 20 ps late everywhere, and the devices that move them back bring the spread back.
+- Open: the phase buffer is unchanged and the two rows stay in signoff/pending at the figures above. What remains is the ring's own falling edge, the cell or its bias, which moves the drawn core and the trim table.
