@@ -26,7 +26,7 @@ A PMOS voltage-to-time converter turns the input into the time between two detec
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit cfd49c6, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 32 and 42 and trim_gain 26, 13 and 4 at ss, tt and ff. The rows named crossed run each process at the four crossings of 1.62 and 1.98 V with -20 and 100 C, at the table's code for each (trim_ring 20 to 52), and their cells give the range over the four. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`. The run ended SIGNOFF OPEN for both configurations.
+Every figure below comes from one `signoff run signoff/mautik.toml` (configuration mautik), made by `.ci/run` on a clean clone at commit d1e5269, on the schematic, since the whole circuit does not run on the drawn core yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 100 C), with the trim codes of `spice/trim_table.spice`: trim_ring 47, 32 and 42 and trim_gain 26, 13 and 4 at ss, tt and ff. The rows named crossed run each process at the four crossings of 1.62 and 1.98 V with -20 and 100 C, at the table's code for each (trim_ring 20 to 52), and their cells give the range over the four. Where a row has several values at a corner, the cell gives their range: the four injection phases of the wake and relock benches, the two detunes of the lock range, the five mismatch samples a corner of the rows named mismatch, and the 30 samples of the offset at tt. A row holds at every corner unless its cells are empty there. The table was written from that run's `spec/values.csv` by `tclsh scripts/results_table.tcl build/signoff/mautik signoff/mautik.limits.toml signoff/mautik.toml`. The run ended SIGNOFF OPEN for both configurations.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from one `signoff run signoff/mautik.toml` (configurati
 | monotonic | at least 1 | 1 | 1 | 1 | met |
 | linearity | at most 1 LSB | 0.6152 | 0.6863 | 0.6667 | met |
 | offset | -12 to 12 mV | -5.713 to 8.35 |  |  | met |
-| trim_accuracy | -0.5 to 0.5 % | -0.1823 | -0.0953 | -0.0866 | met |
+| trim_accuracy | -0.5 to 0.5 % | -0.1819 | -0.0923 | -0.0864 | met |
 | lock_range_stretch | at least 1 | 0 to 1 | 0 to 1 | 1 | stretch, missed |
 | active_power | at most 4.5 mW | 3.135 |  |  | met |
 | powerdown_current | at most 2 uA | 0.2915 |  |  | met |
@@ -76,15 +76,15 @@ Every figure below comes from one `signoff run signoff/mautik.toml` (configurati
 | bias_start | at most 10 ns | 6.75 | 6.751 | 6.75 | met |
 | vtc_bias_start | at most 50 ns | 26.25 | 17.25 | 8.25 | met |
 | bias_powerdown | at most 300 nA | 0.2078 | 0.165 | 3.313 | met |
-| trim_free_running | -0.5 to 0.5 % | -0.1823 | -0.0953 | -0.0866 | met |
-| ring_interval_min | at least 25 ps | 34.52 | 27.45 | 38.85 | met |
-| ring_interval_max | at most 75 ps | 65.16 | 68.09 | 62.03 | met |
+| trim_free_running | -0.5 to 0.5 % | -0.1819 | -0.0923 | -0.0864 | met |
+| ring_interval_min | at least 25 ps | 36.54 | 29.41 | 41.03 | met |
+| ring_interval_max | at most 75 ps | 63.14 | 66.12 | 59.96 | met |
 | ring_order | at least 1 | 1 | 1 | 1 | met |
 | ring_order_crossed | at least 1 | 1 | 1 | 1 | met |
-| ring_interval_min_crossed | at least 25 ps | 26.58 to 42.9 | 18.51 to 39.24 | 21.99 to 38.85 | missed |
-| ring_interval_max_crossed | at most 75 ps | 56.83 to 73.47 | 56.65 to 76.48 | 59.32 to 81.26 | missed |
-| interval_slope | at most 10 ps per % | 8.173 | 8.057 | 8.42 | met |
-| relock_time | at most 30 ns | 2.474 to 13.72 | 4.094 to 12.35 | 3.911 to 10.65 | met |
+| ring_interval_min_crossed | at least 25 ps | 23.7 to 42.69 | 15.26 to 36.66 | 23.47 to 41.03 | missed |
+| ring_interval_max_crossed | at most 75 ps | 56.42 to 71.95 | 59.23 to 79.72 | 59.96 to 79.86 | missed |
+| interval_slope | at most 10 ps per % | 8.177 | 8.061 | 8.449 | met |
+| relock_time | at most 30 ns | 2.487 to 13.73 | 4.111 to 12.37 | 3.922 to 10.67 | met |
 | relock_order | at least 1 | 1 | 1 | 1 | met |
 | gain_trim_spare_high | at least 5 % | 30.4 | 61.1 | 9.39 | met |
 | gain_trim_spare_low | at least 5 % | 42.1 | 7.14 | 71.4 | met |
@@ -163,4 +163,4 @@ Across mismatch the converter is not yet good enough. The ring's free-running fr
 
 The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS. Its ring nodes extract at 11.6 to 12.3 fF of wiring, against the 4 fF that `spice/cro.spice` estimates, and with main's drawn core extracted the ring does not lock at the tabulated codes at any corner. So k1_order, lock_time, the interval rows and the transfer rows fail on the extracted core, and the whole-circuit benches run the schematic core until the ring is resized for its drawn load. The model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
-CI on this 8-core machine: the clean-clone run of `.ci/run` at commit cfd49c6, with an empty HOME, took 3985 s of wall time (66 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (3747 s for its spec rows) and the drawn core's configuration (131 s for its spec rows). That is 251 s more than at 442ebdf, where the mautik spec rows took 3529 s; the twelve crossed core runs were added since, and the bench times of the two runs were not compared.
+CI on this 8-core machine: the clean-clone run of `.ci/run` at commit d1e5269, with an empty HOME, took 4143 s of wall time (69 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (3903 s for its spec rows) and the drawn core's configuration (151 s for its spec rows). At cfd49c6 the same run took 3985 s, with 3747 s for the mautik spec rows; the bench times of the two runs were not compared.
