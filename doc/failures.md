@@ -435,6 +435,6 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Seen: the ring benches loaded each phase buffer output with 8.36 fF, commented as two flop D pins, where the top level has four (11.71 fF). With 11.71 fF, `core` on the tree of c0827fd missed 25 to 75 ps at four of the twelve crossings of 1.62/1.98 V with -20/100 C: ss, 1.62 V, 100 C (15.26 to 79.72 ps), ff, 1.98 V, -20 C (23.47 to 79.86 ps), tt, 1.62 V, 100 C (23.70 to 70.89 ps) and ff, 1.62 V, -20 C (25.99 to 75.17 ps).
 - Cause: reruns of those `core` decks with the ring nodes saved, at half the supply. The ring's falling edges come 11.5 to 23.5 ps early against half a period at -20 C and between 1.3 ps early and 8.9 ps late at 100 C. The buffer's complement path (a rises through MPA, c falls, outb rises) runs 25.9 to 30.2 ps slower than its true path (a falls through MNA and MNE, the pass gate, out rises) at -20 C and 4.6 to 15.8 ps faster at 100 C. The sum leaves the complement outputs 3.4 to 16.9 ps late at -20 C and between 17.1 ps early and 4.3 ps late at 100 C, and the nodes of one run spread over up to 21 ps more (at ss, 1.62 V, 100 C every interval from a true output of ring 2 to the next complement output, of ring 1, read 22.0 to 27.2 ps in attempt 1). The buffer's swing is mostly its input stage: a standalone buffer driven by each crossing's own ring node waveform took 25 ps longer over a's rise than over its fall at tt, 1.62 V, -20 C and 20 ps less at 100 C, and a DC sweep moved that stage's switching point from 0.779 to 0.851 V. A first rerun outside signoff read different intervals, because ngspice ran without signoff's start-up settings (`ngbehavior=hsa` and one thread); every figure here is from reruns with them.
 - Attempt 1: MNE 4.5 um instead of 1.0 and MPO 1.3 um instead of 2. `core` (reruns, all twelve crossings and the three corners) met at eleven crossings and read 21.99 to 73.01 ps at ss, 1.62 V, 100 C.
-- Attempt 2: attempt 1 with MNE lvt and MPC 1.09 um, and MTP 1.09 or 1.19 um. `signoff sim core` read 25.12 to 43.08 ps and 56.12 to 75.10 ps over the crossings (1.19 um), so only the maximum at ff, 1.98 V, -20 C stayed over 75 ps. But `signoff sim sampler` at tt, ss and ff read a true against complement flop asymmetry of 16.59 ps at ss (limit 10 ps, 3.49 ps with the present buffer) and sampled intervals down to 22.31 ps (limit 25 ps, 32.47 ps now): the slower rise of out moves the true flops' decisions, so what half the supply gained the flops lost. Left out, with attempt 1, which has the same output stage.
+- Attempt 2: attempt 1 with MNE lvt and MPC 1.09 um, and MTP 1.09 or 1.19 um. `signoff sim core` read 25.12 to 43.08 ps and 56.12 to 75.10 ps over the crossings (1.19 um), so only the maximum at ff, 1.98 V, -20 C stayed over 75 ps. But `signoff sim sampler` at tt, ss and ff (1.19 um) read a true against complement flop asymmetry of 16.59 ps at ss (limit 10 ps, 3.49 ps with the present buffer) and sampled intervals down to 22.31 ps (limit 25 ps, 32.47 ps now): the slower rise of out moves the true flops' decisions, so what half the supply gained the flops lost. Left out; attempt 1, with the same output stage, was not run in the sampler bench and is left out too.
 - Attempt 3: both output stages kept equal, so the flops see equal edges. A search over the widths of MNE, MTP, MTN, MNC and MPC, the lengths of the pass gate and the c inverter, and lvt or hvt for each of them, judged on the standalone buffer against the ring's offsets, found no sizes whose worst average offset over the crossings beat the present 17.1 ps: started from the present sizes it moved nowhere, and started from MNE 4.5 um lvt it ended at 19.1 ps. Wider MNE halves the offsets' spread over temperature, but then the complement outputs sit about 20 ps late everywhere, and the devices that move them back bring the spread back.
 - Open: the phase buffer is unchanged and the two rows stay in signoff/pending at the figures above. What remains is the ring's own falling edge, the cell or its bias, which moves the drawn core and the trim table.
