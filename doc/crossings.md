@@ -57,5 +57,5 @@ Before the table had a temperature key, the same rows lost the k=1 order at tt w
 ## Misses
 
 - With fast devices and high passives the full-steering difference reaches 26.45 LSB against at most 25, because the MIM ramp capacitors run high and the gain trim code of the ff corner leaves the VTC at 7.07 ps/mV. It is listed in `signoff/pending`. The fix is a gain trim that follows the passives, or a full-steering difference centred lower in its range (19.21 LSB is the least at any crossing).
-- The ring keeps the k=1 order at every crossing, but its intervals leave 25 to 75 ps at four: ss, 1.62 V, 100 C; tt, 1.62 V, 100 C; and ff, -20 C at both supplies. At those four the complement outputs rise late against half a period after their true outputs with -20 C and early with 100 C. Read at half the supply, in reruns of the same decks with the ring nodes saved as well, the ring's own falling edges come 11.5 to 23.5 ps early against half a period at -20 C and between 1.3 ps early and 8.9 ps late at 100 C, and the phase buffers' complement path runs 25.9 to 30.2 ps slower than their true path at -20 C and 4.6 to 15.8 ps faster at 100 C. Averaged over the 15 nodes, the complement outputs then rise 3.4 to 16.9 ps late at -20 C and between 17.1 ps early and 4.3 ps late at 100 C, and within one run the nodes' offsets spread over up to 21 ps. Three resizings of the phase buffer did not mend it without worsening the sampled intervals, so the buffer is unchanged. The two rows are listed in `signoff/pending`, and the design failures note "Complement outputs off half a period at the crossings" has the attempts.
+- The ring keeps the k=1 order at every crossing, but its intervals leave 25 to 75 ps at four: ss, 1.62 V, 100 C; tt, 1.62 V, 100 C; and ff, -20 C at both supplies. At those four the complement outputs rise late against half a period after their true outputs with -20 C and early with 100 C. Read at half the supply, in reruns of the same decks with the ring nodes saved as well, the ring's own falling edges come 11.5 to 23.5 ps early against half a period at -20 C and between 1.3 ps early and 8.9 ps late at 100 C, and the phase buffers' complement path runs 25.9 to 30.2 ps slower than their true path at -20 C and 4.6 to 15.8 ps faster at 100 C. Averaged over the 15 nodes, the complement outputs then rise 3.4 to 16.9 ps late at -20 C and between 17.1 ps early and 4.3 ps late at 100 C, and within one run the nodes' offsets spread over up to 21 ps. Three attempts at resizing the phase buffer did not mend it: the one that met the minimum at half the supply worsened the sampled intervals in the sampler bench, and a search with both output stages kept equal found nothing better than the present sizes, so the buffer is unchanged. The two rows are listed in `signoff/pending`, and the design failures note "Complement outputs off half a period at the crossings" has the attempts.
 - A merged bias block change for matching (since reverted) gave vtc_settle_ns of 56.25 ns at ss_cold_low in the same bench at commit 756ccbe; the design failures note "Transfer regressed with the matching changes" has the rest.
