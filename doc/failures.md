@@ -438,3 +438,9 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 - Attempt 2: attempt 1 with MNE lvt and MPC 1.09 um, and MTP 1.09 or 1.19 um. `signoff sim core` read 25.12 to 43.08 ps and 56.12 to 75.10 ps over the crossings (1.19 um), so only the maximum at ff, 1.98 V, -20 C stayed over 75 ps. But `signoff sim sampler` at tt, ss and ff (1.19 um) read a true against complement flop asymmetry of 16.59 ps at ss (limit 10 ps, 3.49 ps with the present buffer) and sampled intervals down to 22.31 ps (limit 25 ps, 32.47 ps now): the slower rise of out moves the true flops' decisions, so what half the supply gained the flops lost. Left out; attempt 1, with the same output stage, was not run in the sampler bench and is left out too.
 - Attempt 3: both output stages kept equal, so the flops see equal edges. A search over the widths of MNE, MTP, MTN, MNC and MPC, the lengths of the pass gate and the c inverter, and lvt or hvt for each of them, judged on the standalone buffer against the ring's offsets, found no sizes whose worst average offset over the crossings beat the present 17.1 ps: started from the present sizes it moved nowhere, and started from MNE 4.5 um lvt it ended at 19.1 ps. Wider MNE halves the offsets' spread over temperature, but then the complement outputs sit about 20 ps late everywhere, and the devices that move them back bring the spread back.
 - Open: the phase buffer is unchanged and the two rows stay in signoff/pending at the figures above. What remains is the ring's own falling edge, the cell or its bias, which moves the drawn core and the trim table.
+
+## CI failed on a spec item with no change to a bench
+
+- Seen: the project's CI at 5a62204, whose commits after d1e5269 changed documents only, ended SIGNOFF FAIL for mautik on its spec check after 5104 s, where the clean-clone run of `.ci/run` at d1e5269 here had ended SIGNOFF OPEN after 4143 s. The part of CI's output that was kept does not name the failing item, so the cause was not seen.
+- Cause (the likeliest, not confirmed): a time-out. In the run at d1e5269 the power bench's one run took 26.2 min of its 30 and the sampler's 24.1 min of its 30 (times read off the run folders' files), and CI took 23% longer over all.
+- Fix: each bench whose run took over seven minutes at d1e5269 has a time-out of at least twice that: power and sampler 60 min, transfer 75, lockcentre and trim 45, bias 20. No limit and no bench changed.
