@@ -163,4 +163,4 @@ Across mismatch the converter is not yet good enough. The ring's free-running fr
 
 The core is drawn in Magic (`make layout`, `make pex`) and is clean in DRC and LVS. Its ring nodes extract at 11.6 to 12.3 fF of wiring, against the 4 fF that `spice/cro.spice` estimates, and with main's drawn core extracted the ring does not lock at the tabulated codes at any corner. So k1_order, lock_time, the interval rows and the transfer rows fail on the extracted core, and the whole-circuit benches run the schematic core until the ring is resized for its drawn load. The model, the logic's flow, the planted faults and the datasheet are not built. Every open item is in `signoff/pending`, which CI prints, with its figure, and `doc/failures.md` has the failures met on the way.
 
-CI on this 8-core machine: the clean-clone run of `.ci/run` at commit d1e5269, with an empty HOME, took 4143 s of wall time (69 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (3903 s for its spec rows) and the drawn core's configuration (151 s for its spec rows). At cfd49c6 the same run took 3985 s, with 3747 s for the mautik spec rows; the bench times of the two runs were not compared.
+CI on this 8-core machine: the clean-clone run of `.ci/run` at commit ea865c3, with an empty HOME, took 5547 s of wall time (92 minutes, which `.ci/run` prints) for the netlists, the logic, the tests, the drawn core's layout, the mautik configuration (5260 s for its spec rows) and the drawn core's configuration (194 s for its spec rows), and its tables of figures for both configurations were the same as those of the run at d1e5269, which took 4143 s (3903 s for the mautik spec rows). The longest runs were the transfer's (46.4 minutes at ff), the power bench's (37.9) and the sampler's (34.7), and the time-out of every bench that ran is at least twice its longest run in these two runs (`signoff/mautik.toml`), since the project's CI at 5a62204 failed on an item its kept output did not name, most likely a time-out (design failure "CI failed on a spec item with no change to a bench").

@@ -443,4 +443,4 @@ Each entry is a failure met while building mautik, with its cause and the fix. F
 
 - Seen: the project's CI at 5a62204, whose commits after d1e5269 changed documents only, ended SIGNOFF FAIL for mautik on its spec check after 5104 s, where the clean-clone run of `.ci/run` at d1e5269 here had ended SIGNOFF OPEN after 4143 s. The part of CI's output that was kept does not name the failing item, so the cause was not seen.
 - Cause (the likeliest, not confirmed): a time-out. In the run at d1e5269 the power bench's one run took 26.2 min of its 30 and the sampler's 24.1 min of its 30 (times read off the run folders' files), and CI took 23% longer over all.
-- Fix: each bench whose run took over seven minutes at d1e5269 has a time-out of at least twice that: power and sampler 60 min, transfer 75, lockcentre and trim 45, bias 20. No limit and no bench changed.
+- Fix: each bench whose run took over seven minutes at d1e5269 got a time-out of at least twice that (ea865c3). The clean-clone run at ea865c3 then took 5547 s, ended SIGNOFF OPEN for both configurations with the same figures as at d1e5269, and its runs were slower still: transfer 46.4 min, power 37.9, sampler 34.7, lockcentre 28.7, trim 28.1, bias 10.3, so power and sampler would have timed out at 30. The time-outs are now at least twice the longer of the two runs: transfer 95 min, power 80, sampler 70, lockcentre and trim 60, bias 25. No limit and no bench changed.
